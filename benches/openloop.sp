@@ -46,7 +46,7 @@ echo "gmf_tail_margin_v = $&gmf_tail_margin_v"
 if abs(cm - 0.9) < 0.05
   ac dec 20 10 2g
   let a = db(v(outp) - v(outn))
-  let a1 = db(v(xdut.xcore.o1p) - v(xdut.xcore.o1n))
+  let a1 = db(v(xdut.o1p) - v(xdut.o1n))
   let a2 = a - a1
   meas ac gain_db find a at=100
   meas ac a1_db find a1 at=100

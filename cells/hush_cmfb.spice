@@ -5,8 +5,16 @@
 * SENSE
 * 40k per side loads each output far less than the 4k of the feedback path.
 * The 200 fF bypass keeps the vs pole out of the CM loop.
-XRSP outp vs vss sky130_fd_pr__res_high_po w=0.69 l=84  $ 40k
-XRSN outn vs vss sky130_fd_pr__res_high_po w=0.69 l=84  $ 40k
+* Each side is four segments, so the two sides can interleave in the layout. Every segment
+* adds a head of about 0.5k, which the shorter body makes up.
+XRSP1 outp rsp1 vss sky130_fd_pr__res_high_po w=0.69 l=20.16  $ 10k segment
+XRSP2 rsp1 rsp2 vss sky130_fd_pr__res_high_po w=0.69 l=20.16  $ 10k segment
+XRSP3 rsp2 rsp3 vss sky130_fd_pr__res_high_po w=0.69 l=20.16  $ 10k segment
+XRSP4 rsp3 vs vss sky130_fd_pr__res_high_po w=0.69 l=20.16  $ 10k segment
+XRSN1 outn rsn1 vss sky130_fd_pr__res_high_po w=0.69 l=20.16  $ 10k segment
+XRSN2 rsn1 rsn2 vss sky130_fd_pr__res_high_po w=0.69 l=20.16  $ 10k segment
+XRSN3 rsn2 rsn3 vss sky130_fd_pr__res_high_po w=0.69 l=20.16  $ 10k segment
+XRSN4 rsn3 vs vss sky130_fd_pr__res_high_po w=0.69 l=20.16  $ 10k segment
 XCSP vs outp sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85  $ 200 fF
 XCSN vs outn sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85  $ 200 fF
 
@@ -27,12 +35,5 @@ XM15S cmc_source cmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=170 l=1 nf=12 ad=24.6
 XM16S cmc vbpc cmc_source vdd sky130_fd_pr__pfet_01v8_lvt w=165 l=1 nf=12 ad=23.92 as=27.91 pd=3.48 ps=31.56  $ as the ota1 PMOS cascodes
 XM15R cmr cmr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=170 l=1 nf=12 ad=24.65 as=28.76 pd=3.48 ps=32.39  $ same as each share top
 
-* WIRE LOAD ESTIMATES
-CWVS vs vss 10f
-CWCMC cmc vss 20f
-CWCMR cmr vss 5f
-CWCMS cmc_source vss 5f
-CWSS src_s vss 5f
-CWSR src_r vss 5f
 
 .ends hush_cmfb

@@ -43,15 +43,5 @@ XM8N o1n vbnc sn vss sky130_fd_pr__nfet_01v8_lvt w=34 l=1 nf=4 ad=4.93 as=7.395 
 XM9P sp vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=2 nf=4 ad=4.35 as=6.525 pd=1.16 ps=16.74  $ 5 units, 50 uA
 XM9N sn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=2 nf=4 ad=4.35 as=6.525 pd=1.16 ps=16.74  $ 5 units, 50 uA
 
-* WIRE LOAD ESTIMATES
-CWT tail vss 10f
-CWDP dp vss 5f
-CWDN dn vss 5f
-CWFP fp vss 15f
-CWFN fn vss 15f
-CWOP o1p vss 10f
-CWON o1n vss 10f
-CWSP sp vss 5f
-CWSN sn vss 5f
 
 .ends hush_ota1

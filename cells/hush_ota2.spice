@@ -14,11 +14,18 @@ XM10P outp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=1 nf=20 ad=43.5 as=47.85 
 XM10N outn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=1 nf=20 ad=43.5 as=47.85 pd=5.8 ps=36.38  $ about 420 uA at the VSG of vbp
 
 * MILLER COMPENSATION
-* 3 pF each; Rz near 600 Ohm, above 1/gm6, moves the zero into the left half plane
+* 3 pF each; Rz near 600 Ohm, above 1/gm6, moves the zero into the left half plane.
+* Cc is four units of 0.75 pF, because the PDK's MIM generator stops at 30 um a side.
 XRZP o1n czp vss sky130_fd_pr__res_high_po w=1.41 l=1.4  $ about 600 Ohm
-XCCP outp czp sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6  $ 3 pF
+XCCP1 outp czp sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2  $ 0.75 pF unit
+XCCP2 outp czp sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2  $ 0.75 pF unit
+XCCP3 outp czp sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2  $ 0.75 pF unit
+XCCP4 outp czp sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2  $ 0.75 pF unit
 XRZN o1p czn vss sky130_fd_pr__res_high_po w=1.41 l=1.4  $ about 600 Ohm
-XCCN outn czn sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6  $ 3 pF
+XCCN1 outn czn sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2  $ 0.75 pF unit
+XCCN2 outn czn sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2  $ 0.75 pF unit
+XCCN3 outn czn sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2  $ 0.75 pF unit
+XCCN4 outn czn sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2  $ 0.75 pF unit
 
 * FEEDFORWARD PAIR
 * gmf near 0.9 mS; lvt at L=0.5 leaves the tail 0.14 V over VDSAT at ss_cold. The inp device drives outn.
@@ -26,11 +33,5 @@ XM11P outn inp ftail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8
 XM11N outp inn ftail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.74  $ 50 uA, gm/ID near 18
 XM12 ftail vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=2 nf=6 ad=8.7 as=11.6 pd=1.74 ps=22.32  $ 6 units, 100 uA
 
-* WIRE LOAD ESTIMATES
-CWOP outp vss 30f
-CWON outn vss 30f
-CWZP czp vss 5f
-CWZN czn vss 5f
-CWFT ftail vss 5f
 
 .ends hush_ota2

@@ -4,7 +4,7 @@
 
 .subckt hush_driver_open vinp vinn voutp voutn vcm iref vdd vss vgp vgn gatep gaten corep coren
 XBIAS iref vbn vbnc vbic vbp vbpc vdd vss hush_bias
-XCORE gatep gaten corep coren voutp voutn vcm vbn vbnc vbic vbp vbpc vdd vss hush_core
+XCORE gatep gaten corep coren voutp voutn o1p o1n vcm vbn vbnc vbic vbp vbpc vdd vss hush_core
 XFB vinp vinn vgp vgn voutp voutn vss hush_fbnet
 
 * WIRE LOAD ESTIMATES
