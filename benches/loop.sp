@@ -1,6 +1,8 @@
 libhush loop: differential loop gain by Tian's double injection, track and hold
 
+.include cells/hush_bias.spice
 .include cells/hush_core.spice
+.include cells/hush_fbnet.spice
 .include benches/lib/driver_open.spice
 .include benches/lib/sampler.spice
 .include benches/lib/sources.spice
@@ -51,8 +53,6 @@ echo "op_cm_track_v = $&cm_t"
 echo "op_cm_hold_v = $&cm_h"
 let cmgate = (v(gp_t) + v(gn_t)) / 2
 echo "op_pair_gate_v = $&cmgate"
-let pair_cgg_ff = @m.xdut_t.xcore.xota1.xm1p.msky130_fd_pr__nfet_01v8_lvt[cgg] * 1e15
-echo "pair_cgg_ff = $&pair_cgg_ff"
 if abs(cm_t - 0.9) < 0.05 & abs(cm_h - 0.9) < 0.05
 
   * VOLTAGE INJECTION
