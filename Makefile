@@ -35,5 +35,14 @@ gmid: setup
 	$(PYTHON) -m hush.gmid --out build/gmid --jobs 2
 	$(PYTHON) -m hush.headroom --tables build/gmid --out doc/headroom.rst
 
+# LAYOUT OF HUSH_CORE
+# Magic's generators write the devices; the script places and wires them
+.PHONY: layout
+layout: setup
+	@mkdir -p build/layout doc/img
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/devices.tcl < /dev/null > build/layout/devices.log 2>&1
+	$(PYTHON) layout/hush_core.py
+	$(PYTHON) layout/picture.py build/layout/hush_core.gds doc/img/hush_core.png
+
 clean:
 	rm -rf build

@@ -1,0 +1,467 @@
+import pathlib
+import sys
+
+import gdstk
+
+DEVICES = pathlib.Path("build/layout/devices")
+OUT = pathlib.Path("build/layout")
+
+# SKY130 LAYERS
+NWELL = (64, 20)
+TAP = (65, 44)
+NSDM = (93, 44)
+PSDM = (94, 20)
+LICON = (66, 44)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA1 = (68, 44)
+MET2 = (69, 20)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+LABEL = {MET1: (68, 5)}
+PIN = {MET1: (68, 16)}
+
+PORTS = "inp inn outp outn sensep sensen o1p o1n vcm vbn vbnc vbic vbp vbpc vdd vss".split()
+
+# PITCHES
+WIRE = 0.32         # track, riser, bus and spine width
+PITCH = 0.6         # track and spine pitch
+UNIT_GAP = 0.6      # between units of one group
+RES_GAP = 1.0       # between resistor segments, for the rpm spacing
+GROUP_GAP = 2.0     # between groups of one row
+TAP_GAP = 0.7       # device box to tap strip
+TAP_W = 0.41        # tap strip height
+
+
+class Unit:
+    def __init__(self, device, nets="", flip=False):
+        self.device = device
+        self.nets = nets.split()
+        self.flip = flip
+
+
+def mos(device, count, nets, **options):
+    return [Unit(device, nets, **options) for _ in range(count)]
+
+
+# DEVICE TABLE
+# MOS nets are drain, gate, source; resistor nets are bottom head, top head. A unit with
+# no nets is a dummy, every terminal on the row's bulk. Drains rise to the channel above
+# and sources drop to the one below; flip swaps them.
+def abba(dummy, a, b, nets_a, nets_b, **options):
+    return [Unit(dummy), Unit(a, nets_a, **options), Unit(b, nets_b, **options),
+            Unit(b, nets_b, **options), Unit(a, nets_a, **options), Unit(dummy)]
+
+
+ROWS = [
+    ("vss", [
+        [Unit("rsense"),
+         Unit("rsense", "sensep rsp1"), Unit("rsense", "sensen rsn1"),
+         Unit("rsense", "rsp2 rsp1"), Unit("rsense", "rsn2 rsn1"),
+         Unit("rsense", "rsp2 rsp3"), Unit("rsense", "rsn2 rsn3"),
+         Unit("rsense", "vs rsp3"), Unit("rsense", "vs rsn3"),
+         Unit("rsense")],
+    ]),
+    ("vss", [
+        abba("cmt_dum", "cmt", "cmt", "src_s vbn vss", "src_r vbn vss", flip=True),
+        [Unit("rdg", "src_s src_r")],
+        abba("cmp_dum", "cmp", "cmp", "cmc vs src_s", "cmr vcm src_r"),
+    ]),
+    ("vss", [
+        [Unit("rz", "o1n czp")],
+        abba("cs_dum", "cs", "cs", "outp o1n vss", "outn o1p vss"),
+        abba("sink_dum", "sink", "sink", "sp vbn vss", "sn vbn vss"),
+        abba("scas_dum", "scas", "scas", "o1p vbnc sp", "o1n vbnc sn", flip=True),
+        [Unit("rz", "o1p czn")],
+    ]),
+    ("vss", [
+        [Unit("tail", "tail vbn vss", flip=True)],
+        abba("pair_dum", "pair", "pair", "dp inp tail", "dn inn tail"),
+        [Unit("tail", "tail vbn vss", flip=True)],
+    ]),
+    ("vss", [
+        [Unit("ftail", "ftail vbn vss", flip=True)],
+        abba("gmf_dum", "gmf", "gmf", "outn inp ftail", "outp inn ftail"),
+        [Unit("ftail", "ftail vbn vss", flip=True)],
+        abba("pair_dum", "pair", "pair", "fn vbic dp", "fp vbic dn"),
+    ]),
+    ("vdd", [
+        abba("top_dum", "top", "top", "fp vbp vdd", "fn vbp vdd", flip=True),
+        abba("pcas_dum", "pcas", "pcas", "o1p vbpc fp", "o1n vbpc fn"),
+    ]),
+    ("vdd", [
+        [Unit("share_dum"),
+         Unit("share", "fp cmc vdd"), Unit("share", "fn cmc vdd"),
+         Unit("share", "cmc_source cmc vdd"), Unit("share", "cmc_source cmc vdd"),
+         Unit("share", "fn cmc vdd"), Unit("share", "fp cmc vdd"),
+         Unit("share_dum")],
+    ]),
+    ("vdd", [
+        [Unit("dcas_dum"),
+         Unit("dcas", "cmc vbpc cmc_source"), Unit("share", "cmr cmr vdd"),
+         Unit("share", "cmr cmr vdd"), Unit("dcas", "cmc vbpc cmc_source"),
+         Unit("dcas_dum")],
+    ]),
+    ("vdd", [
+        abba("load_dum", "load", "load", "outp vbp vdd", "outn vbp vdd"),
+    ]),
+]
+
+# Miller units first, then the bypass capacitor; top plate net, bottom plate net
+CAPS = {
+    "left": [("cc", 4, "outp", "czp"), ("cbyp", 1, "vs", "sensep")],
+    "right": [("cc", 4, "outn", "czn"), ("cbyp", 1, "vs", "sensen")],
+}
+
+
+def grid(value):
+    return round(value / 0.005) * 0.005
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    x0, y0, x1, y1 = (grid(v) for v in (x0, y0, x1, y1))
+    cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
+                             layer=layer[0], datatype=layer[1]))
+
+
+def boxes(cell, layer):
+    found = []
+    for polygon in cell.get_polygons(layer=layer[0], datatype=layer[1]):
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        found.append((x0, y0, x1, y1))
+    return sorted(found)
+
+
+CUTS = set()
+
+
+def via1(cell, x, y):
+    # two risers of one net can land on one spot, and overlapping cuts break the via rules
+    x, y = grid(x), grid(y)
+    if (x, y) in CUTS:
+        return
+    CUTS.add((x, y))
+    rect(cell, VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+
+
+def via2(cell, x, y):
+    x, y = grid(x), grid(y)
+    rect(cell, VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    rect(cell, MET3, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
+def via3(cell, x, y):
+    x, y = grid(x), grid(y)
+    rect(cell, VIA3, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    rect(cell, MET3, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    rect(cell, MET4, x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+
+
+# DEVICES
+class Device:
+    def __init__(self, name, layout):
+        source = gdstk.read_gds(str(DEVICES / f"{name}.gds"))
+        for cell in source.cells:
+            if cell.name not in layout.names:
+                layout.library.add(cell)
+                layout.names.add(cell.name)
+        self.cell = next(c for c in source.cells if c.name == name)
+        (self.x0, self.y0), (self.x1, self.y1) = self.cell.bounding_box()
+        self.width = self.x1 - self.x0
+        self.height = self.y1 - self.y0
+        metal1 = boxes(self.cell, MET1)
+        self.kind = "mim" if not metal1 else "res" if len(metal1) == 2 else "mos"
+        if self.kind == "mos":
+            middle = (self.y0 + self.y1) / 2
+            self.strips = [b for b in metal1 if b[3] - b[1] > 1.0]
+            pads = [b for b in metal1 if b[3] - b[1] <= 1.0]
+            self.pads = sorted(b for b in pads if b[1] > middle)
+        elif self.kind == "res":
+            self.heads = sorted(metal1, key=lambda b: b[1])
+        else:
+            plates = boxes(self.cell, MET4)
+            self.plate = max(plates, key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
+            self.strip = min(plates, key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
+
+
+class Layout:
+    def __init__(self):
+        self.library = gdstk.Library("hush_core")
+        self.names = {"hush_core"}
+        self.top = gdstk.Cell("hush_core")
+        self.library.add(self.top)
+        self.devices = {}
+        self.risers = []      # net, x, y where it starts, +1 up or -1 down, row
+        self.tracks = {}      # channel -> list of (net, group)
+        self.taps = []        # row, net, y, x0, x1
+
+    def device(self, name):
+        if name not in self.devices:
+            self.devices[name] = Device(name, self)
+        return self.devices[name]
+
+
+def place_rows(layout):
+    placed = []
+    for index, (bulk, groups) in enumerate(ROWS):
+        items = []
+        x = 0.0
+        for group in groups:
+            for unit in group:
+                device = layout.device(unit.device)
+                items.append((unit, device, x))
+                x += device.width + (RES_GAP if device.kind == "res" else UNIT_GAP)
+            x += GROUP_GAP - UNIT_GAP
+        width = x - GROUP_GAP
+        items = [(unit, device, grid(x - width / 2)) for unit, device, x in items]
+        height = max(device.height for _, device, _ in items)
+        placed.append({"bulk": bulk, "items": items, "width": width, "height": height,
+                       "pmos": bulk == "vdd"})
+    return placed
+
+
+def terminals(unit, device, x, bulk):
+    """Terminals as (net, x, direction, part) in the unit's own y."""
+    nets = unit.nets or [bulk] * (3 if device.kind == "mos" else 2)
+    dx = x - device.x0
+    if device.kind == "res":
+        bottom, top = device.heads
+        centre = dx + (bottom[0] + bottom[2]) / 2
+        return [(nets[0], centre, -1, "bottom"), (nets[1], centre, +1, "top")]
+    drain, gate, source = nets
+    first = dx + (device.pads[0][0] + device.pads[0][2]) / 2
+    last = dx + (device.pads[-1][0] + device.pads[-1][2]) / 2
+    up, down = (source, drain) if unit.flip else (drain, source)
+    return [(gate, first, +1, "gate"), (up, last, +1, "upper"), (down, first, -1, "lower")]
+
+
+def draw_unit(layout, unit, device, x, y):
+    top = layout.top
+    dx, dy = grid(x - device.x0), grid(y - device.y0)
+    top.add(gdstk.Reference(device.cell, (dx, dy)))
+    starts = {}
+    if device.kind == "res":
+        for part, head in zip(("bottom", "top"), device.heads):
+            cx, cy = dx + (head[0] + head[2]) / 2, dy + (head[1] + head[3]) / 2
+            via1(top, cx, cy)
+            starts[part] = cy
+        return starts
+
+    # gate bar over the top contacts
+    pad0, pad1 = device.pads[0], device.pads[-1]
+    bar = (dx + pad0[0], dy + pad0[1], dx + pad1[2], dy + pad0[1] + 0.33)
+    rect(top, MET1, *bar)
+    via1(top, dx + (pad0[0] + pad0[2]) / 2, (bar[1] + bar[3]) / 2)
+    starts["gate"] = (bar[1] + bar[3]) / 2
+
+    # source and drain buses
+    strips = [(dx + s[0], dy + s[1], dx + s[2], dy + s[3]) for s in device.strips]
+    low, high = strips[0][1], strips[0][3]
+    bus_y = {"upper": grid(low + 0.65 * (high - low)), "lower": grid(low + 0.35 * (high - low))}
+    odd = "upper" if not unit.flip else "lower"      # drains
+    even = "lower" if not unit.flip else "upper"     # sources
+    for part, y_bus in bus_y.items():
+        rect(top, MET2, strips[0][0] - 0.1, y_bus - WIRE / 2, strips[-1][2] + 0.1, y_bus + WIRE / 2)
+        starts[part] = y_bus
+    for k, strip in enumerate(strips):
+        part = odd if k % 2 else even
+        cx = (strip[0] + strip[2]) / 2
+        rect(top, MET1, cx - 0.145, bus_y[part] - 0.175, cx + 0.145, bus_y[part] + 0.175)
+        via1(top, cx, bus_y[part])
+    return starts
+
+
+def build():
+    layout = Layout()
+    top = layout.top
+    rows = place_rows(layout)
+
+    # TERMINALS AND CHANNELS
+    # Channel c lies under row c. Its lower tracks take what rises from row c-1, its upper
+    # tracks what drops from row c, so risers from the two rows never overlap.
+    channels = [{"lower": [], "upper": []} for _ in range(len(rows) + 1)]
+    for r, row in enumerate(rows):
+        row["terminals"] = []
+        for unit, device, x in row["items"]:
+            for net, tx, direction, part in terminals(unit, device, x, row["bulk"]):
+                row["terminals"].append((net, tx, direction, part, unit, device, x))
+                if net == row["bulk"]:
+                    continue
+                channel = channels[r + 1]["lower"] if direction > 0 else channels[r]["upper"]
+                if net not in channel:
+                    channel.append(net)
+
+    # ROW AND CHANNEL HEIGHTS
+    y = 0.0
+    for r, row in enumerate(rows):
+        count = len(channels[r]["lower"]) + len(channels[r]["upper"])
+        height = 0.9 + max(count - 1, 0) * PITCH
+        if r > 0 and rows[r - 1]["bulk"] != row["bulk"]:
+            height = max(height, 3.0)
+        channels[r]["y"] = y
+        y += height
+        y = grid(y)
+        row["y"] = y
+        row["device_y"] = y + TAP_W + TAP_GAP
+        y = row["device_y"] + row["height"] + TAP_GAP + TAP_W
+        row["top"] = y
+    count = len(channels[-1]["lower"])
+    channels[-1]["y"] = y
+    y_end = y + 0.9 + max(count - 1, 0) * PITCH
+
+    tracks = {}    # (net, where) -> y
+    for c, channel in enumerate(channels):
+        for i, net in enumerate(channel["lower"] + channel["upper"]):
+            group = "lower" if i < len(channel["lower"]) else "upper"
+            tracks[(net, c, group)] = channel["y"] + 0.45 + i * PITCH
+
+    # DEVICES AND RISERS
+    half = grid(max(row["width"] for row in rows) / 2)
+    wires = {}     # track key -> [x...]
+    for r, row in enumerate(rows):
+        starts = {}
+        for unit, device, x in row["items"]:
+            if id(unit) not in starts:
+                starts[id(unit)] = draw_unit(layout, unit, device, x, row["device_y"])
+        for net, tx, direction, part, unit, device, x in row["terminals"]:
+            y0 = starts[id(unit)][part]
+            if net == row["bulk"]:
+                key = (net, r, "tap top" if direction > 0 else "tap bottom")
+                y1 = row["top"] - TAP_W / 2 if direction > 0 else row["y"] + TAP_W / 2
+            elif direction > 0:
+                key = (net, r + 1, "lower")
+                y1 = tracks[key]
+            else:
+                key = (net, r, "upper")
+                y1 = tracks[key]
+            wires.setdefault(key, []).append(tx)
+            rect(top, MET2, tx - WIRE / 2, y0 - direction * 0.15, tx + WIRE / 2, y1 + direction * 0.15)
+            via1(top, tx, y1)
+
+    # TAP STRIPS
+    for r, row in enumerate(rows):
+        x0, x1 = grid(-row["width"] / 2 - 0.5), grid(row["width"] / 2 + 0.5)
+        for where, y0 in (("tap bottom", row["y"]), ("tap top", row["top"] - TAP_W)):
+            tap_strip(top, x0, y0, x1, row["pmos"])
+            tracks[(row["bulk"], r, where)] = y0 + TAP_W / 2
+            wires.setdefault((row["bulk"], r, where), []).extend([x0, x1])
+    pmos = [row for row in rows if row["pmos"]]
+    wide = max(row["width"] for row in pmos) / 2 + 1.0
+    rect(top, NWELL, -wide, pmos[0]["y"] - 0.6, wide, pmos[-1]["top"] + 0.6)
+
+    # SPINES
+    sides = {}
+    for (net, c, group), xs in wires.items():
+        sides.setdefault(net, []).extend(xs)
+    keys_by_net = {}
+    for key in tracks:
+        keys_by_net.setdefault(key[0], []).append(key)
+    cap_sides = {}
+    for side, groups in CAPS.items():
+        for _, _, top_net, bottom_net in groups:
+            cap_sides.setdefault(top_net, set()).add(side)
+            cap_sides.setdefault(bottom_net, set()).add(side)
+    spines = {}    # (net, side) -> x
+    count = {"left": 0, "right": 0}
+    fixed = {"vss": "left", "vdd": "right"}
+    for net in sorted(keys_by_net, key=lambda n: (n not in PORTS, n)):
+        wanted = set(cap_sides.get(net, ()))
+        if len(keys_by_net[net]) > 1 and not wanted:
+            xs = sides[net]
+            wanted = {fixed.get(net, "left" if sum(xs) / len(xs) <= 0 else "right")}
+        for side in sorted(wanted):
+            sign = -1 if side == "left" else 1
+            spines[(net, side)] = sign * (half + 2.0 + count[side] * PITCH)
+            count[side] += 1
+
+    # TRACKS
+    spans = {}
+    for key, y_track in tracks.items():
+        net = key[0]
+        xs = list(wires.get(key, []))
+        for side in ("left", "right"):
+            if (net, side) in spines:
+                xs.append(spines[(net, side)])
+                via1(top, spines[(net, side)], y_track)
+                spans.setdefault((net, side), []).append(y_track)
+        width = TAP_W if key[2].startswith("tap") else WIRE
+        rect(top, MET1, min(xs) - 0.3, y_track - width / 2, max(xs) + 0.3, y_track + width / 2)
+
+    # CAPACITORS
+    edge = half + 2.0 + max(count.values()) * PITCH + 2.0
+    for side, groups in CAPS.items():
+        y_cap = 3.0
+        for name, units, top_net, bottom_net in groups:
+            device = layout.device(name)
+            x0 = -edge - device.width - 1.5 if side == "left" else edge + 1.5
+            dx = grid(x0 - device.x0)
+            wire_top, wire_bottom = y_cap - 1.5, y_cap - 2.5
+            plate, strip = device.plate, device.strip
+            bar_x = x0 - 0.9
+            for k in range(units):
+                dy = grid(y_cap - device.y0)
+                top.add(gdstk.Reference(device.cell, (dx, dy)))
+                centre = dy + (plate[1] + plate[3]) / 2
+                rect(top, MET4, bar_x - 0.3, centre - 1.0, dx + plate[0] + 1.0, centre + 1.0)
+                last_top, last_strip = centre + 1.0, dy + strip[3]
+                y_cap += device.height + 1.5
+            rect(top, MET4, bar_x - 0.3, wire_top - 0.3, bar_x + 0.3, last_top)
+            rect(top, MET4, dx + strip[0], wire_bottom - 0.3, dx + strip[2], last_strip)
+            strip_x = dx + (strip[0] + strip[2]) / 2
+            for net, x_from, y_wire in ((top_net, bar_x, wire_top), (bottom_net, strip_x, wire_bottom)):
+                x_to = spines[(net, side)]
+                via3(top, x_from, y_wire)
+                rect(top, MET3, x_from, y_wire - 0.2, x_to, y_wire + 0.2)
+                via2(top, x_to, y_wire)
+                spans.setdefault((net, side), []).append(y_wire)
+            y_cap += 4.0
+
+    for (net, side), ys in spans.items():
+        x = spines[(net, side)]
+        rect(top, MET2, x - WIRE / 2, min(ys) - 0.25, x + WIRE / 2, max(ys) + 0.25)
+
+    # PORT LABELS
+    for net in PORTS:
+        key = next(k for k in tracks if k[0] == net)
+        xs = wires.get(key) or [spines.get((net, "left"), spines.get((net, "right")))]
+        x, y_track = sum(xs) / len(xs), tracks[key]
+        rect(top, PIN[MET1], x - 0.15, y_track - 0.15, x + 0.15, y_track + 0.15)
+        top.add(gdstk.Label(net, (x, y_track), layer=LABEL[MET1][0], texttype=LABEL[MET1][1]))
+
+    return layout
+
+
+def tap_strip(cell, x0, y0, x1, nwell):
+    y1 = y0 + TAP_W
+    rect(cell, TAP, x0, y0, x1, y1)
+    rect(cell, NSDM if nwell else PSDM, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    rect(cell, LI, x0, y0, x1, y1)
+    rect(cell, MET1, x0, y0, x1, y1)
+    x = x0 + 0.12
+    while x + 0.17 <= x1 - 0.12:
+        rect(cell, LICON, x, y0 + 0.12, x + 0.17, y0 + 0.29)
+        x += 0.34
+    x = x0 + 0.12
+    while x + 0.17 <= x1 - 0.12:
+        rect(cell, MCON, x, y0 + 0.12, x + 0.17, y0 + 0.29)
+        x += 0.36
+
+
+def schematic():
+    cells = ["hush_ota1", "hush_ota2", "hush_cmfb", "hush_core"]
+    text = "* hush_core with its children, written by layout/hush_core.py for LVS\n"
+    for cell in cells:
+        text += "\n" + pathlib.Path(f"cells/{cell}.spice").read_text()
+    (OUT / "hush_core.spice").write_text(text)
+
+
+if __name__ == "__main__":
+    OUT.mkdir(parents=True, exist_ok=True)
+    layout = build()
+    layout.library.write_gds(str(OUT / "hush_core.gds"))
+    schematic()
+    (x0, y0), (x1, y1) = layout.top.bounding_box()
+    print(f"hush_core {x1 - x0:.1f} x {y1 - y0:.1f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
