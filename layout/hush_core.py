@@ -67,25 +67,22 @@ ROWS = [
     ]),
     ("vss", [
         abba("cmt_dum", "cmt", "cmt", "src_s vbn vss", "src_r vbn vss", flip=True),
-        [Unit("rdg", "src_s src_r")],
         abba("cmp_dum", "cmp", "cmp", "cmc vs src_s", "cmr vcm src_r"),
+        [Unit("rdg", "src_s src_r")],
     ]),
     ("vss", [
-        [Unit("rz", "o1n czp")],
+        [Unit("rz", "o1n czp"), Unit("rz", "o1p czn")],
         abba("cs_dum", "cs", "cs", "outp o1n vss", "outn o1p vss"),
         abba("sink_dum", "sink", "sink", "sp vbn vss", "sn vbn vss"),
         abba("scas_dum", "scas", "scas", "o1p vbnc sp", "o1n vbnc sn", flip=True),
-        [Unit("rz", "o1p czn")],
     ]),
     ("vss", [
-        [Unit("tail", "tail vbn vss", flip=True)],
+        mos("tail", 2, "tail vbn vss", flip=True),
         abba("pair_dum", "pair", "pair", "dp inp tail", "dn inn tail"),
-        [Unit("tail", "tail vbn vss", flip=True)],
     ]),
     ("vss", [
-        [Unit("ftail", "ftail vbn vss", flip=True)],
+        mos("ftail", 2, "ftail vbn vss", flip=True),
         abba("gmf_dum", "gmf", "gmf", "outn inp ftail", "outp inn ftail"),
-        [Unit("ftail", "ftail vbn vss", flip=True)],
         abba("pair_dum", "pair", "pair", "fn vbic dp", "fp vbic dn"),
     ]),
     ("vdd", [
@@ -204,71 +201,105 @@ class Layout:
         return self.devices[name]
 
 
+class Placement:
+    """One unit in its row; units right of the axis are mirrored."""
+
+    def __init__(self, unit, device, x, mirrored):
+        self.unit, self.device, self.x, self.mirrored = unit, device, grid(x), mirrored
+
+    def at(self, u):
+        if self.mirrored:
+            return self.x + self.device.x1 - u
+        return self.x - self.device.x0 + u
+
+    def span(self, u0, u1):
+        return sorted((self.at(u0), self.at(u1)))
+
+
 def place_rows(layout):
+    # Groups are listed from the outside in. Each is split about the core's axis, so every
+    # row mirrors about x = 0 and an ABBA group keeps its common centroid when it is nested.
     placed = []
-    for index, (bulk, groups) in enumerate(ROWS):
-        items = []
-        x = 0.0
-        for group in groups:
-            for unit in group:
-                device = layout.device(unit.device)
-                items.append((unit, device, x))
-                x += device.width + (RES_GAP if device.kind == "res" else UNIT_GAP)
-            x += GROUP_GAP - UNIT_GAP
-        width = x - GROUP_GAP
-        items = [(unit, device, grid(x - width / 2)) for unit, device, x in items]
-        height = max(device.height for _, device, _ in items)
+    for bulk, groups in ROWS:
+        left, right, centre = [], [], []
+        for index, group in enumerate(groups):
+            half = len(group) // 2
+            left += [(unit, index) for unit in group[:half]]
+            if len(group) % 2:
+                centre = [(group[half], index)]
+            right = [(unit, index) for unit in group[len(group) - half:]] + right
+        order = left + centre + right
+        items, x, previous = [], 0.0, None
+        for k, (unit, index) in enumerate(order):
+            device = layout.device(unit.device)
+            if previous is not None:
+                x += GROUP_GAP if index != previous else RES_GAP if device.kind == "res" else UNIT_GAP
+            items.append((unit, device, x, k >= len(left) + len(centre)))
+            x += device.width
+            previous = index
+        width = x
+        items = [Placement(unit, device, x - width / 2, mirrored) for unit, device, x, mirrored in items]
+        height = max(item.device.height for item in items)
         placed.append({"bulk": bulk, "items": items, "width": width, "height": height,
                        "pmos": bulk == "vdd"})
     return placed
 
 
-def terminals(unit, device, x, bulk):
-    """Terminals as (net, x, direction, part) in the unit's own y."""
+def centre(box):
+    return (box[0] + box[2]) / 2
+
+
+def terminals(item, bulk):
+    """Terminals as (net, x, direction, part)."""
+    unit, device = item.unit, item.device
     nets = unit.nets or [bulk] * (3 if device.kind == "mos" else 2)
-    dx = x - device.x0
     if device.kind == "res":
-        bottom, top = device.heads
-        centre = dx + (bottom[0] + bottom[2]) / 2
-        return [(nets[0], centre, -1, "bottom"), (nets[1], centre, +1, "top")]
+        x = item.at(centre(device.heads[0]))
+        return [(nets[0], x, -1, "bottom"), (nets[1], x, +1, "top")]
     drain, gate, source = nets
-    first = dx + (device.pads[0][0] + device.pads[0][2]) / 2
-    last = dx + (device.pads[-1][0] + device.pads[-1][2]) / 2
+    first = item.at(centre(device.pads[0]))
+    last = item.at(centre(device.pads[-1]))
     up, down = (source, drain) if unit.flip else (drain, source)
     return [(gate, first, +1, "gate"), (up, last, +1, "upper"), (down, first, -1, "lower")]
 
 
-def draw_unit(layout, unit, device, x, y):
-    top = layout.top
-    dx, dy = grid(x - device.x0), grid(y - device.y0)
-    top.add(gdstk.Reference(device.cell, (dx, dy)))
+def draw_unit(layout, item, y):
+    top, unit, device = layout.top, item.unit, item.device
+    dy = grid(y - device.y0)
+    if item.mirrored:
+        top.add(gdstk.Reference(device.cell, (item.at(0), dy), rotation=3.141592653589793, x_reflection=True))
+    else:
+        top.add(gdstk.Reference(device.cell, (item.at(0), dy)))
     starts = {}
     if device.kind == "res":
         for part, head in zip(("bottom", "top"), device.heads):
-            cx, cy = dx + (head[0] + head[2]) / 2, dy + (head[1] + head[3]) / 2
-            via1(top, cx, cy)
+            cy = dy + (head[1] + head[3]) / 2
+            via1(top, item.at(centre(head)), cy)
             starts[part] = cy
         return starts
 
     # gate bar over the top contacts
     pad0, pad1 = device.pads[0], device.pads[-1]
-    bar = (dx + pad0[0], dy + pad0[1], dx + pad1[2], dy + pad0[1] + 0.33)
-    rect(top, MET1, *bar)
-    via1(top, dx + (pad0[0] + pad0[2]) / 2, (bar[1] + bar[3]) / 2)
-    starts["gate"] = (bar[1] + bar[3]) / 2
+    y_bar = dy + pad0[1]
+    x0, x1 = item.span(pad0[0], pad1[2])
+    rect(top, MET1, x0, y_bar, x1, y_bar + 0.33)
+    via1(top, item.at(centre(pad0)), y_bar + 0.165)
+    starts["gate"] = y_bar + 0.165
 
     # source and drain buses
-    strips = [(dx + s[0], dy + s[1], dx + s[2], dy + s[3]) for s in device.strips]
-    low, high = strips[0][1], strips[0][3]
+    strips = [(*item.span(s[0], s[2]), dy + s[1], dy + s[3]) for s in device.strips]
+    low, high = strips[0][2], strips[0][3]
     bus_y = {"upper": grid(low + 0.65 * (high - low)), "lower": grid(low + 0.35 * (high - low))}
     odd = "upper" if not unit.flip else "lower"      # drains
     even = "lower" if not unit.flip else "upper"     # sources
+    x_min = min(strip[0] for strip in strips)
+    x_max = max(strip[1] for strip in strips)
     for part, y_bus in bus_y.items():
-        rect(top, MET2, strips[0][0] - 0.1, y_bus - WIRE / 2, strips[-1][2] + 0.1, y_bus + WIRE / 2)
+        rect(top, MET2, x_min - 0.1, y_bus - WIRE / 2, x_max + 0.1, y_bus + WIRE / 2)
         starts[part] = y_bus
     for k, strip in enumerate(strips):
         part = odd if k % 2 else even
-        cx = (strip[0] + strip[2]) / 2
+        cx = (strip[0] + strip[1]) / 2
         rect(top, MET1, cx - 0.145, bus_y[part] - 0.175, cx + 0.145, bus_y[part] + 0.175)
         via1(top, cx, bus_y[part])
     return starts
@@ -285,9 +316,9 @@ def build():
     channels = [{"lower": [], "upper": []} for _ in range(len(rows) + 1)]
     for r, row in enumerate(rows):
         row["terminals"] = []
-        for unit, device, x in row["items"]:
-            for net, tx, direction, part in terminals(unit, device, x, row["bulk"]):
-                row["terminals"].append((net, tx, direction, part, unit, device, x))
+        for item in row["items"]:
+            for net, tx, direction, part in terminals(item, row["bulk"]):
+                row["terminals"].append((net, tx, direction, part, item))
                 if net == row["bulk"]:
                     continue
                 channel = channels[r + 1]["lower"] if direction > 0 else channels[r]["upper"]
@@ -322,12 +353,9 @@ def build():
     half = grid(max(row["width"] for row in rows) / 2)
     wires = {}     # track key -> [x...]
     for r, row in enumerate(rows):
-        starts = {}
-        for unit, device, x in row["items"]:
-            if id(unit) not in starts:
-                starts[id(unit)] = draw_unit(layout, unit, device, x, row["device_y"])
-        for net, tx, direction, part, unit, device, x in row["terminals"]:
-            y0 = starts[id(unit)][part]
+        starts = {id(item): draw_unit(layout, item, row["device_y"]) for item in row["items"]}
+        for net, tx, direction, part, item in row["terminals"]:
+            y0 = starts[id(item)][part]
             if net == row["bulk"]:
                 key = (net, r, "tap top" if direction > 0 else "tap bottom")
                 y1 = row["top"] - TAP_W / 2 if direction > 0 else row["y"] + TAP_W / 2
@@ -391,27 +419,31 @@ def build():
         rect(top, MET1, min(xs) - 0.3, y_track - width / 2, max(xs) + 0.3, y_track + width / 2)
 
     # CAPACITORS
+    # The columns mirror each other: top-plate bar outside, bottom-plate strip toward the spines
     edge = half + 2.0 + max(count.values()) * PITCH + 2.0
     for side, groups in CAPS.items():
         y_cap = 3.0
         for name, units, top_net, bottom_net in groups:
             device = layout.device(name)
             x0 = -edge - device.width - 1.5 if side == "left" else edge + 1.5
-            dx = grid(x0 - device.x0)
-            wire_top, wire_bottom = y_cap - 1.5, y_cap - 2.5
+            item = Placement(Unit(name), device, x0, side == "right")
             plate, strip = device.plate, device.strip
-            bar_x = x0 - 0.9
+            bar_x = item.at(device.x0 - 0.9)
+            wire_top, wire_bottom = y_cap - 1.5, y_cap - 2.5
             for k in range(units):
                 dy = grid(y_cap - device.y0)
-                top.add(gdstk.Reference(device.cell, (dx, dy)))
-                centre = dy + (plate[1] + plate[3]) / 2
-                rect(top, MET4, bar_x - 0.3, centre - 1.0, dx + plate[0] + 1.0, centre + 1.0)
-                last_top, last_strip = centre + 1.0, dy + strip[3]
+                if item.mirrored:
+                    top.add(gdstk.Reference(device.cell, (item.at(0), dy), rotation=3.141592653589793, x_reflection=True))
+                else:
+                    top.add(gdstk.Reference(device.cell, (item.at(0), dy)))
+                middle = dy + (plate[1] + plate[3]) / 2
+                rect(top, MET4, bar_x, middle - 1.0, item.at(plate[0] + 1.0), middle + 1.0)
+                last_top, last_strip = middle + 1.0, dy + strip[3]
                 y_cap += device.height + 1.5
             rect(top, MET4, bar_x - 0.3, wire_top - 0.3, bar_x + 0.3, last_top)
-            rect(top, MET4, dx + strip[0], wire_bottom - 0.3, dx + strip[2], last_strip)
-            strip_x = dx + (strip[0] + strip[2]) / 2
-            for net, x_from, y_wire in ((top_net, bar_x, wire_top), (bottom_net, strip_x, wire_bottom)):
+            strip_x0, strip_x1 = item.span(strip[0], strip[2])
+            rect(top, MET4, strip_x0, wire_bottom - 0.3, strip_x1, last_strip)
+            for net, x_from, y_wire in ((top_net, bar_x, wire_top), (bottom_net, (strip_x0 + strip_x1) / 2, wire_bottom)):
                 x_to = spines[(net, side)]
                 via3(top, x_from, y_wire)
                 rect(top, MET3, x_from, y_wire - 0.2, x_to, y_wire + 0.2)
