@@ -1,5 +1,4 @@
 import pathlib
-import sys
 
 import gdstk
 
@@ -23,6 +22,11 @@ VIA3 = (70, 44)
 MET4 = (71, 20)
 LABEL = {MET1: (68, 5)}
 PIN = {MET1: (68, 16)}
+
+# P half -> N half
+HALVES = {"inp": "inn", "outp": "outn", "sensep": "sensen", "o1p": "o1n", "czp": "czn",
+          "dp": "dn", "fp": "fn", "sp": "sn", "rsp1": "rsn1", "rsp2": "rsn2", "rsp3": "rsn3",
+          "src_s": "src_r", "cmc": "cmr"}
 
 PORTS = "inp inn outp outn sensep sensen o1p o1n vcm vbn vbnc vbic vbp vbpc vdd vss".split()
 
@@ -191,9 +195,6 @@ class Layout:
         self.top = gdstk.Cell("hush_core")
         self.library.add(self.top)
         self.devices = {}
-        self.risers = []      # net, x, y where it starts, +1 up or -1 down, row
-        self.tracks = {}      # channel -> list of (net, group)
-        self.taps = []        # row, net, y, x0, x1
 
     def device(self, name):
         if name not in self.devices:
@@ -339,9 +340,7 @@ def build():
         row["device_y"] = y + TAP_W + TAP_GAP
         y = row["device_y"] + row["height"] + TAP_GAP + TAP_W
         row["top"] = y
-    count = len(channels[-1]["lower"])
     channels[-1]["y"] = y
-    y_end = y + 0.9 + max(count - 1, 0) * PITCH
 
     tracks = {}    # (net, where) -> y
     for c, channel in enumerate(channels):
@@ -381,9 +380,8 @@ def build():
     rect(top, NWELL, -wide, pmos[0]["y"] - 0.6, wide, pmos[-1]["top"] + 0.6)
 
     # SPINES
-    sides = {}
-    for (net, c, group), xs in wires.items():
-        sides.setdefault(net, []).extend(xs)
+    # A net whose tracks lie in more than one channel, or which meets a capacitor, gets a
+    # spine. The P half's nets go left and their N partners right at the same distance.
     keys_by_net = {}
     for key in tracks:
         keys_by_net.setdefault(key[0], []).append(key)
@@ -392,18 +390,29 @@ def build():
         for _, _, top_net, bottom_net in groups:
             cap_sides.setdefault(top_net, set()).add(side)
             cap_sides.setdefault(bottom_net, set()).add(side)
+    wanted = {}
+    for net, keys in keys_by_net.items():
+        if net in cap_sides:
+            wanted[net] = cap_sides[net]
+        elif len(keys) > 1:
+            wanted[net] = {"left" if net in HALVES else "right" if net in HALVES.values() else None}
     spines = {}    # (net, side) -> x
     count = {"left": 0, "right": 0}
-    fixed = {"vss": "left", "vdd": "right"}
-    for net in sorted(keys_by_net, key=lambda n: (n not in PORTS, n)):
-        wanted = set(cap_sides.get(net, ()))
-        if len(keys_by_net[net]) > 1 and not wanted:
-            xs = sides[net]
-            wanted = {fixed.get(net, "left" if sum(xs) / len(xs) <= 0 else "right")}
-        for side in sorted(wanted):
-            sign = -1 if side == "left" else 1
-            spines[(net, side)] = sign * (half + 2.0 + count[side] * PITCH)
-            count[side] += 1
+
+    def spine(net, side):
+        sign = -1 if side == "left" else 1
+        spines[(net, side)] = sign * (half + 2.0 + count[side] * PITCH)
+        count[side] += 1
+
+    for net_p, net_n in HALVES.items():
+        level = max(count.values())
+        count = {"left": level, "right": level}
+        for net in (net_p, net_n):
+            for side in sorted(wanted.pop(net, ())):
+                spine(net, side)
+    for net in sorted(wanted):
+        for side in sorted(wanted[net]):
+            spine(net, side or min(count, key=count.get))
 
     # TRACKS
     spans = {}
