@@ -368,15 +368,19 @@ def build():
             rect(top, MET2, tx - WIRE / 2, y0 - direction * 0.15, tx + WIRE / 2, y1 + direction * 0.15)
             via1(top, tx, y1)
 
-    # TAP STRIPS
+    # TAP RINGS
+    # Each row sits in a ring of taps to its bulk. Only the top and bottom strips carry met1,
+    # which serves as the bulk's track.
     for r, row in enumerate(rows):
-        x0, x1 = grid(-row["width"] / 2 - 0.5), grid(row["width"] / 2 + 0.5)
+        x0, x1 = grid(-row["width"] / 2 - 0.7 - TAP_W), grid(row["width"] / 2 + 0.7 + TAP_W)
         for where, y0 in (("tap bottom", row["y"]), ("tap top", row["top"] - TAP_W)):
-            tap_strip(top, x0, y0, x1, row["pmos"])
+            tap(top, x0, y0, x1, y0 + TAP_W, row["pmos"])
             tracks[(row["bulk"], r, where)] = y0 + TAP_W / 2
             wires.setdefault((row["bulk"], r, where), []).extend([x0, x1])
+        for x in (x0, x1 - TAP_W):
+            tap(top, x, row["y"] + TAP_W, x + TAP_W, row["top"] - TAP_W, row["pmos"], metal=False)
     pmos = [row for row in rows if row["pmos"]]
-    wide = max(row["width"] for row in pmos) / 2 + 1.0
+    wide = max(row["width"] for row in pmos) / 2 + 1.6
     rect(top, NWELL, -wide, pmos[0]["y"] - 0.6, wide, pmos[-1]["top"] + 0.6)
 
     # SPINES
@@ -475,20 +479,23 @@ def build():
     return layout
 
 
-def tap_strip(cell, x0, y0, x1, nwell):
-    y1 = y0 + TAP_W
+def tap(cell, x0, y0, x1, y1, nwell, metal=True):
     rect(cell, TAP, x0, y0, x1, y1)
     rect(cell, NSDM if nwell else PSDM, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
     rect(cell, LI, x0, y0, x1, y1)
-    rect(cell, MET1, x0, y0, x1, y1)
-    x = x0 + 0.12
-    while x + 0.17 <= x1 - 0.12:
-        rect(cell, LICON, x, y0 + 0.12, x + 0.17, y0 + 0.29)
-        x += 0.34
-    x = x0 + 0.12
-    while x + 0.17 <= x1 - 0.12:
-        rect(cell, MCON, x, y0 + 0.12, x + 0.17, y0 + 0.29)
-        x += 0.36
+    along = x1 - x0 > y1 - y0
+    start, end = (x0, x1) if along else (y0, y1)
+    cuts = [(LICON, 0.34)] + ([(MCON, 0.36)] if metal else [])
+    if metal:
+        rect(cell, MET1, x0, y0, x1, y1)
+    for layer, pitch in cuts:
+        u = start + 0.12
+        while u + 0.17 <= end - 0.12:
+            if along:
+                rect(cell, layer, u, y0 + 0.12, u + 0.17, y0 + 0.29)
+            else:
+                rect(cell, layer, x0 + 0.12, u, x0 + 0.29, u + 0.17)
+            u += pitch
 
 
 def schematic():
