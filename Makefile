@@ -27,7 +27,7 @@ check: test signoff
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
+signoff: setup layout
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do signoff run $$config || exit 1; done
 
 # GM/ID TABLES AND THE HEADROOM TABLE
