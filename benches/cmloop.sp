@@ -52,14 +52,6 @@ let cm_h = (v(outp_h) + v(outn_h)) / 2
 echo "op_cm_track_v = $&cm_t"
 echo "op_cm_hold_v = $&cm_h"
 
-* CMC POLE
-* the diode's gm over the gate capacitance of the diode and both shares
-let cmc_diode_gm_ms = @m.xdut_t.xcore.xcmfb.xm15s.msky130_fd_pr__pfet_01v8_lvt[gm] * 1e3
-let cmc_cap_ff = (@m.xdut_t.xcore.xcmfb.xm15s.msky130_fd_pr__pfet_01v8_lvt[cgg] + @m.xdut_t.xcore.xota1.xm4p.msky130_fd_pr__pfet_01v8_lvt[cgg] + @m.xdut_t.xcore.xota1.xm4n.msky130_fd_pr__pfet_01v8_lvt[cgg]) * 1e15
-let cmc_pole_mhz = @m.xdut_t.xcore.xcmfb.xm15s.msky130_fd_pr__pfet_01v8_lvt[gm] / (2 * pi * cmc_cap_ff * 1e-15) / 1e6
-echo "cmc_diode_gm_ms = $&cmc_diode_gm_ms"
-echo "cmc_cap_ff = $&cmc_cap_ff"
-echo "cmc_pole_mhz = $&cmc_pole_mhz"
 if abs(cm_t - 0.9) < 0.05 & abs(cm_h - 0.9) < 0.05
 
   * VOLTAGE INJECTION

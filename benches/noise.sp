@@ -46,12 +46,6 @@ if abs(cm - 0.9) < 0.05
   else
     echo "noise: the sweep's points are not at 100 kHz and 1 MHz"
   end
-
-  * LARGEST CONTRIBUTIONS AT 100 KHZ
-  * one device of each matched pair and one resistor unit of each kind, in V/rtHz at the output
-  noise v(outp, outn) vdiff lin 1 100k 100k 1
-  setplot noise3
-  print onoise.m.xdut.xcore.xota1.xm1p.msky130_fd_pr__nfet_01v8_lvt onoise.m.xdut.xcore.xota1.xm9p.msky130_fd_pr__nfet_01v8_lvt onoise.m.xdut.xcore.xota1.xm4p.msky130_fd_pr__pfet_01v8_lvt onoise.m.xdut.xcore.xota1.xm3p.msky130_fd_pr__pfet_01v8 onoise.m.xdut.xcore.xota1.xm5p.msky130_fd_pr__pfet_01v8_lvt onoise.m.xdut.xcore.xota1.xm8p.msky130_fd_pr__nfet_01v8_lvt onoise.m.xdut.xcore.xota2.xm6p.msky130_fd_pr__nfet_01v8 onoise.m.xdut.xcore.xota2.xm10p.msky130_fd_pr__pfet_01v8 onoise.m.xdut.xcore.xota2.xm11p.msky130_fd_pr__nfet_01v8_lvt onoise.m.xdut.xcore.xcmfb.xm13s.msky130_fd_pr__nfet_01v8_lvt onoise.m.xdut.xcore.xcmfb.xm15s.msky130_fd_pr__pfet_01v8_lvt onoise_r.xdut.xfb.xrinp.rbody onoise_r.xdut.xfb.xrfp1.rbody
 else
   echo "noise: the operating point is off its output common mode, so no noise is taken"
 end

@@ -30,18 +30,11 @@ xsampler outp outn capp capn vdd 0 vdd 0 hush_sampler
 
 .control
 set num_threads=1
-save all @m.xdut.xcore.xota2.xm11p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xota2.xm11p.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xota2.xm12.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xota2.xm12.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 
 * OPERATING POINT
 op
 let cm = (v(outp) + v(outn)) / 2
 echo "op_cm_v = $&cm"
-
-* GMF HEADROOM
-let gmf_pair_margin_v = @m.xdut.xcore.xota2.xm11p.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xcore.xota2.xm11p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let gmf_tail_margin_v = @m.xdut.xcore.xota2.xm12.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xcore.xota2.xm12.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-echo "gmf_pair_margin_v = $&gmf_pair_margin_v"
-echo "gmf_tail_margin_v = $&gmf_tail_margin_v"
 
 if abs(cm - 0.9) < 0.05
   ac dec 20 10 2g
