@@ -29,13 +29,13 @@ set wr_vecnames
 save v(capp) v(capn) v(voutp) v(voutn)
 tran 1n 50u 0 10n
 
-* DRIVER OUTPUT AND SAMPLING CAPACITORS
-* The row reads the driver's output ports with the switch in track as their load. The voltage
-* on the capacitors adds the switch's own distortion and is written beside it.
-let vout = v(voutp) - v(voutn)
-wrdata thd.dat vout
+* SAMPLING CAPACITORS AND DRIVER OUTPUT
+* The row reads the voltage on the sampling capacitors, which is what the converter samples
+* and holds the switch's own distortion. The driver's output ports are written beside it.
 let vcap = v(capp) - v(capn)
-wrdata thd_cap.dat vcap
+wrdata thd.dat vcap
+let vout = v(voutp) - v(voutn)
+wrdata thd_port.dat vout
 .endc
 
 .end
