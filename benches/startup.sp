@@ -36,11 +36,17 @@ xsampler voutp voutn capp capn phi phib vdd 0 hush_sampler
 
 .control
 set num_threads=1
-save v(voutp) v(voutn) v(xrefs.vcmsrc)
+save v(voutp) v(voutn) v(vdd) v(sigp) v(sign) v(xrefs.vcmsrc) v(xrefs.quiet)
 
 * A start is done when the output CM stays within 10 mV of its final value and the differential
 * output within 10 mV of zero, and counts only if that final CM is the operating point, within
 * 50 mV of vcm as every AC bench demands.
+
+* Each start is timed twice: from t = 0, the start of the VDD ramp (t_X_us, whose worst is the
+* row's t_us), and from the moment the last of VDD, vcm, the inputs and the iref rail reaches
+* its final value (t_X_ready_us). That moment is the first time point after the last one that
+* is off its final value, which the PWL corner puts exactly at the ramp's end. The second time
+* can be slightly negative where the outputs follow the last ramp into their band before it ends.
 
 * RAMP ALL TOGETHER
 tran 2n 20u 0 20n
@@ -55,6 +61,13 @@ if outside[last] = 0 & abs(cm_error_a_mv) < 50
   let t_a_us = t_a * 1e6
   echo "t_a_us = $&t_a_us"
   set settled_a = "$&t_a_us"
+  let waiting = (abs(v(vdd) - v(vdd)[last]) gt 1u) or (abs(v(xrefs.vcmsrc) - v(xrefs.vcmsrc)[last]) gt 1u) or (abs(v(xrefs.quiet) - v(xrefs.quiet)[last]) gt 1u) or (abs(v(sigp) - v(sigp)[last]) gt 1u) or (abs(v(sign) - v(sign)[last]) gt 1u)
+  let ready_a = 0
+  if vecmax(waiting) > 0
+    let ready_a = vecmin(time + 1 * (time le vecmax(time * waiting)))
+  end
+  let t_a_ready_us = (t_a - ready_a) * 1e6
+  echo "t_a_ready_us = $&t_a_ready_us"
 else
   echo "startup: start a ends off its operating point"
 end
@@ -75,6 +88,13 @@ if outside[last] = 0 & abs(cm_error_b_mv) < 50
   let t_b_us = t_b * 1e6
   echo "t_b_us = $&t_b_us"
   set settled_b = "$&t_b_us"
+  let waiting = (abs(v(vdd) - v(vdd)[last]) gt 1u) or (abs(v(xrefs.vcmsrc) - v(xrefs.vcmsrc)[last]) gt 1u) or (abs(v(xrefs.quiet) - v(xrefs.quiet)[last]) gt 1u) or (abs(v(sigp) - v(sigp)[last]) gt 1u) or (abs(v(sign) - v(sign)[last]) gt 1u)
+  let ready_b = 0
+  if vecmax(waiting) > 0
+    let ready_b = vecmin(time + 1 * (time le vecmax(time * waiting)))
+  end
+  let t_b_ready_us = (t_b - ready_b) * 1e6
+  echo "t_b_ready_us = $&t_b_ready_us"
 else
   echo "startup: start b ends off its operating point"
 end
@@ -96,6 +116,13 @@ if outside[last] = 0 & abs(cm_error_c_mv) < 50
   let t_c_us = t_c * 1e6
   echo "t_c_us = $&t_c_us"
   set settled_c = "$&t_c_us"
+  let waiting = (abs(v(vdd) - v(vdd)[last]) gt 1u) or (abs(v(xrefs.vcmsrc) - v(xrefs.vcmsrc)[last]) gt 1u) or (abs(v(xrefs.quiet) - v(xrefs.quiet)[last]) gt 1u) or (abs(v(sigp) - v(sigp)[last]) gt 1u) or (abs(v(sign) - v(sign)[last]) gt 1u)
+  let ready_c = 0
+  if vecmax(waiting) > 0
+    let ready_c = vecmin(time + 1 * (time le vecmax(time * waiting)))
+  end
+  let t_c_ready_us = (t_c - ready_c) * 1e6
+  echo "t_c_ready_us = $&t_c_ready_us"
 else
   echo "startup: start c ends off its operating point"
 end
