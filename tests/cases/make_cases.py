@@ -41,6 +41,10 @@ SAMPLE_FULLSCALE = 1.2
 SETTLE_STEP_TIME = 100e-9
 SETTLE_TAU = 10e-9
 
+# RINGING: a load step at 50 ns on a second-order loop of 20 MHz natural frequency
+RINGING_STEP_TIME = 50e-9
+RINGING_FN = 20e6
+
 
 def write(name, scale, names, columns):
     rows = np.column_stack(columns)
@@ -255,6 +259,45 @@ def settle_cases(rng):
     write("settle_never.dat", "time", ["vcap"], [time, never])
 
 
+def disturbance(since, zeta, amplitude):
+    """Damped ringing amplitude exp(-zeta wn t) sin(wd t) from the step on, zero before it."""
+    omega = 2 * np.pi * RINGING_FN
+    if zeta < 1:
+        damped = omega * np.sqrt(1 - zeta ** 2)
+        shape = np.exp(-zeta * omega * since) * np.sin(damped * since)
+    else:
+        spread = omega * np.sqrt(zeta ** 2 - 1)
+        shape = np.exp(-zeta * omega * since) * np.sinh(spread * since)
+    return amplitude * shape
+
+
+def ringing_cases(rng):
+    end = 300e-9
+    time = ragged_grid(rng, end, 0.3e-9, 1e-9)
+    time = np.unique(np.concatenate([time, [RINGING_STEP_TIME]]))
+    since = np.clip(time - RINGING_STEP_TIME, 0, None)
+    after = time > RINGING_STEP_TIME
+
+    half = 0.9 + 5e-6 * after + disturbance(since, 0.5, 2e-3)
+    write("ringing_half.dat", "time", ["cm"], [time, half])
+    third = 0.9 - 3e-6 * after + disturbance(since, 0.3, -1e-3)
+    write("ringing_third_falling.dat", "time", ["cm"], [time, third])
+    overdamped = 0.9 + disturbance(since, 1.5, 2e-3)
+    write("ringing_overdamped.dat", "time", ["cm"], [time, overdamped])
+    lasting = 0.9 + disturbance(since, 0.002, 2e-3)
+    write("ringing_unsettled.dat", "time", ["cm"], [time, lasting])
+    flat = np.full_like(time, 0.9)
+    write("ringing_flat.dat", "time", ["cm"], [time, flat])
+
+    # a reference step of the same loop, which starts a whole step off its final value
+    zeta = 0.5
+    omega = 2 * np.pi * RINGING_FN
+    damped = omega * np.sqrt(1 - zeta ** 2)
+    decay = np.exp(-zeta * omega * since)
+    response = 1 - decay * (np.cos(damped * since) + zeta / np.sqrt(1 - zeta ** 2) * np.sin(damped * since))
+    write("ringing_reference_step.dat", "time", ["cm"], [time, 0.9 + 0.01 * response])
+
+
 def garbled_cases():
     (HERE / "empty.dat").write_text("")
     families = {
@@ -310,6 +353,7 @@ def main():
     sample_cases()
     settle_cases(rng)
     garbled_cases()
+    ringing_cases(rng)
 
 
 if __name__ == "__main__":
