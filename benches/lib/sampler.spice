@@ -12,7 +12,7 @@ xpn inn phib capn vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=4 ad=4.64 as=6.
 * DUMMY SWITCHES
 * Half-size devices shorted on the capacitor side, clocked in antiphase. They take up the
 * channel charge that the gates release when they open, which would otherwise add a
-* signal-dependent error of about 2.5% to the held sample at this size.
+* signal-dependent error of 2.6% to the held sample at tt at this size.
 xdnp capp phib capp vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16
 xdpp capp phi capp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xdnn capn phib capn vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16
