@@ -65,8 +65,9 @@ if abs(cm_t - 0.9) < 0.05 & abs(cm_h - 0.9) < 0.05
   wrdata hold1.dat vx_h ix_h
 
   * CORE INPUT CAPACITANCE
-  * With the current source idle, the probe current is all that enters the core's input port,
-  * so the port admittance gives the input capacitance of both pairs on it (the input pair and gmf) without a device probe.
+  * With the current source idle, the probe current is all that enters the core's input port.
+  * Its admittance gives the input capacitance of both pairs there (input pair and gmf) with
+  * no device probe.
   let cin_track_ff = imag(ix_t / vx_t) / (2 * pi * real(frequency)) * 1e15
   meas ac core_cin_ff find cin_track_ff at=10meg
 
