@@ -2,7 +2,8 @@
 
 from pathlib import Path
 
-# one device of each matched pair; diodes cannot leave saturation and are left out
+# one device of each matched pair; diodes cannot leave saturation and are left out, but the
+# cascoded sense diode of the CMFB (xm15s under xm16s) can
 DEVICES = [
     ("xbias.xmb2c", "nfet_01v8_lvt"), ("xbias.xmb2", "nfet_01v8_lvt"), ("xbias.xmb6", "pfet_01v8"),
     ("xbias.xmb9c", "nfet_01v8_lvt"), ("xbias.xmb9", "nfet_01v8_lvt"),
@@ -14,7 +15,9 @@ DEVICES = [
     ("xcore.xota2.xm11p", "nfet_01v8_lvt"), ("xcore.xota2.xm12", "nfet_01v8_lvt"),
     ("xcore.xcmfb.xm13s", "nfet_01v8_lvt"), ("xcore.xcmfb.xm13r", "nfet_01v8_lvt"),
     ("xcore.xcmfb.xm14s", "nfet_01v8_lvt"), ("xcore.xcmfb.xm14r", "nfet_01v8_lvt"),
+    ("xcore.xcmfb.xm15s", "pfet_01v8_lvt"), ("xcore.xcmfb.xm16s", "pfet_01v8_lvt"),
 ]
+LINES = ["vbn", "vbnc", "xbias.ncas_low", "vbic", "vbp", "vbpc", "xcore.xota1.fp", "o1p"]
 
 HEAD = """libhush op: operating point of the driver, saturation margin and current of each device
 * Typed out by benches/make_op.py; edit that script, not this deck.
@@ -49,14 +52,22 @@ let cm = (v(outp) + v(outn)) / 2
 echo "op_cm_v = $&cm"
 let isup_ma = -i(vsup) * 1e3
 echo "isup_ma = $&isup_ma"
+"""
 
+TAIL_MARGIN = """
 * VDS - VDSAT AND DRAIN CURRENT
-* one device of each matched pair; diodes are left out, as they cannot leave saturation
+let worst_margin_mv = 1e6
+set worst_device = none
 """
 
 
 def deck():
     saves, lines = [], []
+    for node in LINES:
+        name = node.split(".")[-1]
+        lines += [f"let line_{name}_v = v(xdut.{node})", f'echo "line_{name}_v = $&line_{name}_v"']
+
+    lines += TAIL_MARGIN.strip("\n").splitlines()
     for path, model in DEVICES:
         device = f"@m.xdut.{path}.msky130_fd_pr__{model}"
         name = path.split(".")[-1][1:]
@@ -66,7 +77,14 @@ def deck():
             f'echo "margin_{name}_mv = $&margin_{name}_mv"',
             f"let id_{name}_ua = abs({device}[id]) * 1e6",
             f'echo "id_{name}_ua = $&id_{name}_ua"',
+            f"if margin_{name}_mv < worst_margin_mv",
+            f"  let worst_margin_mv = margin_{name}_mv",
+            f"  set worst_device = {name}",
+            "end",
         ]
+
+    # the device's name goes on a line of its own, without '=', so it is read as no figure
+    lines += ['echo "worst_margin_mv = $&worst_margin_mv"', 'echo "worst margin at $worst_device"']
     return HEAD + "save all " + " ".join(saves) + "\n" + TAIL_OP + "\n".join(lines) + "\n.endc\n\n.end\n"
 
 

@@ -22,7 +22,7 @@ xsampler outp outn capp capn vdd 0 vdd 0 hush_sampler
 
 .control
 set num_threads=1
-save all @m.xdut.xbias.xmb2c.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xbias.xmb2c.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xbias.xmb2c.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xbias.xmb2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xbias.xmb2.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xbias.xmb2.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xbias.xmb6.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xmb6.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xbias.xmb6.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmb9c.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xbias.xmb9c.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xbias.xmb9c.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xbias.xmb9.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xbias.xmb9.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xbias.xmb9.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xota1.xm0.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xota1.xm0.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xota1.xm0.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xota1.xm1p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xota1.xm1p.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xota1.xm1p.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xota1.xm2p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xota1.xm2p.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xota1.xm2p.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xota1.xm3p.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xota1.xm3p.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xota1.xm3p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xota1.xm4p.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xota1.xm4p.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xcore.xota1.xm4p.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xota1.xm5p.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xota1.xm5p.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xcore.xota1.xm5p.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xota1.xm8p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xota1.xm8p.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xota1.xm8p.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xota1.xm9p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xota1.xm9p.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xota1.xm9p.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xota2.xm6p.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xota2.xm6p.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xota2.xm6p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xota2.xm10p.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xota2.xm10p.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xota2.xm10p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xota2.xm11p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xota2.xm11p.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xota2.xm11p.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xota2.xm12.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xota2.xm12.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xota2.xm12.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xcmfb.xm13s.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xcmfb.xm13s.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xcmfb.xm13s.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xcmfb.xm13r.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xcmfb.xm13r.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xcmfb.xm13r.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xcmfb.xm14s.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xcmfb.xm14s.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xcmfb.xm14s.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xcmfb.xm14r.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xcmfb.xm14r.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xcmfb.xm14r.msky130_fd_pr__nfet_01v8_lvt[id]
+save all @m.xdut.xbias.xmb2c.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xbias.xmb2c.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xbias.xmb2c.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xbias.xmb2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xbias.xmb2.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xbias.xmb2.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xbias.xmb6.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xmb6.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xbias.xmb6.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmb9c.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xbias.xmb9c.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xbias.xmb9c.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xbias.xmb9.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xbias.xmb9.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xbias.xmb9.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xota1.xm0.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xota1.xm0.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xota1.xm0.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xota1.xm1p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xota1.xm1p.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xota1.xm1p.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xota1.xm2p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xota1.xm2p.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xota1.xm2p.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xota1.xm3p.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xota1.xm3p.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xota1.xm3p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xota1.xm4p.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xota1.xm4p.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xcore.xota1.xm4p.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xota1.xm5p.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xota1.xm5p.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xcore.xota1.xm5p.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xota1.xm8p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xota1.xm8p.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xota1.xm8p.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xota1.xm9p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xota1.xm9p.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xota1.xm9p.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xota2.xm6p.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xota2.xm6p.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xota2.xm6p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xota2.xm10p.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xota2.xm10p.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xota2.xm10p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xota2.xm11p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xota2.xm11p.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xota2.xm11p.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xota2.xm12.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xota2.xm12.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xota2.xm12.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xcmfb.xm13s.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xcmfb.xm13s.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xcmfb.xm13s.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xcmfb.xm13r.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xcmfb.xm13r.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xcmfb.xm13r.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xcmfb.xm14s.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xcmfb.xm14s.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xcmfb.xm14s.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xcmfb.xm14r.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xcmfb.xm14r.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xcmfb.xm14r.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xcmfb.xm15s.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xcmfb.xm15s.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xcore.xcmfb.xm15s.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xcmfb.xm16s.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xcmfb.xm16s.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xcore.xcmfb.xm16s.msky130_fd_pr__pfet_01v8_lvt[id]
 op
 
 * OUTPUT CM AND SUPPLY CURRENT
@@ -30,93 +30,211 @@ let cm = (v(outp) + v(outn)) / 2
 echo "op_cm_v = $&cm"
 let isup_ma = -i(vsup) * 1e3
 echo "isup_ma = $&isup_ma"
-
+let line_vbn_v = v(xdut.vbn)
+echo "line_vbn_v = $&line_vbn_v"
+let line_vbnc_v = v(xdut.vbnc)
+echo "line_vbnc_v = $&line_vbnc_v"
+let line_ncas_low_v = v(xdut.xbias.ncas_low)
+echo "line_ncas_low_v = $&line_ncas_low_v"
+let line_vbic_v = v(xdut.vbic)
+echo "line_vbic_v = $&line_vbic_v"
+let line_vbp_v = v(xdut.vbp)
+echo "line_vbp_v = $&line_vbp_v"
+let line_vbpc_v = v(xdut.vbpc)
+echo "line_vbpc_v = $&line_vbpc_v"
+let line_fp_v = v(xdut.xcore.xota1.fp)
+echo "line_fp_v = $&line_fp_v"
+let line_o1p_v = v(xdut.o1p)
+echo "line_o1p_v = $&line_o1p_v"
 * VDS - VDSAT AND DRAIN CURRENT
-* one device of each matched pair; diodes are left out, as they cannot leave saturation
+let worst_margin_mv = 1e6
+set worst_device = none
 let margin_mb2c_mv = (abs(@m.xdut.xbias.xmb2c.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xbias.xmb2c.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1e3
 echo "margin_mb2c_mv = $&margin_mb2c_mv"
 let id_mb2c_ua = abs(@m.xdut.xbias.xmb2c.msky130_fd_pr__nfet_01v8_lvt[id]) * 1e6
 echo "id_mb2c_ua = $&id_mb2c_ua"
+if margin_mb2c_mv < worst_margin_mv
+  let worst_margin_mv = margin_mb2c_mv
+  set worst_device = mb2c
+end
 let margin_mb2_mv = (abs(@m.xdut.xbias.xmb2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xbias.xmb2.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1e3
 echo "margin_mb2_mv = $&margin_mb2_mv"
 let id_mb2_ua = abs(@m.xdut.xbias.xmb2.msky130_fd_pr__nfet_01v8_lvt[id]) * 1e6
 echo "id_mb2_ua = $&id_mb2_ua"
+if margin_mb2_mv < worst_margin_mv
+  let worst_margin_mv = margin_mb2_mv
+  set worst_device = mb2
+end
 let margin_mb6_mv = (abs(@m.xdut.xbias.xmb6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xbias.xmb6.msky130_fd_pr__pfet_01v8[vdsat])) * 1e3
 echo "margin_mb6_mv = $&margin_mb6_mv"
 let id_mb6_ua = abs(@m.xdut.xbias.xmb6.msky130_fd_pr__pfet_01v8[id]) * 1e6
 echo "id_mb6_ua = $&id_mb6_ua"
+if margin_mb6_mv < worst_margin_mv
+  let worst_margin_mv = margin_mb6_mv
+  set worst_device = mb6
+end
 let margin_mb9c_mv = (abs(@m.xdut.xbias.xmb9c.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xbias.xmb9c.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1e3
 echo "margin_mb9c_mv = $&margin_mb9c_mv"
 let id_mb9c_ua = abs(@m.xdut.xbias.xmb9c.msky130_fd_pr__nfet_01v8_lvt[id]) * 1e6
 echo "id_mb9c_ua = $&id_mb9c_ua"
+if margin_mb9c_mv < worst_margin_mv
+  let worst_margin_mv = margin_mb9c_mv
+  set worst_device = mb9c
+end
 let margin_mb9_mv = (abs(@m.xdut.xbias.xmb9.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xbias.xmb9.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1e3
 echo "margin_mb9_mv = $&margin_mb9_mv"
 let id_mb9_ua = abs(@m.xdut.xbias.xmb9.msky130_fd_pr__nfet_01v8_lvt[id]) * 1e6
 echo "id_mb9_ua = $&id_mb9_ua"
+if margin_mb9_mv < worst_margin_mv
+  let worst_margin_mv = margin_mb9_mv
+  set worst_device = mb9
+end
 let margin_m0_mv = (abs(@m.xdut.xcore.xota1.xm0.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xota1.xm0.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1e3
 echo "margin_m0_mv = $&margin_m0_mv"
 let id_m0_ua = abs(@m.xdut.xcore.xota1.xm0.msky130_fd_pr__nfet_01v8_lvt[id]) * 1e6
 echo "id_m0_ua = $&id_m0_ua"
+if margin_m0_mv < worst_margin_mv
+  let worst_margin_mv = margin_m0_mv
+  set worst_device = m0
+end
 let margin_m1p_mv = (abs(@m.xdut.xcore.xota1.xm1p.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xota1.xm1p.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1e3
 echo "margin_m1p_mv = $&margin_m1p_mv"
 let id_m1p_ua = abs(@m.xdut.xcore.xota1.xm1p.msky130_fd_pr__nfet_01v8_lvt[id]) * 1e6
 echo "id_m1p_ua = $&id_m1p_ua"
+if margin_m1p_mv < worst_margin_mv
+  let worst_margin_mv = margin_m1p_mv
+  set worst_device = m1p
+end
 let margin_m2p_mv = (abs(@m.xdut.xcore.xota1.xm2p.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xota1.xm2p.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1e3
 echo "margin_m2p_mv = $&margin_m2p_mv"
 let id_m2p_ua = abs(@m.xdut.xcore.xota1.xm2p.msky130_fd_pr__nfet_01v8_lvt[id]) * 1e6
 echo "id_m2p_ua = $&id_m2p_ua"
+if margin_m2p_mv < worst_margin_mv
+  let worst_margin_mv = margin_m2p_mv
+  set worst_device = m2p
+end
 let margin_m3p_mv = (abs(@m.xdut.xcore.xota1.xm3p.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xota1.xm3p.msky130_fd_pr__pfet_01v8[vdsat])) * 1e3
 echo "margin_m3p_mv = $&margin_m3p_mv"
 let id_m3p_ua = abs(@m.xdut.xcore.xota1.xm3p.msky130_fd_pr__pfet_01v8[id]) * 1e6
 echo "id_m3p_ua = $&id_m3p_ua"
+if margin_m3p_mv < worst_margin_mv
+  let worst_margin_mv = margin_m3p_mv
+  set worst_device = m3p
+end
 let margin_m4p_mv = (abs(@m.xdut.xcore.xota1.xm4p.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xota1.xm4p.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1e3
 echo "margin_m4p_mv = $&margin_m4p_mv"
 let id_m4p_ua = abs(@m.xdut.xcore.xota1.xm4p.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e6
 echo "id_m4p_ua = $&id_m4p_ua"
+if margin_m4p_mv < worst_margin_mv
+  let worst_margin_mv = margin_m4p_mv
+  set worst_device = m4p
+end
 let margin_m5p_mv = (abs(@m.xdut.xcore.xota1.xm5p.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xota1.xm5p.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1e3
 echo "margin_m5p_mv = $&margin_m5p_mv"
 let id_m5p_ua = abs(@m.xdut.xcore.xota1.xm5p.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e6
 echo "id_m5p_ua = $&id_m5p_ua"
+if margin_m5p_mv < worst_margin_mv
+  let worst_margin_mv = margin_m5p_mv
+  set worst_device = m5p
+end
 let margin_m8p_mv = (abs(@m.xdut.xcore.xota1.xm8p.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xota1.xm8p.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1e3
 echo "margin_m8p_mv = $&margin_m8p_mv"
 let id_m8p_ua = abs(@m.xdut.xcore.xota1.xm8p.msky130_fd_pr__nfet_01v8_lvt[id]) * 1e6
 echo "id_m8p_ua = $&id_m8p_ua"
+if margin_m8p_mv < worst_margin_mv
+  let worst_margin_mv = margin_m8p_mv
+  set worst_device = m8p
+end
 let margin_m9p_mv = (abs(@m.xdut.xcore.xota1.xm9p.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xota1.xm9p.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1e3
 echo "margin_m9p_mv = $&margin_m9p_mv"
 let id_m9p_ua = abs(@m.xdut.xcore.xota1.xm9p.msky130_fd_pr__nfet_01v8_lvt[id]) * 1e6
 echo "id_m9p_ua = $&id_m9p_ua"
+if margin_m9p_mv < worst_margin_mv
+  let worst_margin_mv = margin_m9p_mv
+  set worst_device = m9p
+end
 let margin_m6p_mv = (abs(@m.xdut.xcore.xota2.xm6p.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xota2.xm6p.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
 echo "margin_m6p_mv = $&margin_m6p_mv"
 let id_m6p_ua = abs(@m.xdut.xcore.xota2.xm6p.msky130_fd_pr__nfet_01v8[id]) * 1e6
 echo "id_m6p_ua = $&id_m6p_ua"
+if margin_m6p_mv < worst_margin_mv
+  let worst_margin_mv = margin_m6p_mv
+  set worst_device = m6p
+end
 let margin_m10p_mv = (abs(@m.xdut.xcore.xota2.xm10p.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xota2.xm10p.msky130_fd_pr__pfet_01v8[vdsat])) * 1e3
 echo "margin_m10p_mv = $&margin_m10p_mv"
 let id_m10p_ua = abs(@m.xdut.xcore.xota2.xm10p.msky130_fd_pr__pfet_01v8[id]) * 1e6
 echo "id_m10p_ua = $&id_m10p_ua"
+if margin_m10p_mv < worst_margin_mv
+  let worst_margin_mv = margin_m10p_mv
+  set worst_device = m10p
+end
 let margin_m11p_mv = (abs(@m.xdut.xcore.xota2.xm11p.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xota2.xm11p.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1e3
 echo "margin_m11p_mv = $&margin_m11p_mv"
 let id_m11p_ua = abs(@m.xdut.xcore.xota2.xm11p.msky130_fd_pr__nfet_01v8_lvt[id]) * 1e6
 echo "id_m11p_ua = $&id_m11p_ua"
+if margin_m11p_mv < worst_margin_mv
+  let worst_margin_mv = margin_m11p_mv
+  set worst_device = m11p
+end
 let margin_m12_mv = (abs(@m.xdut.xcore.xota2.xm12.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xota2.xm12.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1e3
 echo "margin_m12_mv = $&margin_m12_mv"
 let id_m12_ua = abs(@m.xdut.xcore.xota2.xm12.msky130_fd_pr__nfet_01v8_lvt[id]) * 1e6
 echo "id_m12_ua = $&id_m12_ua"
+if margin_m12_mv < worst_margin_mv
+  let worst_margin_mv = margin_m12_mv
+  set worst_device = m12
+end
 let margin_m13s_mv = (abs(@m.xdut.xcore.xcmfb.xm13s.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xcmfb.xm13s.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1e3
 echo "margin_m13s_mv = $&margin_m13s_mv"
 let id_m13s_ua = abs(@m.xdut.xcore.xcmfb.xm13s.msky130_fd_pr__nfet_01v8_lvt[id]) * 1e6
 echo "id_m13s_ua = $&id_m13s_ua"
+if margin_m13s_mv < worst_margin_mv
+  let worst_margin_mv = margin_m13s_mv
+  set worst_device = m13s
+end
 let margin_m13r_mv = (abs(@m.xdut.xcore.xcmfb.xm13r.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xcmfb.xm13r.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1e3
 echo "margin_m13r_mv = $&margin_m13r_mv"
 let id_m13r_ua = abs(@m.xdut.xcore.xcmfb.xm13r.msky130_fd_pr__nfet_01v8_lvt[id]) * 1e6
 echo "id_m13r_ua = $&id_m13r_ua"
+if margin_m13r_mv < worst_margin_mv
+  let worst_margin_mv = margin_m13r_mv
+  set worst_device = m13r
+end
 let margin_m14s_mv = (abs(@m.xdut.xcore.xcmfb.xm14s.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xcmfb.xm14s.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1e3
 echo "margin_m14s_mv = $&margin_m14s_mv"
 let id_m14s_ua = abs(@m.xdut.xcore.xcmfb.xm14s.msky130_fd_pr__nfet_01v8_lvt[id]) * 1e6
 echo "id_m14s_ua = $&id_m14s_ua"
+if margin_m14s_mv < worst_margin_mv
+  let worst_margin_mv = margin_m14s_mv
+  set worst_device = m14s
+end
 let margin_m14r_mv = (abs(@m.xdut.xcore.xcmfb.xm14r.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xcmfb.xm14r.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1e3
 echo "margin_m14r_mv = $&margin_m14r_mv"
 let id_m14r_ua = abs(@m.xdut.xcore.xcmfb.xm14r.msky130_fd_pr__nfet_01v8_lvt[id]) * 1e6
 echo "id_m14r_ua = $&id_m14r_ua"
+if margin_m14r_mv < worst_margin_mv
+  let worst_margin_mv = margin_m14r_mv
+  set worst_device = m14r
+end
+let margin_m15s_mv = (abs(@m.xdut.xcore.xcmfb.xm15s.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xcmfb.xm15s.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1e3
+echo "margin_m15s_mv = $&margin_m15s_mv"
+let id_m15s_ua = abs(@m.xdut.xcore.xcmfb.xm15s.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e6
+echo "id_m15s_ua = $&id_m15s_ua"
+if margin_m15s_mv < worst_margin_mv
+  let worst_margin_mv = margin_m15s_mv
+  set worst_device = m15s
+end
+let margin_m16s_mv = (abs(@m.xdut.xcore.xcmfb.xm16s.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xcmfb.xm16s.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1e3
+echo "margin_m16s_mv = $&margin_m16s_mv"
+let id_m16s_ua = abs(@m.xdut.xcore.xcmfb.xm16s.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e6
+echo "id_m16s_ua = $&id_m16s_ua"
+if margin_m16s_mv < worst_margin_mv
+  let worst_margin_mv = margin_m16s_mv
+  set worst_device = m16s
+end
+echo "worst_margin_mv = $&worst_margin_mv"
+echo "worst margin at $worst_device"
 .endc
 
 .end

@@ -4,12 +4,13 @@
 
 * REFERENCE
 * lvt L=2 at 1.67 uA/um (gm/ID near 12) is the unit of every NMOS current source. The
-* resistors above the diode set two cascode lines from the reference alone, so the bias has no
-* zero-current state: vbnc 0.35 V over VGS for the ota1 sinks, where o1 leaves ample room, and
-* ncas_low 0.2 V over VGS for the legs under the PMOS diodes, where 1.62 V at ss_cold leaves
-* about 0.3 V.
+* resistors above the diode set three cascode lines from the reference alone, so the bias has no
+* zero-current state: vbnc 0.35 V over VGS for the ota1 sinks, where o1 leaves ample room,
+* ncas_low 0.2 V over VGS for the vbpc leg, and ncas_vbp 0.1 V over VGS for the vbp leg, where
+* 1.62 V at ss_cold leaves about 0.3 V under the diode.
 XRNCA iref ncas_low vss sky130_fd_pr__res_high_po w=0.69 l=31  $ 15k
-XRNCB ncas_low ndiode vss sky130_fd_pr__res_high_po w=0.69 l=42  $ 20k
+XRNCB ncas_low ncas_vbp vss sky130_fd_pr__res_high_po w=0.69 l=21  $ 10k
+XRNCC ncas_vbp ndiode vss sky130_fd_pr__res_high_po w=0.69 l=21  $ 10k
 XMB1 ndiode ndiode vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ vbn unit, 10 uA at gm/ID 12
 
 * LINE FILTERS
@@ -21,7 +22,10 @@ XRBNC iref vbnc vss sky130_fd_pr__res_high_po w=0.69 l=105  $ 50k, filter with X
 * 20 uA into a pfet_01v8 L=3 diode at 0.38 uA/um, the density of the fixed tops. The cascode
 * keeps the current flat against VDD: without it the tops follow the supply by 10 %/V, and
 * that error enters at the CMFB's injection point, outside its loop gain.
-XMB2C vbp ncas_low mb2_drain vss sky130_fd_pr__nfet_01v8_lvt w=24 l=1 nf=2 ad=3.48 as=6.96 pd=0.58 ps=25.16  $ wide, so its VGS stays near the diode's
+* The cascode runs in weak inversion on the lowest line, so its VGS falls with temperature
+* faster than the diode's. That lifts the inner node at hot, where the mirror's VDSAT is
+* largest, and lowers it at ss_cold, where vbp sits near 0.3 V and the cascode needs the room.
+XMB2C vbp ncas_vbp mb2_drain vss sky130_fd_pr__nfet_01v8_lvt w=144 l=1 nf=12 ad=20.88 as=24.36 pd=3.48 ps=28.06  $ 0.14 uA/um
 XMB2 mb2_drain vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=2 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16  $ 2 units, 20 uA
 XMB3 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=52 l=3 nf=4 ad=7.54 as=11.31 pd=1.16 ps=27.74  $ density of the fixed tops
 
@@ -33,9 +37,10 @@ XRIC vbic ic_diode vss sky130_fd_pr__res_high_po w=0.69 l=137  $ 65k, about 0.65
 XMB7 ic_diode ic_diode vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ VGS tracks the pair cascode
 
 * PMOS CASCODE LINE
-* 30k above an lvt diode of the cascode's own density leaves the tops 0.3 V of VSD
-XRPC vdd pc_source vss sky130_fd_pr__res_high_po w=0.69 l=63  $ 30k, 0.3 V for the tops' VSD
-XMB8 vbpc vbpc pc_source vdd sky130_fd_pr__pfet_01v8_lvt w=11 l=1 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58  $ cascode density, 0.91 uA/um
+* An lvt diode at 9 times the density of the ota1 cascodes leaves the tops about 0.3 V of VSD.
+* The step between the two VSG tracks the tops' VDSAT over process and temperature, where a
+* resistor's drop moved 30 % with the resistor corner and left the CMFB share tops 40 mV at ff_hot.
+XMB8 vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=1 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ 8.3 uA/um
 XMB9C vbpc ncas_low mb9_drain vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ wide, so its VGS stays near the diode's
 XMB9 mb9_drain vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 1 unit, 10 uA
 
@@ -47,6 +52,7 @@ XCBIC vbic vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF
 XCBP vbp vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF
 XCBPC vbpc vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF
 XCBNL ncas_low vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15  $ 0.5 pF
+XCBNV ncas_vbp vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15  $ 0.5 pF
 
 * WIRE LOAD ESTIMATES
 CWN vbn vss 5f
@@ -56,9 +62,9 @@ CWP vbp vss 5f
 CWPC vbpc vss 5f
 CWD1 ndiode vss 2f
 CWD2 ic_diode vss 2f
-CWD3 pc_source vss 2f
 CWD4 mb2_drain vss 2f
 CWD5 mb9_drain vss 2f
 CWNL ncas_low vss 3f
+CWNV ncas_vbp vss 3f
 
 .ends hush_bias
