@@ -3,7 +3,7 @@ CONFIG := signoff/libhush.toml
 BENCHES := func thd openloop loop cmloop settle psrr noise startup overload sampler op
 PYTHON ?= python3
 
-.PHONY: all setup sim check test signoff gmid clean
+.PHONY: all setup sim check test signoff gmid crossings mismatch clean
 
 all: sim
 
@@ -34,6 +34,25 @@ signoff: setup
 gmid: setup
 	$(PYTHON) -m hush.gmid --out build/gmid --jobs 2
 	$(PYTHON) -m hush.headroom --tables build/gmid --out doc/headroom.rst
+
+# RANGE CROSSINGS, OUTSIDE CI
+# Every bench once at each crossing of the ranges; a bench that misses a row or fails is
+# reported at the end, after the others have run.
+CROSSING_BENCHES := op startup openloop loop cmloop func psrr thd settle noise sampler overload
+
+crossings: setup
+	@mkdir -p build/crossings
+	@corners=$$($(PYTHON) -m hush.crossings --out build/crossings/crossings.toml) && failed="" && \
+	for bench in $(CROSSING_BENCHES); do \
+		signoff sim build/crossings/crossings.toml $$bench --corner $$corners -j 2 \
+			--out build/crossings/$$bench > build/crossings/$$bench.log 2>&1 || failed="$$failed $$bench"; \
+		cat build/crossings/$$bench.log; \
+	done; \
+	if [ -n "$$failed" ]; then echo "crossings: failed in$$failed"; exit 1; fi
+
+# MISMATCH AT THE PROCESS EXTREMES, OUTSIDE CI
+mismatch: setup
+	signoff sim $(CONFIG) mm --corner tt,ss_cold,ff_hot --samples 30 -j 2 --out build/mismatch
 
 clean:
 	rm -rf build
