@@ -6,11 +6,11 @@
 * lvt L=2 at 1.67 uA/um (gm/ID near 12) is the unit of every NMOS current source. The
 * resistors above the diode set three cascode lines from the reference alone, so the bias has no
 * zero-current state: vbnc 0.35 V over VGS for the ota1 sinks, where o1 leaves ample room,
-* ncas_low 0.2 V over VGS for the vbpc leg, and ncas_vbp 0.1 V over VGS for the vbp leg, where
+* ncas_low 0.2 V over VGS for the vbpc leg, and ncas_vbp 0.13 V over VGS for the vbp leg, where
 * 1.62 V at ss_cold leaves about 0.3 V under the diode.
 XRNCA iref ncas_low vss sky130_fd_pr__res_high_po w=0.69 l=31  $ 15k
-XRNCB ncas_low ncas_vbp vss sky130_fd_pr__res_high_po w=0.69 l=21  $ 10k
-XRNCC ncas_vbp ndiode vss sky130_fd_pr__res_high_po w=0.69 l=21  $ 10k
+XRNCB ncas_low ncas_vbp vss sky130_fd_pr__res_high_po w=0.69 l=15  $ 7k
+XRNCC ncas_vbp ndiode vss sky130_fd_pr__res_high_po w=0.69 l=27  $ 13k
 XMB1 ndiode ndiode vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ vbn unit, 10 uA at gm/ID 12
 
 * LINE FILTERS
@@ -25,7 +25,9 @@ XRBNC iref vbnc vss sky130_fd_pr__res_high_po w=0.69 l=105  $ 50k, filter with X
 * The cascode runs in weak inversion on the lowest line, so its VGS falls with temperature
 * faster than the diode's. That lifts the inner node at hot, where the mirror's VDSAT is
 * largest, and lowers it at ss_cold, where vbp sits near 0.3 V and the cascode needs the room.
-XMB2C vbp ncas_vbp mb2_drain vss sky130_fd_pr__nfet_01v8_lvt w=144 l=1 nf=12 ad=20.88 as=24.36 pd=3.48 ps=28.06  $ 0.14 uA/um
+* L=0.5 keeps the capacitance of its source node small: at L=1 and the same W/L the cascode
+* lost its impedance near 1 MHz and psrr fell 2.5 dB.
+XMB2C vbp ncas_vbp mb2_drain vss sky130_fd_pr__nfet_01v8_lvt w=72 l=0.5 nf=6 ad=10.44 as=13.92 pd=1.74 ps=26.32  $ 0.28 uA/um at L=0.5
 XMB2 mb2_drain vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=2 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16  $ 2 units, 20 uA
 XMB3 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=52 l=3 nf=4 ad=7.54 as=11.31 pd=1.16 ps=27.74  $ density of the fixed tops
 
