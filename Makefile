@@ -36,8 +36,9 @@ gmid: setup
 	$(PYTHON) -m hush.headroom --tables build/gmid --out doc/headroom.rst
 
 # RANGE CROSSINGS, OUTSIDE CI
-# Every bench once at each crossing of the ranges; a bench that misses a row or fails is
-# reported at the end, after the others have run.
+# Every bench once at each crossing of the ranges, then the op bench at the locked corners
+# for the margins in doc/headroom.rst. A bench that misses a row or fails is reported at the
+# end, after the others have run.
 CROSSING_BENCHES := op startup openloop loop cmloop func psrr thd settle noise sampler overload
 
 crossings: setup
@@ -48,6 +49,10 @@ crossings: setup
 			--out build/crossings/$$bench > build/crossings/$$bench.log 2>&1 || failed="$$failed $$bench"; \
 		cat build/crossings/$$bench.log; \
 	done; \
+	signoff sim $(CONFIG) op --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out build/crossings/op_locked \
+		> build/crossings/op_locked.log 2>&1 || failed="$$failed op_locked"; \
+	$(PYTHON) -m hush.headroom --op build/crossings/op_locked/spec/op --op build/crossings/op/spec/op \
+		--out doc/headroom.rst || failed="$$failed headroom"; \
 	if [ -n "$$failed" ]; then echo "crossings: failed in$$failed"; exit 1; fi
 
 # MISMATCH AT THE PROCESS EXTREMES, OUTSIDE CI

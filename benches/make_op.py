@@ -17,6 +17,7 @@ DEVICES = [
     ("xcore.xcmfb.xm14s", "nfet_01v8_lvt"), ("xcore.xcmfb.xm14r", "nfet_01v8_lvt"),
     ("xcore.xcmfb.xm15s", "pfet_01v8_lvt"), ("xcore.xcmfb.xm16s", "pfet_01v8_lvt"),
 ]
+STACK = ("xcore.xcmfb.xm15s", "xcore.xcmfb.xm16s", "pfet_01v8_lvt")   # sense diode under its cascode
 LINES = ["vbn", "vbnc", "xbias.ncas_low", "vbic", "vbp", "vbpc", "xcore.xota1.fp", "o1p"]
 
 HEAD = """libhush op: operating point of the driver, saturation margin and current of each device
@@ -82,6 +83,14 @@ def deck():
             f"  set worst_device = {name}",
             "end",
         ]
+
+    # VSG of the sense diode less both VDSAT: what the diode leaves its cascode stack
+    diode, cascode = (f"@m.xdut.{path}.msky130_fd_pr__{STACK[2]}" for path in STACK[:2])
+    saves.append(f"{diode}[vgs]")
+    lines += [
+        f"let sense_stack_room_mv = (abs({diode}[vgs]) - abs({diode}[vdsat]) - abs({cascode}[vdsat])) * 1e3",
+        'echo "sense_stack_room_mv = $&sense_stack_room_mv"',
+    ]
 
     # the device's name goes on a line of its own, without '=', so it is read as no figure
     lines += ['echo "worst_margin_mv = $&worst_margin_mv"', 'echo "worst margin at $worst_device"']

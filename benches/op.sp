@@ -22,7 +22,7 @@ xsampler outp outn capp capn vdd 0 vdd 0 hush_sampler
 
 .control
 set num_threads=1
-save all @m.xdut.xbias.xmb2c.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xbias.xmb2c.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xbias.xmb2c.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xbias.xmb2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xbias.xmb2.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xbias.xmb2.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xbias.xmb6.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xmb6.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xbias.xmb6.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmb9c.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xbias.xmb9c.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xbias.xmb9c.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xbias.xmb9.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xbias.xmb9.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xbias.xmb9.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xota1.xm0.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xota1.xm0.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xota1.xm0.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xota1.xm1p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xota1.xm1p.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xota1.xm1p.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xota1.xm2p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xota1.xm2p.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xota1.xm2p.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xota1.xm3p.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xota1.xm3p.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xota1.xm3p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xota1.xm4p.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xota1.xm4p.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xcore.xota1.xm4p.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xota1.xm5p.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xota1.xm5p.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xcore.xota1.xm5p.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xota1.xm8p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xota1.xm8p.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xota1.xm8p.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xota1.xm9p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xota1.xm9p.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xota1.xm9p.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xota2.xm6p.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xota2.xm6p.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xota2.xm6p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xota2.xm10p.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xota2.xm10p.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xota2.xm10p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xota2.xm11p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xota2.xm11p.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xota2.xm11p.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xota2.xm12.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xota2.xm12.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xota2.xm12.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xcmfb.xm13s.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xcmfb.xm13s.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xcmfb.xm13s.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xcmfb.xm13r.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xcmfb.xm13r.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xcmfb.xm13r.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xcmfb.xm14s.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xcmfb.xm14s.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xcmfb.xm14s.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xcmfb.xm14r.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xcmfb.xm14r.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xcmfb.xm14r.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xcmfb.xm15s.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xcmfb.xm15s.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xcore.xcmfb.xm15s.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xcmfb.xm16s.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xcmfb.xm16s.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xcore.xcmfb.xm16s.msky130_fd_pr__pfet_01v8_lvt[id]
+save all @m.xdut.xbias.xmb2c.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xbias.xmb2c.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xbias.xmb2c.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xbias.xmb2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xbias.xmb2.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xbias.xmb2.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xbias.xmb6.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xmb6.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xbias.xmb6.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmb9c.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xbias.xmb9c.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xbias.xmb9c.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xbias.xmb9.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xbias.xmb9.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xbias.xmb9.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xota1.xm0.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xota1.xm0.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xota1.xm0.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xota1.xm1p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xota1.xm1p.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xota1.xm1p.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xota1.xm2p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xota1.xm2p.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xota1.xm2p.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xota1.xm3p.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xota1.xm3p.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xota1.xm3p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xota1.xm4p.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xota1.xm4p.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xcore.xota1.xm4p.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xota1.xm5p.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xota1.xm5p.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xcore.xota1.xm5p.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xota1.xm8p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xota1.xm8p.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xota1.xm8p.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xota1.xm9p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xota1.xm9p.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xota1.xm9p.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xota2.xm6p.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xota2.xm6p.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xota2.xm6p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xota2.xm10p.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xota2.xm10p.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xota2.xm10p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xota2.xm11p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xota2.xm11p.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xota2.xm11p.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xota2.xm12.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xota2.xm12.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xota2.xm12.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xcmfb.xm13s.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xcmfb.xm13s.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xcmfb.xm13s.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xcmfb.xm13r.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xcmfb.xm13r.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xcmfb.xm13r.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xcmfb.xm14s.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xcmfb.xm14s.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xcmfb.xm14s.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xcmfb.xm14r.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xcmfb.xm14r.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xcmfb.xm14r.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xcmfb.xm15s.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xcmfb.xm15s.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xcore.xcmfb.xm15s.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xcmfb.xm16s.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xcmfb.xm16s.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xcore.xcmfb.xm16s.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xcmfb.xm15s.msky130_fd_pr__pfet_01v8_lvt[vgs]
 op
 
 * OUTPUT CM AND SUPPLY CURRENT
@@ -233,6 +233,8 @@ if margin_m16s_mv < worst_margin_mv
   let worst_margin_mv = margin_m16s_mv
   set worst_device = m16s
 end
+let sense_stack_room_mv = (abs(@m.xdut.xcore.xcmfb.xm15s.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xdut.xcore.xcmfb.xm15s.msky130_fd_pr__pfet_01v8_lvt[vdsat]) - abs(@m.xdut.xcore.xcmfb.xm16s.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1e3
+echo "sense_stack_room_mv = $&sense_stack_room_mv"
 echo "worst_margin_mv = $&worst_margin_mv"
 echo "worst margin at $worst_device"
 .endc
