@@ -18,7 +18,7 @@ DEVICES = [
     ("xcore.xcmfb.xm15s", "pfet_01v8_lvt"), ("xcore.xcmfb.xm16s", "pfet_01v8_lvt"),
 ]
 STACK = ("xcore.xcmfb.xm15s", "xcore.xcmfb.xm16s", "pfet_01v8_lvt")   # sense diode under its cascode
-LINES = ["vbn", "vbnc", "xbias.ncas_low", "vbic", "vbp", "vbpc", "xcore.xota1.fp", "o1p"]
+LINES = ["vbn", "vbnc", "xbias.ncas_low", "xbias.ncas_vbp", "vbic", "vbp", "vbpc", "xcore.xota1.fp", "o1p"]
 
 HEAD = """libhush op: operating point of the driver, saturation margin and current of each device
 * Typed out by benches/make_op.py; edit that script, not this deck.

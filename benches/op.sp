@@ -36,6 +36,8 @@ let line_vbnc_v = v(xdut.vbnc)
 echo "line_vbnc_v = $&line_vbnc_v"
 let line_ncas_low_v = v(xdut.xbias.ncas_low)
 echo "line_ncas_low_v = $&line_ncas_low_v"
+let line_ncas_vbp_v = v(xdut.xbias.ncas_vbp)
+echo "line_ncas_vbp_v = $&line_ncas_vbp_v"
 let line_vbic_v = v(xdut.vbic)
 echo "line_vbic_v = $&line_vbic_v"
 let line_vbp_v = v(xdut.vbp)
