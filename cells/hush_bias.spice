@@ -26,7 +26,7 @@ XRBNC iref vbnc vss sky130_fd_pr__res_high_po w=0.69 l=105  $ 50k, filter with X
 * faster than the diode's. That lifts the inner node at hot, where the mirror's VDSAT is
 * largest, and lowers it at ss_cold, where vbp sits near 0.3 V and the cascode needs the room.
 * L=0.5 keeps the capacitance of its source node small: at L=1 and the same W/L the cascode
-* lost its impedance near 1 MHz and psrr fell 2.5 dB.
+* lost its impedance near 1 MHz and psrr fell by 2 dB.
 XMB2C vbp ncas_vbp mb2_drain vss sky130_fd_pr__nfet_01v8_lvt w=72 l=0.5 nf=6 ad=10.44 as=13.92 pd=1.74 ps=26.32  $ 0.28 uA/um at L=0.5
 XMB2 mb2_drain vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=2 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16  $ 2 units, 20 uA
 XMB3 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=52 l=3 nf=4 ad=7.54 as=11.31 pd=1.16 ps=27.74  $ density of the fixed tops
