@@ -3,7 +3,7 @@ CONFIG := signoff/libhush.toml
 BENCHES := func thd openloop loop cmloop settle psrr noise startup overload sampler op
 PYTHON ?= python3
 
-.PHONY: all setup sim check test signoff gmid clean
+.PHONY: all setup sim check test signoff gmid crossings mismatch clean
 
 all: sim
 
@@ -16,7 +16,7 @@ build/setup.done:
 	@mkdir -p build && touch $@
 
 # EVERY BENCH AT TT
-sim: setup
+sim: setup layout
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
 
 # PYTEST, SIGN-OFF, OPEN ITEMS
@@ -43,6 +43,30 @@ layout: setup
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/devices.tcl < /dev/null > build/layout/devices.log 2>&1
 	$(PYTHON) layout/hush_core.py
 	$(PYTHON) layout/picture.py build/layout/hush_core.gds doc/img/hush_core.png
+
+# RANGE CROSSINGS, OUTSIDE CI
+# Every bench once at each crossing of the ranges, then the op bench at the locked corners
+# for the margins in doc/headroom.rst. A bench that misses a row or fails is reported at the
+# end, after the others have run.
+CROSSING_BENCHES := op startup openloop loop cmloop func psrr thd settle noise sampler overload
+
+crossings: setup layout
+	@mkdir -p build/crossings
+	@corners=$$($(PYTHON) -m hush.crossings --out build/crossings/crossings.toml) && failed="" && \
+	for bench in $(CROSSING_BENCHES); do \
+		signoff sim build/crossings/crossings.toml $$bench --corner $$corners -j 2 \
+			--out build/crossings/$$bench > build/crossings/$$bench.log 2>&1 || failed="$$failed $$bench"; \
+		cat build/crossings/$$bench.log; \
+	done; \
+	signoff sim $(CONFIG) op --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out build/crossings/op_locked \
+		> build/crossings/op_locked.log 2>&1 || failed="$$failed op_locked"; \
+	$(PYTHON) -m hush.headroom --op build/crossings/op_locked/spec/op --op build/crossings/op/spec/op \
+		--out doc/headroom.rst || failed="$$failed headroom"; \
+	if [ -n "$$failed" ]; then echo "crossings: failed in$$failed"; exit 1; fi
+
+# MISMATCH AT THE PROCESS EXTREMES, OUTSIDE CI
+mismatch: setup layout
+	signoff sim $(CONFIG) mm --corner tt,ss_cold,ff_hot --samples 30 -j 2 --out build/mismatch
 
 clean:
 	rm -rf build
