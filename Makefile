@@ -45,10 +45,12 @@ layout: setup
 	$(PYTHON) layout/picture.py build/layout/hush_core.gds doc/img/hush_core.png
 
 # RANGE CROSSINGS, OUTSIDE CI
-# Every bench once at each crossing of the ranges, then the op bench at the locked corners
-# for the margins in doc/headroom.rst. A bench that misses a row or fails is reported at the
-# end, after the others have run.
-CROSSING_BENCHES := op startup openloop loop cmloop func psrr thd settle noise sampler overload
+# Every bench once at each crossing of the ranges, on the extracted core, then the op bench on
+# the schematic (it probes devices) at the crossings and the locked corners for the margins in
+# doc/headroom.rst. A bench that misses a row or fails is reported at the end, after the others
+# have run.
+CROSSING_BENCHES := startup openloop loop cmloop cmstep func psrr thd settle noise sampler overload
+LOCKED_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 
 crossings: setup layout
 	@mkdir -p build/crossings
@@ -58,7 +60,9 @@ crossings: setup layout
 			--out build/crossings/$$bench > build/crossings/$$bench.log 2>&1 || failed="$$failed $$bench"; \
 		cat build/crossings/$$bench.log; \
 	done; \
-	signoff sim $(CONFIG) op --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out build/crossings/op_locked \
+	signoff sim build/crossings/crossings.toml op --schematic --corner $$corners -j 2 --out build/crossings/op \
+		> build/crossings/op.log 2>&1 || failed="$$failed op"; \
+	signoff sim $(CONFIG) op --schematic --corner $(LOCKED_CORNERS) -j 2 --out build/crossings/op_locked \
 		> build/crossings/op_locked.log 2>&1 || failed="$$failed op_locked"; \
 	$(PYTHON) -m hush.headroom --op build/crossings/op_locked/spec/op --op build/crossings/op/spec/op \
 		--out doc/headroom.rst || failed="$$failed headroom"; \

@@ -5,8 +5,9 @@ The five locked corners pair slow devices with 1.62 V and high resistance and ca
 fast devices with 1.98 V and low resistance and capacitance. The specification's ranges (1.62 V
 to 1.98 V, -40 C to 125 C, every process and passive corner) also allow the combinations
 below, which CI does not run. We run every bench once at each of them, outside CI, with
-``make crossings``. Every figure on this page comes from the schematic (junction areas and
-estimated wire loads), in the runs named here.
+``make crossings``. The benches simulate hush_core from its extracted layout (capacitance
+only), with hush_bias and hush_fbnet as schematics, as ``signoff run`` does. The op bench
+probes devices by name, so it runs on the schematic (``--schematic``).
 
 ======================  =======  =======  =====  ==============
 corner                  devices  VDD (V)  T (C)  resistors, MIM
@@ -47,6 +48,7 @@ startup    hush_bias and the CM loop from a supply ramp (row startup)
 openloop   hush_ota1 and hush_ota2 with their load (rows dc_gain, ugf)
 loop       the differential loop through hush_fbnet (row loop_pm)
 cmloop     hush_cmfb and the CM loop (row cm_pm)
+cmstep     the CM loop's step response (project row cm_step)
 func       the whole driver with its sampler (rows function, function_typ, power)
 psrr       the supply path to the output CM (row psrr_cm)
 thd        the driver at 1.2 Vppd (row thd)
@@ -58,7 +60,7 @@ overload   recovery from both inputs at 0 V, no row
 
 Every locked row's bench runs at every crossing, except mm (30 samples per corner), which
 ``make mismatch`` runs at three corners (see below). The target ends by running the op bench at
-the five locked corners (``signoff sim signoff/libhush.toml op --corner
+the five locked corners (``signoff sim signoff/libhush.toml op --schematic --corner
 tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out build/crossings/op_locked``) and writes the margins
 of both runs into the headroom page.
 
@@ -72,43 +74,49 @@ the run below, with "crossings: failed in func".
 Results
 -------
 
-The last column is the worst of the five locked corners with the same schematic, from
-``signoff sim signoff/libhush.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2``.
+The last column is the worst of the five locked corners from ``signoff run
+signoff/libhush.toml``, on the same extracted core. The whole target took 8.6 minutes on
+8 cores.
 
 =====================  ======  ======  ======  ======  ======  ======  ===============
 figure                 ss      ff      ss      ss      ff      ff      locked five,
                        cold    hot     rclow   rclow   rchigh  rchigh  worst
                        198     162     cold    hot     cold    hot
 =====================  ======  ======  ======  ======  ======  ======  ===============
-func.gain (V/V)        1.0573  0.9659  0.9155  0.9623  1.0634  1.1066  1.1042 ss_hot
-func.p_mw              3.04    2.44    2.45    2.39    3.12    3.03    3.10 ff_cold
-thd.thd_dbc            -103.0  -94.7   -100.0  -93.7   -104.1  -96.6   -94.5 ss_hot
-openloop.gain_db       88.7    81.6    84.9    81.6    88.7    87.1    83.6 ss_hot
-openloop.ugf_mhz       139.1   79.8    128.9   77.5    150.9   79.8    72.0 ss_hot
-loop.pm_deg            82.8    68.6    76.6    68.8    83.4    78.7    67.9 ff_hot
-cmloop.pm_deg          80.3    60.8    72.1    64.6    79.6    71.3    60.5 ff_hot
-settle.t_ns            38.6    34.7    36.3    35.1    36.8    44.7    48.0 ss_hot
-psrr.cm_db             46.4    46.8    45.7    46.2    46.7    47.2    44.0 ss_cold
-noise.vn_nv            13.99   20.88   14.45   21.03   13.84   20.11   20.84 ff_hot
-startup.t_us           6.00    5.99    5.98    5.99    5.99    6.00    6.00 ss_cold
-op worst margin (mV)   86.2    -122.7  64.9    57.0    73.5    -126.6  -123.5 ff_hot
-op output CM (V)       0.9067  0.8946  0.9061  0.9037  0.9037  0.8938  0.9080 ss_cold
-thd.cap_thd_dbc        -85.4   -101.8  -67.9   -81.2   -91.5   -91.2   -65.2 ss_cold
-sampler.ron_max_ohm    490     503     1806    793     268     288     1806 ss_cold
-overload.t_ns          192     529     142     185     107     702     548 ff_hot
+func.gain (V/V)        1.0506  0.9520  0.9072  0.9493  1.0530  1.0937  1.0926 ss_hot
+func.p_mw              3.04    2.45    2.44    2.39    3.12    3.03    2.75 tt
+thd.thd_dbc            -90.1   -101.8  -73.9   -89.3   -95.4   -93.1   -71.2 ss_cold
+thd.port_thd_dbc       -102.3  -94.0   -99.2   -92.9   -103.4  -96.0   -93.7 ff_hot
+openloop.gain_db       88.3    80.9    84.3    80.8    88.3    87.0    82.9 ss_hot
+openloop.ugf_mhz       130.5   74.5    110.8   71.9    139.7   75.1    67.6 ss_hot
+loop.pm_deg            78.3    63.7    69.3    63.1    79.0    74.6    63.4 ff_hot
+cmloop.pm_deg          75.6    55.6    66.3    59.1    75.0    66.7    55.4 ff_hot
+cmstep.pm_deg          67.8    55.8    63.5    59.3    67.8    65.0    55.9 ff_hot
+settle.t_ns            42.2    39.7    37.5    43.1    41.0    48.0    48.6 ss_hot
+psrr.cm_db             43.8    44.0    43.8    43.8    43.7    43.6    41.9 ss_cold
+noise.vn_nv            14.00   20.86   14.45   21.03   13.83   20.10   20.82 ff_hot
+startup.t_us           5.99    6.00    5.98    6.00    5.99    6.00    6.00 ff_hot
+sampler.ron_max_ohm    244     252     894     396     135     145     894 ss_cold
+overload.t_ns          250     528     166     215     112     705     not run
 =====================  ======  ======  ======  ======  ======  ======  ===============
 
-Every locked row holds at every crossing. The crossings are the worst case for three rows,
-each with wide margin: the open-loop gain (81.6 dB at ff_hot_162 and ss_rclow_hot), the noise
-(21.03 nV/rtHz at ss_rclow_hot) and the THD (-93.7 dBc at ss_rclow_hot). Of the figures
-without a row, the overload recovery is slowest at a crossing (702 ns at ff_rchigh_hot, against
-548 ns at ff_hot). The sampled THD on the capacitors stays worst at the locked ss_cold
-(-65.2 dBc), where the bench's switch reaches 1806 Ohm, and reads -67.9 dBc at ss_rclow_cold
-with the same switch.
+Every locked row holds at every crossing. The crossings are the worst case for four rows,
+each with margin: the open-loop gain (80.8 dB at ss_rclow_hot), the noise (21.03 nV/rtHz at
+ss_rclow_hot), the loop phase margin (63.1 deg at ss_rclow_hot, 0.3 deg under ff_hot) and the
+settling time (48.0 ns at ff_rchigh_hot, against 48.6 ns at ss_hot, so ss_hot stays worst).
+Of the figures without a row, the overload recovery is slowest at a crossing (705 ns at
+ff_rchigh_hot). The sampled THD on the capacitors stays worst at the locked ss_cold
+(-71.2 dBc), where the switch reaches 894 Ohm, and reads -73.9 dBc at ss_rclow_cold with the
+same switch.
 
-The negative op margins belong to XM16S of hush_cmfb, the cascode over the CMFB sense diode,
-which cannot stay saturated at ff and 125 C. The headroom page (section Margins on the
-schematic) gives the reason and what it costs.
+The op bench's worst margins are in the headroom page (section Margins on the schematic). The
+negative ones belong to XM16S of hush_cmfb, the cascode over the CMFB sense diode, which cannot
+stay saturated at ff and 125 C. That page gives the reason and what it costs.
+
+An earlier run of the same target on the schematic, before the core was drawn and before the
+sampling switch was doubled, also met every row. Its worst figures were 81.6 dB of open-loop
+gain, 21.03 nV/rtHz of noise, 68.6 deg of loop phase margin and 60.8 deg of CM phase margin,
+so extraction costs the loops 4 to 5 deg at the crossings too.
 
 What the crossings changed
 --------------------------
@@ -126,7 +134,7 @@ Mismatch at the process extremes
 --------------------------------
 
 The lock runs the 30-sample mismatch bench (mm) at tt alone. ``make mismatch`` runs it at tt,
-ss_cold and ff_hot with the same fixed seeds:
+ss_cold and ff_hot with the same fixed seeds, on the extracted core:
 
 .. code-block:: sh
 
@@ -135,12 +143,13 @@ ss_cold and ff_hot with the same fixed seeds:
 =======  ==================================  ==============================  =================
 corner   psrr_dm_db, worst of 30 (limit 46)  cmrr_db, worst of 30 (goal 45)  vos_mv sigma (3)
 =======  ==================================  ==============================  =================
-tt       85.8 (sample 15)                    50.4 (sample 25)                2.45
-ss_cold  82.6 (sample 15)                    50.4 (sample 25)                2.44
-ff_hot   81.4 (sample 21)                    50.5 (sample 25)                2.53
+tt       82.7 (sample 15)                    51.0 (sample 21)                2.61
+ss_cold  82.2 (sample 15)                    51.0 (sample 21)                2.60
+ff_hot   77.6 (sample 15)                    50.8 (sample 21)                2.70
 =======  ==================================  ==============================  =================
 
-Every sample had its output CM within 0.05 V of vcm (0.891 V to 0.919 V over the 90 runs),
-so every sample printed its figures. The rejection and the offset barely move with the corner,
-and sample 25 is the worst CMRR at all three, so the mismatch of that draw sets it rather than
-the process.
+Every sample had its output CM within 0.05 V of vcm (0.888 V to 0.918 V over the 90 runs),
+so every sample printed its figures. The worst samples are the same draw at all three
+corners, so the mismatch of that draw sets them rather than the process. The samples of the
+extracted core are other draws than those of the schematic, because extraction renumbers the
+devices, so a sample number here names no sample of a schematic run.

@@ -4,10 +4,11 @@ Design review
 The plan was reviewed before design work by reviewers who had only the specification and the
 plan. They worked concrete cases through it by hand and reported the faults below, D1 to D11.
 A second reading of the plan added case S1. Cases R1 to R3 were found by our own simulations of
-the first circuit and are kept here because they change the plan. Every figure in the last
-column comes from the schematic with junction areas and estimated wire loads, in the run named
-there (``signoff sim signoff/libhush.toml BENCH --corner C``, or ``signoff run``), at the five
-locked corners unless a corner is named.
+the first circuit and are kept here because they change the plan. A review of the layout and
+model stage, by reading, added L1 to L6. Figures for D1 to R3 come from the schematic with
+junction areas, in the run named there (``signoff sim signoff/libhush.toml BENCH --corner C
+--schematic``, or ``signoff run``), at the five locked corners unless a corner is named.
+Figures for L1 to L6 say whether they come from the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -52,8 +53,10 @@ locked corners unless a corner is named.
      - misses cm_pm unseen
      - Tian's double injection with nothing opened, in both switch states. The CM probe sits at
        the core outputs, not at cmc (see R1).
-     - cmloop: 60.9 deg worst (ff_hot, track), CM crossover 15 to 25 MHz. The cross-check by the
-       overshoot of a 10 uA CM current step is not built yet (open list, cm_step_check).
+     - cmloop: 60.3 deg worst (ff_hot, track), CM crossover 15 to 25 MHz. The cross-check by a
+       10 uA CM current step (cmstep, undershoot over overshoot of the output CM taken as a
+       second-order overshoot) reads 61.3 deg at ff_hot. On the extracted core cmloop reads
+       55.4 deg and cmstep 55.9 deg there (``signoff run``, project row cm_step).
    * - D6
      - From a cold ramp or an input CM dropout the outputs can latch at vss.
      - blocks the design
@@ -67,39 +70,45 @@ locked corners unless a corner is named.
      - blocks function and settling there
      - lvt transmission gate sized for 2 kOhm or less over 0.6 V to 1.2 V at ss_cold; its
        hold-state capacitance is part of the bench's load.
-     - sampler: 1806 Ohm worst at ss_cold, 6.7 to 8.2 fF held load. func at ss_cold: gain
-       1.058; settle at ss_cold: 39.5 ns.
+     - sampler: 894 Ohm worst at ss_cold, 13.4 to 16.5 fF held load, after the switch was
+       doubled for the sampled THD (R2). func at ss_cold: gain 1.051; settle at ss_cold:
+       37.7 ns.
    * - D8
      - An nfet_01v8 gmf pair binds at ss_cold and gmf falls.
      - margin on loop_pm
      - gmf pair of nfet_01v8_lvt at L = 0.5 um.
-     - openloop prints VDS - VDSAT: gmf tail 0.143 V at ss_cold and 0.191 V at ff_hot, pair
-       0.42 V or more. loop at ss_cold: 88.6 deg.
+     - op prints VDS - VDSAT (``--schematic``): gmf tail 142 mV or more, pair 423 mV or more,
+       at every corner and crossing. loop at ss_cold: 85.4 deg.
    * - D9
      - nfet_01v8 sinks at L = 1 um make the driver about 44 nV/rtHz.
      - misses noise
      - lvt sinks at L = 2 um; the first cut still read 23.3 nV/rtHz at tt from thermal noise of
        the current sources, so the pair went to 130 uA per side and the sinks to 50 uA.
-     - noise prints the largest contributions: the pair's thermal noise leads. 16.6 nV/rtHz at
-       tt, 20.3 at ss_hot and 21.1 at ff_hot, which is the worst corner, not ss_hot.
+     - devices (``--schematic``) prints the largest contributions, input-referred: the pair
+       leads (9.1 nV/rtHz at ff_hot). noise: 16.6 nV/rtHz at tt, 20.3 at ss_hot and 20.8 at
+       ff_hot, which is the worst corner, not ss_hot.
    * - D10
      - A large pair puts a pole on the 1 kOhm summing node.
      - misses loop_pm if enlarged
      - Pair WL of 65 um2, Cin well under 0.75 pF.
-     - loop prints the pair's cgg: 280 to 308 fF.
+     - devices (``--schematic``) prints the pair's cgg: 280 to 308 fF. loop prints the core's
+       input capacitance from the probe current, pair and gmf gates together: 531 to 579 fF
+       on the extracted core.
    * - D11
      - Long CMFB share devices put the cmc pole near 22 MHz.
      - misses cm_pm
      - Share tops and CMFB diodes of pfet_01v8_lvt at L = 1 um, 1:1; degenerated CMFB pair.
-     - cmloop prints the cmc pole: 78 MHz (ff_hot) to 148 MHz (ss_cold), 4 times the CM
-       crossover or more.
+     - devices (``--schematic``) prints the cmc pole: 82 MHz (ff_hot) to 142 MHz (ss_cold),
+       4 times the CM crossover or more. cmc is inside the drawn core, so the judged cmloop
+       deck no longer reads it (L1).
    * - S1
      - The CM loop cannot be probed once hush_core is drawn, because its injection point lies
        inside the core.
      - blocks cm_pm after layout
      - hush_core brings the CMFB sense inputs out as their own ports, joined in hush_driver; the
-       CM probe sits between them. The child schematics keep their wire loads.
-     - cmloop injects at those ports, in both switch states, at every corner (see D5).
+       CM probe sits between them.
+     - cmloop injects at those ports, in both switch states, at every corner, on the extracted
+       core (see D5).
    * - R1
      - Tian's injection at cmc reads a return ratio of -41 (180 deg) at DC. A second CM loop
        runs from the output CM through Rf to the pair's tail, whose gds changes the pair current
@@ -111,10 +120,11 @@ locked corners unless a corner is named.
      - THD on the sampling capacitors at ss_cold is -65.1 dBc, all HD3 of the switch's varying
        on-resistance; the driver's own output reads -100 dBc or better there.
      - limits the sampled THD
-     - The thd row reads the driver's output ports with the switch as load, and the bench writes
-       the capacitor figure beside it. A larger switch would double its charge injection, which
-       already sets the gain error at tt.
-     - thd: -94.6 dBc worst at the ports; ``cap_thd_dbc`` -65.1 dBc at ss_cold.
+     - The bench's switch doubled (894 Ohm worst), with half-size dummy switches that take
+       back its charge injection. The thd row reads the capacitors, and the ports are printed
+       beside it.
+     - thd on the extracted core: -71.2 dBc worst on the capacitors (ss_cold), ports -93.7 dBc
+       or better. func: held-sample gain 1.001 at tt.
    * - R3
      - The first circuit read 30.1 dB of DC rejection to the output CM, because the bias leg
        that feeds the PMOS diode was a plain NMOS whose gds made the fixed tops follow VDD by
@@ -122,3 +132,46 @@ locked corners unless a corner is named.
      - misses psrr_cm
      - Cascoded bias legs, the NMOS cascode line taken from the reference alone.
      - psrr: 51.3 dB at DC and 48.1 dB at 1 MHz at tt, 44.4 dB worst at 1 MHz.
+   * - L1
+     - loop, cmloop, openloop and noise probe devices by name. Extraction renumbers them, so
+       these lines become ngspice errors that void every drawn row.
+     - blocks every drawn row
+     - Judged decks probe only nets at hush_core's ports and source currents. Device figures
+       moved to the op bench and to the devices bench, both run with ``--schematic``.
+     - ``signoff run signoff/libhush.toml`` on the extracted core: every judged bench gives its
+       figure at every corner, and 13 of 14 rows pass (model_psrr_cm is not built).
+   * - L2
+     - The CMFB-swap fault patched only the schematic of a drawn block, so either the clean
+       layout is simulated or LVS fails, and neither is a catch.
+     - faults check
+     - The patch changes ``cells/hush_cmfb.spice`` and the device table of
+       ``layout/hush_core.py`` together, and its build is ``make layout``.
+     - faults check of ``signoff run signoff/libhush.toml``: caught by function_typ (the fit
+       withholds the gain). The patched core still matches in LVS.
+   * - L3
+     - The model's block runs cannot reach o1 inside the drawn core.
+     - blocks the model
+     - o1p and o1n are ports of hush_core, labelled on metal and joined to nothing in
+       hush_driver.
+     - ``signoff run signoff/hush_core.toml``: LVS matches with both ports. The model's deck that
+       uses them is not built yet (open list, model).
+   * - L4
+     - Terms made of a DC ripple, G_cm, C1 and Cc miss the rejection's fall to 1 MHz by about
+       3.2 dB.
+     - misses model_psrr_cm
+     - The model takes the ripple current and G_cm as complex .ac sweeps from the deck of L3.
+     - Not run: the model is not built (open list, model).
+   * - L5
+     - A slip in a netlist that both the model and the transistors use moves both sides of
+       model_psrr_cm, so the model fault cannot trip it.
+     - faults check
+     - A project row on the model's predicted rejection at 1 MHz (30 dB or more), tripped by a
+       slip in hush_bias.
+     - Not run: the model and its fault are not built (open list, fault_model).
+   * - L6
+     - One cut removed from an array leaves the unit joined, so LVS passes.
+     - faults check
+     - The layout fault removes every via1 between the source strips of one inp unit of the
+       pair and its source bus.
+     - faults check of ``signoff run signoff/hush_core.toml``: caught by lvs (19 nfet_01v8_lvt
+       in the layout against 16 in the schematic, xota1/dp unmatched).

@@ -97,3 +97,79 @@ The planted fault (CMFB inputs swapped) made the held-sample fit exit with an er
 sign-off counts as a crash and not as a failed row, so the fault was not caught. A fit whose
 residual is over 1% of full scale is a measured result: the command now prints the residual,
 withholds the gain and exits normally, and the missing gain fails the row.
+
+Sampled THD, switch resized
+---------------------------
+
+Read on the sampling capacitors, the first bench switch (1806 Ohm worst at ss_cold) gave
+-65.1 dBc at ss_cold against the specification's -66 dBc (``signoff sim
+signoff/libhush.toml thd --corner ss_cold``). Its on-resistance changes with the signal near
+mid-scale, where both devices are close to cut-off. The switch was doubled (n 14/0.15,
+p 32/0.35, four fingers, 894 Ohm worst), and the capacitors read -71.1 dBc at ss_cold. The
+thd row now reads the capacitors, and the driver's ports are printed beside it.
+
+Doubled switch without dummies
+------------------------------
+
+The doubled switch alone gave a held-sample gain of 1.0262 at tt (func), over function_typ's
+1.02. The channel charge released when the switch opens depends on the signal, and the n and
+p shares add. Half-size dummy switches on the capacitor side, clocked in antiphase, brought
+the gain to 1.0017.
+
+Common-mode step read from the core current
+-------------------------------------------
+
+The first CM step bench took its overshoot from the CM current of the core's output ports. It
+read 68 to 71 deg at every corner, with no trend against cmloop (80.5 deg at ss_cold,
+61.4 deg at ff_hot), because the core's local Miller loop sets that current. The bench now
+reads the undershoot-to-overshoot ratio of the output CM voltage, which gives 62.4 deg at
+ff_hot on the schematic.
+
+Share tops at the resistor crossings
+------------------------------------
+
+The op bench at the range crossings found the CMFB share tops (XM4P) 34.4 mV from triode at
+ff, 125 C and 1.62 V, 38.8 mV at ss with low resistors and 125 C, and 40.0 mV at ff_hot.
+Their VSD came from a 30k resistor above the vbpc diode, whose drop moves about 30 % with the
+resistor corner. The sense cascode wants a small drop at ss_hot (resistor high) and the tops
+a large one with the resistor low, so no single resistor served both. vbpc now comes from an
+lvt diode at about nine times the cascodes' density, with no resistor, and XM4P keeps
+77.7 mV or more at every corner and crossing (op, schematic).
+
+The vbp leg's cascode at ss_cold
+--------------------------------
+
+XMB2C sat 11.2 mV from triode at ss_cold, where vbp is near 0.32 V, and its mirror XMB2 was
+at 51.9 mV with low resistors at 125 C. Both shared one line 0.2 V over VGS, and that drop is
+largest at ss_cold. The leg now has its own line, 0.13 V over VGS, and a cascode in weak
+inversion. A w=144 l=1 cascode first cost 2 dB of psrr_cm (42.06 dB at ss_cold) through the
+capacitance at its source. At w=72 l=0.5 psrr_cm reads 44.02 dB, with XMB2C at 68.2 mV and
+XMB2 at 58.9 mV or more.
+
+Sense cascode in triode at ff and 125 C
+---------------------------------------
+
+The op bench had treated the cascoded CMFB sense diode as a plain diode and left XM15S and
+XM16S out. Listed, XM16S read -62.8 mV at ff_hot and XM15S 12.4 mV. The two VSD add up to the
+VSG of XM15S (0.419 V at ff_hot), which is less than their two VDSAT. The bias now keeps
+XM15S at 53 mV or more. XM16S stays in triode at ff and 125 C, which costs a share excess of
+2.7 % and a CM offset of -6.3 mV at ff_hot. This stays open, because a fix changes the drawn
+core (doc/headroom.rst, section Margins on the schematic).
+
+Device generator with no box
+----------------------------
+
+The first call of Magic's device generator in ``layout/devices.tcl`` wrote an empty cell,
+because the generators need a box before their first call. The script now sets ``box 0 0 0 0``
+after each ``load``.
+
+First DRC of the drawn core
+---------------------------
+
+The first DRC run of hush_core failed on off-grid vertices (rows were centred on half
+widths), on m2.5 (met2 enclosure of via1 on two adjacent edges) with 0.30 um met2, on rpm.2
+(0.84 um) between resistor segments 0.6 um apart, and on psdm.1 between the tap strips and
+the resistor implant. Every coordinate and placement now snaps to 5 nm, met2 risers, buses
+and spines are 0.32 um, resistor segments stand 1.0 um apart, and tap strips 0.7 um from the
+device boxes. After the grid fix one via1 was 0.155 um tall, because its centre lay on the
+half grid and its edges rounded apart. Via centres are snapped before the cut is drawn.

@@ -33,7 +33,9 @@ amplifier.
 Rf runs from vgp to voutn and from vgn to voutp, so voutp follows vinp. Inside hush_core the
 usual naming holds: o1p and outp rise with inp. The CMFB sense inputs are ports of hush_core
 of their own (sensep, sensen), joined to outp and outn in hush_driver, so a probe between them
-breaks every common-mode loop at once.
+breaks every common-mode loop at once. o1p and o1n, the first-stage outputs, are ports of
+hush_core too and are joined to nothing in hush_driver, so that a block deck can reach them on
+the drawn core.
 
 | cell | ports | contents |
 |---|---|---|
@@ -42,7 +44,7 @@ breaks every common-mode loop at once.
 | hush_ota2 | o1p o1n inp inn outp outn vbp vbn vdd vss | NMOS CS stage, PMOS loads, Cc with Rz, lvt feedforward pair |
 | hush_cmfb | outp outn vcm cmc vbn vbpc vdd vss | 40k res_high_po sense with MIM bypass, degenerated lvt pair, lvt PMOS diodes, the sense diode cascoded on vbpc |
 | hush_fbnet | inp_pad inn_pad vgp vgn outp outn vss | Rin and Rf from one res_high_po unit, Rf crossed |
-| hush_core | inp inn outp outn sensep sensen vcm vbn vbnc vbic vbp vbpc vdd vss | ota1, ota2, cmfb |
+| hush_core | inp inn outp outn sensep sensen o1p o1n vcm vbn vbnc vbic vbp vbpc vdd vss | ota1, ota2, cmfb; the drawn level |
 | hush_driver | vinp vinn voutp voutn vcm iref vdd vss | bias, core, fbnet |
 
 Each block is a hand-written SPICE subcircuit in `cells/`, with the reason for each size beside
@@ -55,82 +57,162 @@ less VDSAT and the current of every device at each corner.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/libhush.toml` on the schematic, with
-junction areas and estimated wire loads, at the five locked corners (tt; ss at 1.62 V, -40 C and
-125 C with high resistance and capacitance; ff at 1.98 V, -40 C and 125 C with low). Mismatch
-rows take 30 fixed-seed samples at tt. Nothing is drawn yet, so no figure comes from an
-extracted layout, and the two rows that the specification wants extracted are met on the
-schematic only. The model does not exist yet.
+## Layout
 
-| row | limit | worst | corner | from |
-|---|---|---|---|---|
-| function at typical, gain of the held samples | 0.98 to 1.02 V/V | 1.0126 | tt | schematic |
-| function at every corner | 0.85 to 1.15 V/V | 1.104 | ss_hot | schematic |
-| THD, 1.2 Vppd at 100 kHz, switch in track | at most -66 dBc | -94.6 | ss_hot | schematic |
-| open-loop DC gain, loaded | at least 65 dB | 80.1 | ff_hot | schematic |
-| open-loop unity-gain frequency | at least 30 MHz | 72.9 | ss_hot | schematic |
-| loop phase margin (extracted) | at least 55 deg | 69.9 | ff_hot | schematic only |
-| CM loop phase margin | at least 45 deg | 60.9 | ff_hot | schematic |
-| settling of a 0.6 Vppd step to 0.1% (extracted) | at most 150 ns | 47.9 | ss_hot | schematic only |
-| VDD to output CM at 1 MHz | at least 30 dB | 44.4 | ss_cold | schematic |
-| VDD to differential output at 1 MHz, mismatch | at least 46 dB | 86.4 | tt, sample 24 of 30 | schematic |
-| input-referred noise at 100 kHz | at most 25 nV/rtHz | 21.1 | ff_hot | schematic, .noise |
-| supply power at typical | at most 5 mW | 2.76 | tt | schematic |
-| start-up from a supply ramp | at most 10 us | 6.00 | tt | schematic |
-| model against transistors, VDD to CM | at most 3 dB | not measured | | model not built |
-| CMRR at 100 kHz, mismatch (stretch) | at least 45 dB | 50.3 | tt, sample 14 of 30 | schematic |
-| offset sigma, untrimmed (stretch) | at most 3 mV | 2.28 | tt, 30 samples | schematic |
+hush_core (ota1, ota2 and the CMFB amplifier) is drawn. `make layout` runs Magic's sky130
+device generators headless (`layout/devices.tcl`) and places and wires their devices with a
+gdstk script (`layout/hush_core.py`), which joins them by net name from a device table. It
+writes `build/layout/hush_core.gds`, the LVS schematic `build/layout/hush_core.spice` (the four
+cells in one file) and the picture below. `layout/README.md` gives the floorplan and units.
+
+![hush_core layout, made by make layout](doc/img/hush_core.png)
+
+- The input pair is split ABBA with a dummy at each end, with its cascodes as a second ABBA row.
+- Every mirror is common-centroid and dummied. The CMFB sense diode and the two share tops
+  stand in one A B D D B A array.
+- The 40k sense resistors are four segments a side, interleaved A B A B with a shorted dummy
+  segment at each end.
+- Every row is mirrored about the core's vertical axis, and the Miller and bypass capacitors
+  stand in two mirrored columns.
+- Each row has its own tap ring, and vss is the only substrate net.
+
+Not drawn symmetric: the channel tracks of the nets that cross between halves (o1p to XM6N, inp
+to XM11P), and the tail and feedforward-tail units have no dummies.
+
+`signoff run signoff/hush_core.toml` passes: zero DRC errors in KLayout's and Magic's rules,
+an LVS match, capacitance-only extraction, and the loop phase margin of the extracted core at
+every corner (63.4 deg worst, ff_hot). The core is 162.8 um by 194.8 um, 31,698 um²
+(`hush_core.area_um2`) against a target of 40,000 um², and Magic extracts 2.64 pF of wiring
+capacitance in all (`hush_core.wiring_fF`).
+
+## Results
+
+Every locked row is judged by `signoff run signoff/libhush.toml` at the five locked corners
+(tt; ss at 1.62 V, -40 C and 125 C with high resistance and capacitance; ff at 1.98 V, -40 C
+and 125 C with low). In that run hush_core is Magic's extraction of the layout (capacitance
+only), and hush_bias and hush_fbnet are schematics with junction areas and estimated wire
+loads. Because two blocks stay schematics, signoff labels every row "met on the schematic".
+The schematic column comes from the same benches with the core's schematic
+(`signoff sim signoff/libhush.toml BENCH --schematic` at the five corners). Mismatch rows take
+30 fixed-seed samples at tt. The shift is the extracted figure less the schematic one at the
+extracted worst corner.
+
+| row | limit | extracted core, worst | corner | schematic, worst | shift |
+|---|---|---|---|---|---|
+| function at typical, gain of the held samples | 0.98 to 1.02 V/V | 1.0010 | tt | 1.0017 | -0.0007 |
+| function at every corner | 0.85 to 1.15 V/V | 1.0926 | ss_hot | 1.0936 | -0.0010 |
+| THD, 1.2 Vppd at 100 kHz, on the sampling capacitors | at most -66 dBc | -71.2 | ss_cold | -71.2 | 0.0 |
+| open-loop DC gain, loaded | at least 65 dB | 82.9 | ss_hot | 83.6 | -0.8 |
+| open-loop unity-gain frequency | at least 30 MHz | 67.6 | ss_hot | 72.9 | -5.2 |
+| loop phase margin (extracted) | at least 55 deg | 63.4 | ff_hot | 67.2 | -3.7 |
+| CM loop phase margin | at least 45 deg | 55.4 | ff_hot | 60.3 | -4.8 |
+| settling of a 0.6 Vppd step to 0.1% (extracted) | at most 150 ns | 48.6 | ss_hot | 45.6 | +3.0 |
+| VDD to output CM at 1 MHz | at least 30 dB | 41.9 | ss_cold | 44.0 | -2.1 |
+| VDD to differential output at 1 MHz, mismatch | at least 46 dB | 82.7 | tt, sample 15 | 85.8 | see below |
+| input-referred noise at 100 kHz | at most 25 nV/rtHz | 20.8 | ff_hot | 20.8 | 0.0 |
+| supply power at typical | at most 5 mW | 2.76 | tt | 2.76 | 0.00 |
+| start-up from a supply ramp | at most 10 us | 6.00 | ff_hot | 5.99 | +0.01 |
+| model against transistors, VDD to CM | at most 3 dB | not measured | | | model not built |
+| CMRR at 100 kHz, mismatch (stretch) | at least 45 dB | 51.0 | tt, sample 21 | 50.4 | see below |
+| offset sigma, untrimmed (stretch) | at most 3 mV | 2.61 | tt, 30 samples | 2.45 | +0.16 |
+| CM phase margin from a 10 uA CM step (own row) | at least 45 deg | 55.9 | ff_hot | 61.3 | -5.4 |
 
 Notes on the figures:
 
-- THD is read at the driver's output ports, with the switch in track as their load. The
-  voltage on the sampling capacitors reads -65.1 dBc at ss_cold, set by the bench's switch,
-  whose on-resistance changes with the signal (`cap_thd_dbc` in the thd bench's log).
-- The held-sample gain at tt is 1.0126 rather than 1.000 because the switch's charge injection
-  depends on the signal level. A DC step of +10 mV across the sources gives +9.999 mV across
-  the outputs at tt (`dc_step_out_mv` in the func bench).
+- Every row that the specification wants extracted (loop phase margin, settling) is met with
+  the core extracted. The extracted wiring costs the loops 4 to 5 deg and the VDD-to-CM
+  rejection 2 to 3 dB, mostly at o1, cmc and vs.
+- Extraction renumbers the devices, so a mismatch sample of the extracted core is another draw
+  than the sample of the same number on the schematic. The mismatch figures compare only as
+  worst cases.
+- THD is read on the sampling capacitors, which is what the converter samples, with the switch
+  in track. The driver's output ports read -93.7 dBc or better (`port_thd_dbc`).
+- The bench's switch is n 14/0.15 and p 32/0.35 in lvt, four fingers, with half-size dummy
+  switches on the capacitor side clocked in antiphase. It costs 0.09 % to 0.22 % of gain error
+  over the corners: a +10 mV DC step across the sources gives +9.999 mV across the outputs at
+  tt (`dc_step_out_mv`), against a held-sample gain of 1.0017 on the schematic.
 - Noise comes from `.noise` with the sampler in track. ngspice has no periodic noise analysis,
   so the noise of the clocked circuit is an estimate from `.noise`. The bench sources are
   noiseless and the on-chip resistors are not.
-- Start-up is the worst of three starts and is set by the start whose vcm and inputs arrive
-  5 us after VDD, timed from the start of the VDD ramp.
+- Start-up is the worst of three starts. The row's figure (`t_us`) is timed from the start of
+  the VDD ramp and is set by the start whose vcm and inputs arrive 5 us after VDD. Timed from
+  the moment its last supply or reference reaches its final value (`t_a_ready_us` and so on),
+  every start settles within 1.0 us.
 - The references vcm and iref sit on a quiet rail of their own in every bench, so they carry
   none of the VDD ripple.
 
-Benches with no locked row, from `signoff sim signoff/libhush.toml BENCH --corner C`:
+Beyond the locked corners, every bench runs once at six crossings of the specification's
+ranges (`make crossings`, `doc/crossings.rst`): ss at -40 C and 1.98 V, ff at 125 C and 1.62 V,
+and ss with low passives and ff with high passives at both temperature ends. Every locked row
+holds there with the core extracted. The crossings are the worst case for the open-loop gain
+(80.8 dB), the noise (21.0 nV/rtHz) and the loop phase margin (63.1 deg), all at ss with low
+passives and 125 C.
+
+The mismatch bench also runs at ss_cold and ff_hot (`make mismatch`, extracted core):
+
+| corner | psrr_dm, worst of 30 | CMRR, worst of 30 | offset sigma |
+|---|---|---|---|
+| tt | 82.7 dB | 51.0 dB | 2.61 mV |
+| ss_cold | 82.2 dB | 51.0 dB | 2.60 mV |
+| ff_hot | 77.6 dB | 50.8 dB | 2.70 mV |
+
+Every saturated device keeps 50 mV of VDS over VDSAT at every corner and crossing on the
+schematic (`op` bench), except XM16S, the cascode over the CMFB sense diode, at ff and 125 C.
+There the sense diode's VSG is smaller than the two devices' VDSAT together, so the cascode
+runs in triode. That costs a share excess of 2.7 % and a CM offset of -6.3 mV at ff_hot
+(`doc/headroom.rst`, section Margins on the schematic).
+
+Benches with no locked row, from `signoff sim signoff/libhush.toml BENCH --corner C` on the
+extracted core:
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| switch on-resistance, worst over 0.6 V to 1.2 V (Ohm) | 490 | 1806 | 793 | 268 | 288 |
-| switch hold-state load (fF) | 7.4 | 8.0 | 8.2 | 6.7 | 6.9 |
-| overload, inputs at 0 V for 2 us, return to within 1 mV (ns) | 114 | 181 | 203 | 85 | 491 |
+| switch on-resistance, worst over 0.6 V to 1.2 V (Ohm) | 245 | 894 | 396 | 135 | 145 |
+| switch hold-state load (fF) | 14.9 | 16.0 | 16.5 | 13.4 | 13.8 |
+| CM step, implied phase margin (deg) | 65.3 | 67.3 | 66.0 | 63.6 | 55.9 |
+| cmloop phase margin, for comparison (deg) | 70.5 | 75.6 | 69.2 | 64.9 | 55.4 |
+| overload, inputs at 0 V for 2 us, return to within 1 mV (ns) | 135 | 286 | 350 | 93 | 554 |
+
+The CM step bench steps 10 uA into both outputs and takes the undershoot over the overshoot
+of the output CM as the overshoot of a second-order loop, from which it derives the phase
+margin. Its figure is the project's own row cm_step. The second-order estimate flattens above
+about 70 deg, so it reads low where cmloop reads high.
+
+Device-level figures (VDS less VDSAT, cmc pole, pair cgg, noise by device) come from the `op`
+and `devices` benches, which probe devices by name and so run on the schematic
+(`signoff sim signoff/libhush.toml op --schematic`).
 
 ## Use
 
-The project needs ngspice 45 with the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy,
-pytest and matplotlib, and `signoff`, the sign-off tool of this workplace. `signoff` judges
-every row against the locked limits in `signoff/libhush.limits.toml`; its last line is the
-verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
-is on the list of open items in `signoff/pending`.
+The project needs ngspice 45, Magic, Netgen and KLayout with the sky130A PDK under
+`$PDK_ROOT`, Python 3 with numpy, pytest, matplotlib and gdstk, and `signoff`, the sign-off
+tool of this workplace. `signoff` judges every row against the locked limits in
+`signoff/libhush.limits.toml` and `signoff/hush_core.limits.toml`; its last line is the verdict,
+and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
+list of open items in `signoff/pending`.
 
 | command | what it does |
 |---|---|
 | `make` | simulates every bench of the driver at tt and prints its figures and rows |
+| `make layout` | draws hush_core into `build/layout` and redraws `doc/img/hush_core.png` |
 | `make check` | runs pytest and `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
-| `make setup` | installs the Python packages (both commands above call it first) |
+| `make setup` | installs the Python packages (the commands above call it first) |
 | `make gmid` | sweeps the gm/ID tables into `build/gmid` and rewrites `doc/headroom.rst` |
+| `make crossings` | every bench once at the six range crossings, outside CI; rewrites the margins in `doc/headroom.rst` |
+| `make mismatch` | the 30-sample mismatch bench at tt, ss_cold and ff_hot, outside CI |
 | `signoff sim signoff/libhush.toml BENCH --corner C` | one bench at one corner |
 
 CI runs `.ci/run`, which installs what the project uses and runs `make check`. A whole run took
-about 30 s on an 8-core machine.
+CI_TIME on an 8-core machine.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `cells/` | the driver's subcircuits |
+| `layout/` | the device generator script, the gdstk script that draws hush_core, and its picture script |
 | `benches/` | plain ngspice decks, one a bench (`op.sp` is typed out by `make_op.py`); `benches/lib/` holds the bench side (sampler, clock, references, the driver with its loop joints open) |
-| `hush/` | the measurements (THD, rejection, held-sample fit, Tian loop gain, settling) and the gm/ID sweep |
+| `hush/` | the measurements (THD, rejection, held-sample fit, Tian loop gain, settling, CM-step ringing), the gm/ID sweep, the headroom table and the crossings configuration |
 | `tests/` | pytest cases of known answer; `tests/cases/` holds their inputs, `tests/faults/` the planted faults |
-| `signoff/` | the sign-off configuration, the locked limits and the open items |
-| `doc/` | design review, design failures and the headroom table |
+| `signoff/` | the sign-off configurations, the locked limits and the open items |
+| `doc/` | design review, design failures, headroom, range crossings, and the layout picture |
