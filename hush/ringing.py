@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from hush.wrdata import MeasurementError, Rejected, series, finite_positive, read, run
+from hush.wrdata import MeasurementError, Rejected, final_window_start, finite_positive, read, run, series
 
 SETTLED_SHARE = 0.1  # most the final window may wander, as a share of the undershoot
 DISTURBANCE_SHARE = 0.1  # most the start may lie off the final value, as a share of the overshoot
@@ -49,13 +49,7 @@ def ringing(time, value, step_time, final_window):
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     series(time, [value], 3)
-    if not (np.isfinite(final_window) and final_window > 0):
-        raise MeasurementError("the final window must be positive")
-    window_start = time[-1] - final_window
-    if not (np.isfinite(step_time) and time[0] < step_time < window_start):
-        raise MeasurementError(
-            f"the step at {step_time:.4g} s must lie inside the record and before its "
-            f"final window ({time[0]:.4g} s to {window_start:.4g} s)")
+    window_start = final_window_start(time, step_time, final_window)
 
     # FINAL VALUE
     window = time >= window_start

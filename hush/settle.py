@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from hush.wrdata import MeasurementError, series, finite_positive, read, run
+from hush.wrdata import MeasurementError, final_window_start, finite_positive, read, run, series
 
 LEAST_STEP = 10e-3  # V
 
@@ -21,13 +21,7 @@ def settling_time(time, voltage, step_time, tolerance, final_window=50e-9):
     series(time, [voltage], 2)
     if not (np.isfinite(tolerance) and 0 < tolerance < 1):
         raise MeasurementError("the tolerance must lie between 0 and 1")
-    if not (np.isfinite(final_window) and final_window > 0):
-        raise MeasurementError("the final window must be positive")
-    window_start = time[-1] - final_window
-    if not (np.isfinite(step_time) and time[0] < step_time < window_start):
-        raise MeasurementError(
-            f"the step at {step_time:.4g} s must lie inside the record and before its "
-            f"final window ({time[0]:.4g} s to {window_start:.4g} s)")
+    window_start = final_window_start(time, step_time, final_window)
 
     # FINAL VALUE AND STEP
     inside = time > window_start

@@ -43,6 +43,18 @@ def series(scale, columns, least, sweep=False):
 NUMBERS = {2: "two", 3: "three", 4: "four"}
 
 
+def final_window_start(time, step_time, final_window):
+    """Start of the final window of a step record, after checking that the step lies before it."""
+    if not (np.isfinite(final_window) and final_window > 0):
+        raise MeasurementError("the final window must be positive")
+    window_start = time[-1] - final_window
+    if not (np.isfinite(step_time) and time[0] < step_time < window_start):
+        raise MeasurementError(
+            f"the step at {step_time:.4g} s must lie inside the record and before its "
+            f"final window ({time[0]:.4g} s to {window_start:.4g} s)")
+    return window_start
+
+
 def read(path, scale, vectors, complex_values=False):
     """Read a table that ngspice's wrdata wrote with wr_singlescale and wr_vecnames set.
 

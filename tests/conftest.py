@@ -8,6 +8,20 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 
+# GARBLED TRANSIENT RECORDS
+# Every single-vector transient reader must refuse these.
+GARBLED_TRAN = [
+    "missing.dat",
+    "empty.dat",
+    "tran1_header_only.dat",
+    "tran1_no_names.dat",
+    "tran1_text.dat",
+    "tran1_nan.dat",
+    "tran1_columns.dat",
+    "tran1_extra_column.dat",
+    "tran2_two_scales.dat",
+]
+
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from conftest import case, shell
+from conftest import GARBLED_TRAN, case, shell
 from hush.ringing import damping, phase_margin, ringing
 from hush.wrdata import MeasurementError
 
@@ -60,16 +60,7 @@ def test_command_line_prints_figures():
                                      "ratio_track_pct", "pm_track_deg", "pm_deg"]
 
 
-@pytest.mark.parametrize("name, arguments", [
-    ("missing.dat", STEP),
-    ("empty.dat", STEP),
-    ("tran1_header_only.dat", STEP),
-    ("tran1_no_names.dat", STEP),
-    ("tran1_text.dat", STEP),
-    ("tran1_nan.dat", STEP),
-    ("tran1_columns.dat", STEP),
-    ("tran1_extra_column.dat", STEP),
-    ("tran2_two_scales.dat", STEP),
+@pytest.mark.parametrize("name, arguments", [(name, STEP) for name in GARBLED_TRAN] + [
     ("ringing_flat.dat", STEP),
     ("ringing_unsettled.dat", STEP),
     ("ringing_reference_step.dat", STEP),

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from conftest import case, shell
+from conftest import GARBLED_TRAN, case, shell
 from hush.settle import settling_time
 from hush.wrdata import MeasurementError
 
@@ -26,16 +26,7 @@ def test_command_line_prints_figure():
     assert (outcome.code, list(outcome.figures)) == (0, ["t_ns"])
 
 
-@pytest.mark.parametrize("name, arguments", [
-    ("missing.dat", STEP),
-    ("empty.dat", STEP),
-    ("tran1_header_only.dat", STEP),
-    ("tran1_no_names.dat", STEP),
-    ("tran1_text.dat", STEP),
-    ("tran1_nan.dat", STEP),
-    ("tran1_columns.dat", STEP),
-    ("tran1_extra_column.dat", STEP),
-    ("tran2_two_scales.dat", STEP),
+@pytest.mark.parametrize("name, arguments", [(name, STEP) for name in GARBLED_TRAN] + [
     ("settle_small_step.dat", STEP),
     ("settle_ringing.dat", STEP),
     ("settle_never.dat", STEP),

@@ -203,7 +203,7 @@ list of open items in `signoff/pending`.
 | `signoff sim signoff/libhush.toml BENCH --corner C` | one bench at one corner |
 
 CI runs `.ci/run`, which installs what the project uses and runs `make check`. A whole run took
-CI_TIME on an 8-core machine.
+about 3.5 minutes (211 s) on an 8-core machine.
 
 ## Layout of the repository
 
