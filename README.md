@@ -170,7 +170,7 @@ extracted core:
 | switch on-resistance, worst over 0.6 V to 1.2 V (Ohm) | 245 | 894 | 396 | 135 | 145 |
 | switch hold-state load (fF) | 14.9 | 16.0 | 16.5 | 13.4 | 13.8 |
 | CM step, implied phase margin (deg) | 65.3 | 67.3 | 66.0 | 63.6 | 55.9 |
-| cmloop phase margin, for comparison (deg) | 70.5 | 75.6 | 69.2 | 64.9 | 55.4 |
+| cmloop phase margin, for comparison (deg) | 67.7 | 75.6 | 69.2 | 64.9 | 55.4 |
 | overload, inputs at 0 V for 2 us, return to within 1 mV (ns) | 135 | 286 | 350 | 93 | 554 |
 
 The CM step bench steps 10 uA into both outputs and takes the undershoot over the overshoot
