@@ -1,9 +1,10 @@
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/libhush.toml
-BENCHES := func thd openloop loop cmloop settle psrr noise startup overload sampler op
+BENCHES := func thd openloop loop cmloop cmstep settle psrr noise startup overload sampler
+DEVICE_BENCHES := op devices
 PYTHON ?= python3
 
-.PHONY: all setup sim check test signoff gmid crossings mismatch clean
+.PHONY: all setup sim check test signoff gmid layout crossings mismatch clean
 
 all: sim
 
@@ -16,8 +17,11 @@ build/setup.done:
 	@mkdir -p build && touch $@
 
 # EVERY BENCH AT TT
+# The device benches probe devices by name, which the extracted core renumbers, so they run
+# on the schematic.
 sim: setup layout
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
+	@for bench in $(DEVICE_BENCHES); do signoff sim $(CONFIG) $$bench --corner tt --schematic || exit 1; done
 
 # PYTEST, SIGN-OFF, OPEN ITEMS
 check: test signoff
@@ -37,7 +41,6 @@ gmid: setup
 
 # LAYOUT OF HUSH_CORE
 # Magic's generators write the devices; the script places and wires them
-.PHONY: layout
 layout: setup
 	@mkdir -p build/layout doc/img
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/devices.tcl < /dev/null > build/layout/devices.log 2>&1
