@@ -1,0 +1,105 @@
+libhush pgb: open-loop differential gain over the supply gain to the output CM, against gm1/(2 pi (C1 + Cc))
+
+* Device probes name the schematic's instances, which an extracted core renumbers, so this
+* deck runs only with --schematic and carries no row.
+
+.include cells/hush_core.spice
+.include benches/lib/driver_open.spice
+.include benches/lib/sampler.spice
+.include benches/lib/sources.spice
+
+* SUPPLY AND REFERENCES
+vsup vdd 0 dc {vdd} ac 1
+xrefs vcm iref 0 hush_refs
+
+* DRIVER, DIFFERENTIAL LOOP OPENED FOR AC
+* As in the openloop bench. The CM loop stays closed, because it sets the bias.
+vsigp sigp 0 {vcm}
+vsign sign 0 {vcm}
+rsourcep sigp vinp 1k
+rsourcen sign vinn 1k
+xdut vinp vinn outp outn vcm iref vdd 0 vgp vgn gp gn outp outn hush_driver_open
+lbreakp vgp gp 1g
+lbreakn vgn gn 1g
+vdrive drive 0 dc 0 ac 0
+edrivep drivep 0 drive 0 0.5
+edriven driven 0 drive 0 -0.5
+cdrivep drivep gp 1
+cdriven driven gn 1
+xsampler outp outn capp capn vdd 0 vdd 0 hush_sampler
+
+.nodeset v(outp)=0.9 v(outn)=0.9
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* OPERATING POINT
+op
+let cm = (v(outp) + v(outn)) / 2
+echo "op_cm_v = $&cm"
+if abs(cm - 0.9) < 0.05
+
+  * FORMULA SIDE, O1P
+  * C1 is o1p to AC ground: the CS gate's intrinsic cgs and cgb with its source and bulk
+  * overlaps, and the drain overlap and junction of the PMOS cascode and the NMOS sink
+  * cascode. The CS gate's cgd goes to the output, in parallel with Cc, and is printed apart.
+  let gm1 = @m.xdut.xcore.xota1.xm1p.msky130_fd_pr__nfet_01v8_lvt[gm]
+  let c_gate6 = abs(@m.xdut.xcore.xota2.xm6n.msky130_fd_pr__nfet_01v8[cgs]) + abs(@m.xdut.xcore.xota2.xm6n.msky130_fd_pr__nfet_01v8[cgb]) + @m.xdut.xcore.xota2.xm6n.msky130_fd_pr__nfet_01v8[cgso] + @m.xdut.xcore.xota2.xm6n.msky130_fd_pr__nfet_01v8[cgbo]
+  let c_drain5 = @m.xdut.xcore.xota1.xm5p.msky130_fd_pr__pfet_01v8_lvt[cgdo] + @m.xdut.xcore.xota1.xm5p.msky130_fd_pr__pfet_01v8_lvt[capbd]
+  let c_drain8 = @m.xdut.xcore.xota1.xm8p.msky130_fd_pr__nfet_01v8_lvt[cgdo] + @m.xdut.xcore.xota1.xm8p.msky130_fd_pr__nfet_01v8_lvt[capbd]
+  let c_gd6 = abs(@m.xdut.xcore.xota2.xm6n.msky130_fd_pr__nfet_01v8[cgd]) + @m.xdut.xcore.xota2.xm6n.msky130_fd_pr__nfet_01v8[cgdo]
+  let c1 = c_gate6 + c_drain5 + c_drain8
+
+  * FOLD
+  * The share of the pair's signal current that reaches o1p: the pair cascode's source against
+  * the pair's gds, then the PMOS cascode's source against the gds of both tops at the fold.
+  let g_cas2 = @m.xdut.xcore.xota1.xm2n.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xdut.xcore.xota1.xm2n.msky130_fd_pr__nfet_01v8_lvt[gmbs]
+  let g_cas5 = @m.xdut.xcore.xota1.xm5p.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xdut.xcore.xota1.xm5p.msky130_fd_pr__pfet_01v8_lvt[gmbs]
+  let g_tops = @m.xdut.xcore.xota1.xm3p.msky130_fd_pr__pfet_01v8[gds] + @m.xdut.xcore.xota1.xm4p.msky130_fd_pr__pfet_01v8_lvt[gds]
+  let fold_share = g_cas2 / (g_cas2 + @m.xdut.xcore.xota1.xm1n.msky130_fd_pr__nfet_01v8_lvt[gds]) * g_cas5 / (g_cas5 + g_tops)
+  echo "fold_share = $&fold_share"
+  let cc = @c.xdut.xcore.xota2.xccn1.c1[capacitance] + @c.xdut.xcore.xota2.xccn2.c1[capacitance] + @c.xdut.xcore.xota2.xccn3.c1[capacitance] + @c.xdut.xcore.xota2.xccn4.c1[capacitance]
+  echo "gm1 c1 cc" > pgb_formula.dat
+  echo "$&gm1 $&c1 $&cc" >> pgb_formula.dat
+
+  let gm1_ms = gm1 * 1e3
+  let c1_ff = c1 * 1e15
+  let c_gate6_ff = c_gate6 * 1e15
+  let c_drain5_ff = c_drain5 * 1e15
+  let c_drain8_ff = c_drain8 * 1e15
+  let c_gd6_ff = c_gd6 * 1e15
+  let cc_pf = cc * 1e12
+  echo "gm1_ms = $&gm1_ms"
+  echo "c1_ff = $&c1_ff"
+  echo "c_gate6_ff = $&c_gate6_ff"
+  echo "c_drain5_ff = $&c_drain5_ff"
+  echo "c_drain8_ff = $&c_drain8_ff"
+  echo "c_gd6_ff = $&c_gd6_ff"
+  echo "cc_pf = $&cc_pf"
+
+  * SUPPLY GAIN
+  ac dec 20 10 1g
+  let hcm = (v(outp) + v(outn)) / 2
+  let hdm = v(outp) - v(outn)
+
+  * The matched schematic puts no supply ripple between the outputs, so the supply gain
+  * that counts is the one to the output CM. The largest share of the differential is printed.
+  let dd_dm_over_cm = vecmax(mag(hdm) / mag(hcm))
+  echo "dd_dm_over_cm = $&dd_dm_over_cm"
+
+  * DIFFERENTIAL GAIN
+  alter vsup acmag=0
+  alter vdrive acmag=1
+  ac dec 20 10 1g
+  let adm = v(outp) - v(outn)
+  let a2 = db(adm / (v(xdut.o1p) - v(xdut.o1n)))
+  meas ac a2_db find a2 at=100
+  wrdata pgb_parts.dat ac1.hcm adm
+else
+  echo "pgb: the operating point is off its output common mode, so no figure is taken"
+end
+.endc
+
+.end
