@@ -4,7 +4,7 @@ BENCHES := func thd openloop loop cmloop cmstep settle psrr noise startup overlo
 DEVICE_BENCHES := op devices
 PYTHON ?= python3
 
-.PHONY: all setup sim check test signoff gmid layout crossings mismatch clean
+.PHONY: all setup sim check test signoff gmid layout crossings mismatch pgb clean
 
 all: sim
 
@@ -74,6 +74,17 @@ crossings: setup layout
 # MISMATCH AT THE PROCESS EXTREMES, OUTSIDE CI
 mismatch: setup layout
 	signoff sim $(CONFIG) mm --corner tt,ss_cold,ff_hot --samples 30 -j 2 --out build/mismatch
+
+# PGB AND THE PLAIN MILLER COMPARISON, OUTSIDE CI
+# Schematic runs only: the pgb bench probes devices, and the variant is a schematic netlist, so
+# the design's psrr runs on its schematic too. Redraws doc/img/rejection_miller.png.
+pgb: setup
+	@mkdir -p build/pgb
+	signoff sim $(CONFIG) pgb --schematic --corner $(LOCKED_CORNERS) -j 2 --out build/pgb/pgb
+	signoff sim $(CONFIG) miller --schematic --corner tt --out build/pgb/miller
+	signoff sim $(CONFIG) psrr --schematic --corner tt --out build/pgb/psrr
+	$(PYTHON) -m hush.pgb plot --psrr build/pgb/psrr --pgb build/pgb/pgb --miller build/pgb/miller \
+		--out doc/img/rejection_miller.png
 
 clean:
 	rm -rf build
