@@ -51,6 +51,9 @@ if abs(cm - 0.9) < 0.05
   let c_drain8 = @m.xdut.xcore.xota1.xm8p.msky130_fd_pr__nfet_01v8_lvt[cgdo] + @m.xdut.xcore.xota1.xm8p.msky130_fd_pr__nfet_01v8_lvt[capbd]
   let c_gd6 = abs(@m.xdut.xcore.xota2.xm6n.msky130_fd_pr__nfet_01v8[cgd]) + @m.xdut.xcore.xota2.xm6n.msky130_fd_pr__nfet_01v8[cgdo]
   let c1 = c_gate6 + c_drain5 + c_drain8
+  let cc = @c.xdut.xcore.xota2.xccn1.c1[capacitance] + @c.xdut.xcore.xota2.xccn2.c1[capacitance] + @c.xdut.xcore.xota2.xccn3.c1[capacitance] + @c.xdut.xcore.xota2.xccn4.c1[capacitance]
+  echo "gm1 c1 cc" > pgb_formula.dat
+  echo "$&gm1 $&c1 $&cc" >> pgb_formula.dat
 
   * FOLD
   * The share of the pair's signal current that reaches o1p: the pair cascode's source against
@@ -60,9 +63,6 @@ if abs(cm - 0.9) < 0.05
   let g_tops = @m.xdut.xcore.xota1.xm3p.msky130_fd_pr__pfet_01v8[gds] + @m.xdut.xcore.xota1.xm4p.msky130_fd_pr__pfet_01v8_lvt[gds]
   let fold_share = g_cas2 / (g_cas2 + @m.xdut.xcore.xota1.xm1n.msky130_fd_pr__nfet_01v8_lvt[gds]) * g_cas5 / (g_cas5 + g_tops)
   echo "fold_share = $&fold_share"
-  let cc = @c.xdut.xcore.xota2.xccn1.c1[capacitance] + @c.xdut.xcore.xota2.xccn2.c1[capacitance] + @c.xdut.xcore.xota2.xccn3.c1[capacitance] + @c.xdut.xcore.xota2.xccn4.c1[capacitance]
-  echo "gm1 c1 cc" > pgb_formula.dat
-  echo "$&gm1 $&c1 $&cc" >> pgb_formula.dat
 
   let gm1_ms = gm1 * 1e3
   let c1_ff = c1 * 1e15
