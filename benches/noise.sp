@@ -43,6 +43,9 @@ if abs(cm - 0.9) < 0.05
     echo "vn_nv = $&n100k"
     let n1m = inoise_spectrum[30] * 1e9
     echo "vn_1mhz_nv = $&n1m"
+    set wr_singlescale
+    set wr_vecnames
+    wrdata noise.dat inoise_spectrum onoise_spectrum
   else
     echo "noise: the sweep's points are not at 100 kHz and 1 MHz"
   end

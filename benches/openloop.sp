@@ -47,6 +47,10 @@ if abs(cm - 0.9) < 0.05
   meas ac ugf_hz when a=0 fall=1
   let ugf_mhz = ugf_hz / 1e6
   echo "ugf_mhz = $&ugf_mhz"
+  set wr_singlescale
+  set wr_vecnames
+  let vod = v(outp) - v(outn)
+  wrdata openloop.dat vod
 else
   echo "openloop: the operating point is off its output common mode, so no gain is taken"
 end
