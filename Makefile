@@ -4,7 +4,7 @@ BENCHES := func thd openloop loop cmloop cmstep settle psrr noise startup overlo
 DEVICE_BENCHES := op devices
 PYTHON ?= python3
 
-.PHONY: all setup sim check test signoff gmid layout crossings mismatch clean
+.PHONY: all setup sim check test signoff gmid layout crossings mismatch datasheet clean
 
 all: sim
 
@@ -74,6 +74,18 @@ crossings: setup layout
 # MISMATCH AT THE PROCESS EXTREMES, OUTSIDE CI
 mismatch: setup layout
 	signoff sim $(CONFIG) mm --corner tt,ss_cold,ff_hot --samples 30 -j 2 --out build/mismatch
+
+# DATASHEET CURVES, OUTSIDE CI
+# signoff empties its --out folder at every call, so the AC benches at the locked corners and
+# the transient benches at tt run into folders of their own.
+DATASHEET_CORNER_BENCHES := openloop loop psrr noise
+DATASHEET_TYPICAL_BENCHES := settle thdsweep
+
+datasheet: setup layout
+	signoff sim $(CONFIG) $(DATASHEET_CORNER_BENCHES) --corner $(LOCKED_CORNERS) -j 2 \
+		--out build/datasheet/corners
+	signoff sim $(CONFIG) $(DATASHEET_TYPICAL_BENCHES) --corner tt -j 2 --out build/datasheet/typical
+	$(PYTHON) -m hush.datasheet --runs build/datasheet/corners --runs build/datasheet/typical --out doc/img
 
 clean:
 	rm -rf build
