@@ -22,7 +22,7 @@ CORNER_ORDER = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:purple",
            "ff_cold": "tab:green", "ff_hot": "tab:red"}
 SIZE = (6.4, 4.8)
-DPI = 90
+DPI = 85
 
 SETTLE_STEP_TIME = 1e-6  # s, as in the settle bench's source
 SETTLE_TOLERANCE = 1e-3
