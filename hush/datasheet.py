@@ -1,5 +1,4 @@
 import argparse
-import re
 import sys
 import textwrap
 from pathlib import Path
@@ -28,7 +27,8 @@ SETTLE_STEP_TIME = 1e-6  # s, as in the settle bench's source
 SETTLE_TOLERANCE = 1e-3
 SETTLE_FINAL_WINDOW = 50e-9
 THD_PERIODS = 4
-THD_RECORD = re.compile(r"thd_(\d+)mv_(\d+)khz\.dat")
+THD_POINTS = ({(mv, 100) for mv in (200, 400, 800, 1200, 1600, 2000)}
+              | {(1200, khz) for khz in (50, 100, 200, 500)})  # (mVppd, kHz), as the thdsweep bench runs
 
 
 class Runs:
@@ -240,16 +240,11 @@ def thd_points(runs, corner):
         raise MeasurementError(f"the thdsweep bench has no run at {corner}")
     folder = runs.file("thdsweep", corner, "")
     points = []
-    for path in sorted(folder.iterdir()):
-        match = THD_RECORD.fullmatch(path.name)
-        if not match:
-            continue
-        vppd, frequency = int(match[1]) / 1000, int(match[2]) * 1e3
+    for millivolts, kilohertz in sorted(THD_POINTS):
+        path = folder / f"thd_{millivolts}mv_{kilohertz}khz.dat"
         time, (voltage,) = read(path, "time", 1)
-        result = distortion(time, voltage, frequency, THD_PERIODS)
-        points.append((vppd, frequency, result))
-    if not points:
-        raise MeasurementError(f"{folder} holds no THD records")
+        result = distortion(time, voltage, kilohertz * 1e3, THD_PERIODS)
+        points.append((millivolts / 1000, kilohertz * 1e3, result))
     return points
 
 
@@ -261,8 +256,6 @@ def draw_thd(runs, out):
         (by_frequency, [p for p in points if p[0] == 1.2], 1, "frequency (kHz)", "at 1.2 Vppd"),
     )
     for axis, chosen, index, label, title in sweeps:
-        if len(chosen) < 2:
-            raise MeasurementError(f"the THD sweep has fewer than two points {title}")
         chosen.sort(key=lambda point: point[index])
         x = [point[index] / (1e3 if index else 1) for point in chosen]
         for key, style, name in (("thd_dbc", "o-", "THD"), ("hd2_dbc", "s--", "HD2"),

@@ -93,3 +93,13 @@ def test_missing_benches_fail_the_command(tmp_path, capsys):
 def test_missing_runs_folder_fails(tmp_path):
     with pytest.raises(MeasurementError, match="holds no runs"):
         datasheet.Runs([tmp_path / "nothing"])
+
+
+def test_thd_sweep_with_a_missing_point_fails(tmp_path):
+    folder = tmp_path / "runs" / "spec" / "thdsweep" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "cells.spice").write_text(EXTRACTED)
+    for millivolts in (200, 400, 800, 1200, 1600, 2000):
+        shutil.copy(case("thd_hd2_70_hd3_80.dat"), folder / f"thd_{millivolts}mv_100khz.dat")
+    with pytest.raises(MeasurementError, match="thd_1200mv_50khz.dat"):
+        datasheet.draw_thd(datasheet.Runs([tmp_path / "runs"]), tmp_path)
