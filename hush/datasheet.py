@@ -96,7 +96,7 @@ def source_line(runs, bench, corners):
     schematic = sorted(cell for cell, view in views.items() if view == "schematic")
     parts = []
     if extracted:
-        parts.append(", ".join(extracted) + " extracted (C only)")
+        parts.append(", ".join(extracted) + " extracted by Magic")
     if schematic:
         parts.append(", ".join(schematic) + " schematic")
     return f"{PROGRAM}: {bench} bench at {', '.join(corners)}; " + "; ".join(parts)
