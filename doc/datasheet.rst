@@ -11,8 +11,9 @@ input pair. The second is an NMOS common-source stage with its sources on vss, c
 Miller capacitors with series resistors and a feedforward transconductor (gmf) from the
 input. We call this hybrid Miller-feedforward compensation. Because the second stage is
 referred to ground, the Miller capacitor does not carry VDD ripple to the output above the
-dominant pole, as it does in a plain PMOS-output Miller stage, and gmf lets the capacitor
-shrink, which raises the PGB of the supply rejection. A continuous-time CMFB amplifier senses
+dominant pole, as it does in a plain PMOS-output Miller stage. The feedforward path lets the
+capacitor shrink at the same phase margin, which raises the PGB of the supply rejection. A
+continuous-time CMFB amplifier senses
 the outputs through 40 kOhm res_high_po resistors and holds their common mode at vcm. The input
 resistors (1 kOhm) and the crossed feedback resistors (2 kOhm) are on chip in res_high_po, so
 the gain is Rf/(Rs+Rin) with the source's own 1 kOhm.
@@ -195,8 +196,8 @@ Open-loop gain
 
 The openloop bench breaks the loop at the pair gates for AC only and keeps the feedback
 network and the sampler in track on the outputs. The DC gain is 82.9 dB to 86.4 dB over the
-corners with its first pole at 5 kHz to 6 kHz, and the gain falls at 20 dB per decade to a unity-gain
-frequency of 67.6 MHz (ss_hot) to 123.1 MHz (ff_cold).
+corners with its first pole at 5 kHz to 6 kHz, and the gain falls at 20 dB per decade to a
+unity-gain frequency of 67.6 MHz (ss_hot) to 123.1 MHz (ff_cold).
 
 Loop gain
 ~~~~~~~~~
@@ -217,8 +218,8 @@ Supply rejection
 Rejection from VDD to the output common mode is the closed-loop transfer with 1 V of AC on
 VDD and the inputs at vcm. It holds a DC value of 46.0 dB (ss_cold) to 52.8 dB (ff_hot) up to
 a zero at 430 kHz to 802 kHz, then falls at 20 dB per decade to between 22.0 dB and 30.5 dB
-from 10 MHz to 300 MHz. The dashed lines are PGB/f, with the PGB taken from the same transfer by
-``hush.rejection`` as the DC rejection times the zero frequency: 188 MHz at tt, 153 MHz at
+from 10 MHz to 300 MHz. The dashed lines are PGB/f, with the PGB taken from the same transfer
+by ``hush.rejection`` as the DC rejection times the zero frequency: 188 MHz at tt, 153 MHz at
 ss_hot (the lowest) and 221 MHz at ff_cold (the highest).
 
 .. image:: img/rejection_dm.png
@@ -234,10 +235,10 @@ Noise
 
 .. image:: img/noise.png
 
-The input-referred noise density is taken with the source resistors noiseless, so it holds
-the amplifier and the on-chip resistors. At low frequency the density falls as 1/sqrt(f),
-the slope of flicker noise, and comes within 3 dB of its floor at 20 kHz to 25 kHz. The floor
-lies between 12.8 nV/rtHz (ss_cold) and 19.4 nV/rtHz (ff_hot) near 3 MHz, and the density is
+The input-referred noise density is taken with the source resistors noiseless, so it
+contains the noise of the amplifier and the on-chip resistors. At low frequency the density
+falls as 1/sqrt(f), the slope of flicker noise, and comes within 3 dB of its floor at 20 kHz
+to 25 kHz. The floor lies between 12.8 nV/rtHz (ss_cold) and 19.4 nV/rtHz (ff_hot) near 3 MHz, and the density is
 3 dB above it again at 63 MHz to 100 MHz. It is an estimate from ``.noise``, as noted above.
 
 THD
@@ -273,6 +274,6 @@ PGB and the plain Miller comparison
 
 The derivation of the PGB, its check against the ``.ac`` sweeps at every corner, and the
 comparison with a plain Miller stage (gmf removed) at the same phase margin are given in the
-PGB page (``doc/pgb.rst``), which also draws the figure below.
+PGB page (``doc/pgb.rst``), which also holds the figure below.
 
 .. image:: img/rejection_miller.png
