@@ -238,8 +238,9 @@ Noise
 The input-referred noise density is taken with the source resistors noiseless, so it
 contains the noise of the amplifier and the on-chip resistors. At low frequency the density
 falls as 1/sqrt(f), the slope of flicker noise, and comes within 3 dB of its floor at 20 kHz
-to 25 kHz. The floor lies between 12.8 nV/rtHz (ss_cold) and 19.4 nV/rtHz (ff_hot) near 3 MHz, and the density is
-3 dB above it again at 63 MHz to 100 MHz. It is an estimate from ``.noise``, as noted above.
+to 25 kHz. The floor lies between 12.8 nV/rtHz (ss_cold) and 19.4 nV/rtHz (ff_hot) near
+3 MHz, and the density is 3 dB above it again at 63 MHz to 100 MHz. It is an estimate from
+``.noise``, as noted above.
 
 THD
 ~~~
