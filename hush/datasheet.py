@@ -67,8 +67,9 @@ class Runs:
     def views(self, bench, corners):
         """How each cell was simulated, read from the cells file of every run.
 
-        signoff heads each cell in the run's cells.spice with a comment line that
-        names the cell and, for a layout, the extractor.
+        signoff heads each listed cell in the run's cells.spice with a comment line
+        that names the cell and, for a layout, the extractor. A schematic's children
+        follow under their parent's head.
         """
         seen = None
         for corner in corners:
@@ -80,8 +81,8 @@ class Runs:
             views = {}
             for head, line in zip(lines, lines[1:]):
                 if head.startswith("* ") and line.lower().startswith(".subckt"):
-                    cell = line.split()[1]
-                    views[cell] = "extracted" if "extracted" in head else "schematic"
+                    cell, _, how = head[2:].partition(",")
+                    views[cell.strip()] = "extracted" if "extracted" in how else "schematic"
             if not views:
                 raise MeasurementError(f"{path} names no cells")
             if seen is not None and views != seen:
@@ -185,8 +186,15 @@ def draw_rejection(runs, out, mode):
         frequency, (transfer,) = read(runs.file("psrr", corner, f"psrr_{mode}.dat"),
                                       "frequency", 1, complex_values=True)
         colour = COLOURS.get(corner)
-        rejection_db = -20 * np.log10(np.abs(transfer))
-        lowest, highest = min(lowest, rejection_db.min()), max(highest, rejection_db.max())
+        # A perfectly matched schematic gives an exactly zero transfer at some points
+        # (unbounded rejection), so only the points with a transfer are drawn.
+        drawn = transfer != 0
+        if not np.any(drawn):
+            raise MeasurementError(f"the psrr_{mode} transfer at {corner} is zero everywhere")
+        rejection_db = np.full(len(transfer), np.nan)
+        rejection_db[drawn] = -20 * np.log10(np.abs(transfer[drawn]))
+        lowest = min(lowest, np.nanmin(rejection_db))
+        highest = max(highest, np.nanmax(rejection_db))
 
         # The asymptote is drawn only where the extractor finds a DC value and a zero.
         try:

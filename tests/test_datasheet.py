@@ -16,7 +16,16 @@ EXTRACTED = """* The cells of bench loop
 .subckt hush_bias iref vbn
 .ends
 """
-SCHEMATIC = EXTRACTED.replace(", extracted by Magic", "")
+SCHEMATIC = """* The cells of bench loop
+* hush_bias
+.subckt hush_bias iref vbn
+.ends
+* hush_core
+.subckt hush_ota1 inp inn
+.ends
+.subckt hush_core inp inn
+.ends
+"""
 
 LOOP_FILES = {
     "track1.dat": "loop_track_run1.dat",
