@@ -112,3 +112,24 @@ def test_thd_sweep_with_a_missing_point_fails(tmp_path):
         shutil.copy(case("thd_hd2_70_hd3_80.dat"), folder / f"thd_{millivolts}mv_100khz.dat")
     with pytest.raises(MeasurementError, match="thd_1200mv_50khz.dat"):
         datasheet.draw_thd(datasheet.Runs([tmp_path / "runs"]), tmp_path)
+
+
+def psrr_run(root, dm_lines):
+    folder = root / "spec" / "psrr" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "cells.spice").write_text(EXTRACTED)
+    shutil.copy(case("rejection_zero_pole.dat"), folder / "psrr_cm.dat")
+    (folder / "psrr_dm.dat").write_text("\n".join(dm_lines) + "\n")
+
+
+def test_known_rejection_draws_its_pgb(tmp_path):
+    psrr_run(tmp_path / "runs", [])
+    path = datasheet.draw_rejection(datasheet.Runs([tmp_path / "runs"]), tmp_path, "cm")
+    assert "no PGB" not in Image.open(path).info["Source"]
+
+
+def test_transfer_that_is_zero_everywhere_fails(tmp_path):
+    lines = [" frequency hdm hdm"] + [f" {10 ** k:.6e} 0 0" for k in range(1, 9)]
+    psrr_run(tmp_path / "runs", lines)
+    with pytest.raises(MeasurementError, match="zero everywhere"):
+        datasheet.draw_rejection(datasheet.Runs([tmp_path / "runs"]), tmp_path, "dm")
