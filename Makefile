@@ -4,7 +4,7 @@ BENCHES := func thd openloop loop cmloop cmstep settle psrr noise startup overlo
 DEVICE_BENCHES := op devices
 PYTHON ?= python3
 
-.PHONY: all setup sim check test signoff gmid layout crossings mismatch pgb clean
+.PHONY: all setup sim check test signoff gmid layout crossings mismatch pgb datasheet clean
 
 all: sim
 
@@ -85,6 +85,18 @@ pgb: setup
 	signoff sim $(CONFIG) psrr --schematic --corner tt --out build/pgb/psrr
 	$(PYTHON) -m hush.pgb plot --psrr build/pgb/psrr --pgb build/pgb/pgb --miller build/pgb/miller \
 		--out doc/img/rejection_miller.png
+
+# DATASHEET CURVES, OUTSIDE CI
+# signoff empties its --out folder at every call, so the AC benches at the locked corners and
+# the transient benches at tt run into folders of their own.
+DATASHEET_CORNER_BENCHES := openloop loop psrr noise
+DATASHEET_TYPICAL_BENCHES := settle thdsweep
+
+datasheet: setup layout
+	signoff sim $(CONFIG) $(DATASHEET_CORNER_BENCHES) --corner $(LOCKED_CORNERS) -j 2 \
+		--out build/datasheet/corners
+	signoff sim $(CONFIG) $(DATASHEET_TYPICAL_BENCHES) --corner tt -j 2 --out build/datasheet/typical
+	$(PYTHON) -m hush.datasheet --runs build/datasheet/corners --runs build/datasheet/typical --out doc/img
 
 clean:
 	rm -rf build
