@@ -89,7 +89,7 @@ pgb: setup
 # DATASHEET CURVES, OUTSIDE CI
 # signoff empties its --out folder at every call, so the AC benches at the locked corners and
 # the transient benches at tt run into folders of their own.
-DATASHEET_CORNER_BENCHES := openloop loop psrr noise
+DATASHEET_CORNER_BENCHES := openloop loop psrr noise model
 DATASHEET_TYPICAL_BENCHES := settle thdsweep
 
 datasheet: setup layout

@@ -1,5 +1,5 @@
-hush_driver datasheet (draft)
-=============================
+libhush input driver datasheet
+==============================
 
 hush_driver is a fully differential input driver for a SAR ADC, built on the sky130A PDK. It
 runs at a differential gain of +1 from a 1 kOhm source and drives the converter's sampling
@@ -89,44 +89,46 @@ Results
 Each row of the specification's table is given below with its worst figure over the five
 corners and the corner where it falls. The columns come from two runs:
 
-- Extracted core: ``signoff run signoff/libhush.toml`` (verdict SIGNOFF OPEN, with only the
-  model's row open). hush_core is the extracted layout, hush_bias and hush_fbnet are
-  schematics, so signoff labels each row "met on the schematic".
+- Extracted core: ``signoff run signoff/libhush.toml``. hush_core is the extracted layout,
+  hush_bias and hush_fbnet are schematics, so signoff labels each row "met on the schematic".
 - Schematic: ``signoff sim signoff/libhush.toml func thd openloop loop cmloop cmstep settle
   psrr noise startup --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic -j 2 --out
   build/schematic``, and for the mismatch rows ``signoff sim signoff/libhush.toml mm --corner
   tt --samples 30 --schematic -j 2 --out build/schematic_mm``.
+- Model: the ``model`` bench in the same ``signoff run``, whose block runs use the extracted
+  core (section Model). It predicts the rows marked in its column and nothing else.
 
 Mismatch rows take 30 fixed-seed samples at tt. Extraction renumbers the devices, so a sample
 of the extracted core is a different draw from the sample of the same number on the schematic,
 and the two columns compare only as worst cases.
 
-=============================================  ====================  ========================  ========================  =====================
-row                                            limit                 schematic, signoff sim    extracted, signoff run    model
-=============================================  ====================  ========================  ========================  =====================
-function at typical, gain of the held samples  0.98 to 1.02 V/V      1.0017 (tt)               1.0010 (tt)
-function at every corner                       0.85 to 1.15 V/V      1.0936 (ss_hot)           1.0926 (ss_hot)
-THD, 1.2 Vppd at 100 kHz, switch in track      at most -66 dBc       -71.2 (ss_cold)           -71.2 (ss_cold)
-open-loop differential DC gain, loaded         at least 65 dB        83.6 (ss_hot)             82.9 (ss_hot)             see the model section
-open-loop unity-gain frequency                 at least 30 MHz       72.9 (ss_hot)             67.6 (ss_hot)             see the model section
-differential loop phase margin                 at least 55 deg       67.2 (ff_hot)             63.4 (ff_hot)             see the model section
-CM loop phase margin                           at least 45 deg       60.3 (ff_hot)             55.4 (ff_hot)             see the model section
-settling of a 0.6 Vppd step to 0.1%            at most 150 ns        45.6 (ss_hot)             48.6 (ss_hot)             see the model section
-VDD to output CM at 1 MHz                      at least 30 dB        44.0 (ss_cold)            41.9 (ss_cold)
-VDD to differential output at 1 MHz, mismatch  at least 46 dB        85.8 (sample 15)          82.7 (sample 15)          see the model section
-input-referred noise at 100 kHz                at most 25 nV/rtHz    20.8 (ff_hot)             20.8 (ff_hot)
-supply power at typical                        at most 5 mW          2.76 (tt)                 2.75 (tt)                 see the model section
-start-up from a supply ramp                    at most 10 us         5.99 (ff_cold)            6.00 (ff_hot)             see the model section
-model against transistors, VDD to CM           at most 3 dB          not measured              not measured
-CMRR at 100 kHz, mismatch (stretch)            at least 45 dB        50.4 (sample 25)          51.0 (sample 21)          see the model section
-offset sigma, untrimmed (stretch)              at most 3 mV          2.45 (30 samples)         2.61 (30 samples)         see the model section
-CM phase margin from a 10 uA CM step           at least 45 deg       61.3 (ff_hot)             55.9 (ff_hot)             see the model section
-=============================================  ====================  ========================  ========================  =====================
+=============================================  ==================  ======================  ======================  =====================
+row                                            limit               schematic, signoff sim  extracted, signoff run  model
+=============================================  ==================  ======================  ======================  =====================
+function at typical, gain of the held samples  0.98 to 1.02 V/V    1.0017 (tt)             1.0010 (tt)             0.9999 (tt)
+function at every corner                       0.85 to 1.15 V/V    1.0936 (ss_hot)         1.0926 (ss_hot)         1.0913 (ss_hot)
+THD, 1.2 Vppd at 100 kHz, switch in track      at most -66 dBc     -71.2 (ss_cold)         -71.2 (ss_cold)         ports only, see Model
+open-loop differential DC gain, loaded         at least 65 dB      83.6 (ss_hot)           82.9 (ss_hot)           not modelled
+open-loop unity-gain frequency                 at least 30 MHz     72.9 (ss_hot)           67.6 (ss_hot)           not modelled
+differential loop phase margin                 at least 55 deg     67.2 (ff_hot)           63.4 (ff_hot)           not modelled
+CM loop phase margin                           at least 45 deg     60.3 (ff_hot)           55.4 (ff_hot)           not modelled
+settling of a 0.6 Vppd step to 0.1%            at most 150 ns      45.6 (ss_hot)           48.6 (ss_hot)           not modelled
+VDD to output CM at 1 MHz                      at least 30 dB      44.0 (ss_cold)          41.9 (ss_cold)          41.8 (ss_cold)
+VDD to differential output at 1 MHz, mismatch  at least 46 dB      85.8 (sample 15)        82.7 (sample 15)        not modelled
+input-referred noise at 100 kHz                at most 25 nV/rtHz  20.8 (ff_hot)           20.8 (ff_hot)           20.8 (ff_hot)
+supply power at typical                        at most 5 mW        2.76 (tt)               2.75 (tt)               not modelled
+start-up from a supply ramp                    at most 10 us       5.99 (ff_cold)          6.00 (ff_hot)           not modelled
+model against transistors, VDD to CM           at most 3 dB        not run                 0.20 (ff_hot)           0.20 (ff_hot)
+CMRR at 100 kHz, mismatch (stretch)            at least 45 dB      50.4 (sample 25)        51.0 (sample 21)        not modelled
+offset sigma, untrimmed (stretch)              at most 3 mV        2.45 (30 samples)       2.61 (30 samples)       not modelled
+CM phase margin from a 10 uA CM step           at least 45 deg     61.3 (ff_hot)           55.9 (ff_hot)           not modelled
+model's VDD to output CM at 1 MHz              at least 30 dB      not run                 41.8 (ss_cold)          41.8 (ss_cold)
+=============================================  ==================  ======================  ======================  =====================
 
-The last row is the project's own (cm_step). The model column is left empty for the rows that
-the model predicts (gain, THD, noise, VDD to output CM, and the model's own row). The model row
-has no figure in either run because the model's bench does not exist yet, and the row stands
-open in the sign-off.
+The last two rows are the project's own (cm_step and model_psrr_pred). The two model rows
+come from the model bench alone, which simulates the extracted core, so they have no schematic
+figure. The model's figure for the THD row is at the driver's ports, because the model leaves
+the switch out, and the switch sets the row's figure.
 
 Every corner, extracted core (``signoff run signoff/libhush.toml``):
 
@@ -268,13 +270,120 @@ shaded. At tt the step settles in 38.1 ns, read by ``hush.settle``.
 Model
 -----
 
-The model's figures are given by the ``model`` bench.
+The model (``hush/model.py``) describes the driver's gain error, third harmonic, noise and
+VDD-to-CM rejection in closed form, and carries the long records that CI cannot simulate. Its
+command bench (``benches/model.py``, bench ``model``) writes four block decks from
+``benches/model/`` at each corner through signoff's header and netlist, runs them, and feeds
+the model. Every block run simulates the extracted core with the bias and the feedback
+network as schematics. The closed-loop deck also gives the transistors' VDD-to-CM transfer,
+which is the only figure that the model is judged against, and no term is fitted to it.
+
+=================  ======================================================  ==========================================
+term               equation                                                block run
+=================  ======================================================  ==========================================
+gain               G = (Rf/(Rs + Rin)) / (1 + 1/(A0 β)),                   openloop: A(f) with the loop opened at
+                   β = (Rs + Rin)/(Rs + Rin + Rf), Rs = 1 kOhm fixed        the pair gates, A0 at 100 Hz; Rin and Rf
+                                                                           of the network alone at the corner
+HD3                h A2 / ((1 + A2) |1 + T(3f)|) + e |A(3f)| / |1 + T(3f)|  transfer: the closed-loop driver swept at
+                   over the tone, T = β A                                  DC, with vod, vo1 and vid fitted to
+                                                                           fifth order
+HD2                left out                                                none
+noise              input-referred density at 100 kHz, and the RMS of the   closedloop: .noise at the ports and on the
+                   density on the capacitors over 100 Hz to 10 GHz         capacitors, sources noiseless
+VDD to output CM   vcm/vdd = -i_r(f)/Gcm(f), read by ``hush.rejection``    rejection: outputs (and sense ports) and
+                                                                           o1 held for AC, 1 V on VDD gives i_r,
+                                                                           1 V on the outputs gives Gcm
+=================  ======================================================  ==========================================
+
+- The gain term explains the function figures over the corners. The source resistor is a
+  fixed 1 kOhm while Rin and Rf are res_high_po, so G follows Rf/(Rs + Rin) from 0.908 at
+  ff_cold (Rin 832 Ohm) to 1.091 at ss_hot (1201 Ohm). The loop's own error is 0.01 % at
+  every corner. The model gives the DC gain at the outputs, and the func bench the gain of
+  held samples, which the switch moves. The model reads 0.04 % to 0.14 % below the held
+  samples.
+- HD3. The second stage's curvature (h at o1 for a sine at the output) is divided by its
+  own Miller loop (1 + A2, with A2 near 5.4 in the loop's loading) as well as by the outer
+  loop, because the tone and its harmonics lie far above the dominant pole. The first
+  stage's term (e at the gates) is more than 30 dB smaller at every corner. The switch is left out, so the
+  model's figure is the driver's at its ports, compared below with the thd bench's port
+  figure.
+- HD2 is left out. The driver is matched, so its DC transfer has no even curvature, and the
+  thd bench reads -119.9 dBc of HD2 at tt on the extracted core. Mismatch, which would set
+  HD2, is not in the model.
+- The noise of the clocked circuit is an estimate from ``.noise``, because ngspice has no
+  periodic noise analysis and its devices are silent in transient. The RMS on the capacitors
+  in track stands for the noise of each sample.
+- VDD to output CM follows the review's deck. The CM loop must draw from the first stage's
+  outputs the ripple current that VDD drives into them, so the output CM moves by
+  i_r(f)/Gcm(f). The deck holds the outputs, so it leaves out the ripple current that the
+  second stage's loads drive into them, which in the driver the second stage must cancel
+  through o1. That term grows with frequency, and the model departs from the transistors
+  above about 10 MHz (figure below).
+- Long records. The converter is an ideal 10-bit quantiser with a differential full scale of
+  1.4 Vpp (+-0.7 V), so the 1.2 Vppd tone sits 1.34 dB below full scale at gain 1 and stays
+  inside it up to a gain of 1.167. The record is 2^16 samples at 1.0001 MS/s holding 6553
+  periods of 100 kHz, with the model's gain, its HD3 and white Gaussian noise of the sampled
+  RMS (seed 1). SNDR is read from its FFT with DC left out. The dynamic range is a full-scale
+  sine over the quantisation noise and the sampled noise together.
+
+Every figure below comes from the model bench in ``signoff run signoff/libhush.toml`` (model,
+extracted core), except the two columns marked func and thd, which are the transistors' own
+benches in the same run.
+
+============================  =======  =======  =======  =======  =======
+figure                        tt       ss_cold  ss_hot   ff_cold  ff_hot
+============================  =======  =======  =======  =======  =======
+A0, open loop (dB)            86.2     86.1     82.9     86.4     84.9
+Rin (Ohm)                     1000     1105     1201     832      905
+gain, model                   0.9999   1.0498   1.0913   0.9084   0.9498
+gain, func (held samples)     1.0010   1.0505   1.0926   0.9097   0.9502
+HD3 at the ports, model       -100.6   -101.9   -95.1    -103.3   -97.1
+HD3 at the ports, thd         -99.3    -100.9   -93.9    -102.0   -95.5
+noise at 100 kHz (nV/rtHz)    16.6     14.0     20.3     14.3     20.8
+sampled noise, RMS (uV)       186      124      189      180      227
+VDD to CM, DC (dB)            50.0     46.0     47.3     50.6     52.8
+zero (kHz)                    583      793      646      650      425
+pole (MHz)                    6.99     7.37     6.10     8.13     5.27
+PGB, DC times zero (MHz)      185      158      149      219      185
+VDD to CM at 1 MHz, model     44.2     41.8     42.0     45.4     45.1
+VDD to CM at 1 MHz, circuit   44.3     41.9     42.2     45.5     45.4
+difference (dB)               0.16     0.11     0.20     0.10     0.20
+SNDR, 10 bits (dB)            59.8     60.7     60.5     59.1     59.0
+dynamic range (dB)            61.1     61.6     61.1     61.1     60.7
+============================  =======  =======  =======  =======  =======
+
+The model agrees with the transistors to 0.20 dB or better at 1 MHz at every corner, against
+the specification's 3 dB. It reproduces the fall from the DC value to 1 MHz (5.8 dB at tt)
+through the zero of i_r. The HD3 term reads 1.0 dB to 1.6 dB below the transient at the
+ports. The SNDR stays within 1.2 dB of an ideal 10-bit quantiser fed the same tone at the same
+gain (60.6 dB at gain 1), and the sampled noise makes up the difference.
+
+.. image:: img/model.png
+
+The model fault ties the vbn line's decoupling capacitor to vdd in place of vss, a slip in
+hush_bias that both the block runs and the transistors see (``tests/faults/``). Its
+``[[fault]]`` is caught by the project's row on the model's own rejection at 1 MHz
+(model_psrr_pred): 29.6 dB at ss_hot. The transistors read 27.1 dB there. The model's error
+grows to 2.2 dB to 2.5 dB under the fault at the ss corners (the model bench with the fault's
+patch applied), most likely because vbn also
+biases the feedforward pair's tail, whose ripple current enters the outputs, the term that the
+deck leaves out.
 
 PGB and the plain Miller comparison
 -----------------------------------
 
-The derivation of the PGB, its check against the ``.ac`` sweeps at every corner, and the
-comparison with a plain Miller stage (gmf removed) at the same phase margin are given in the
-PGB page (``doc/pgb.rst``), which also holds the figure below.
+The specification expects the PGB, the DC supply rejection times its zero, to follow
+gm1/(2π(C1+Cc)). On this driver it does not, at any corner. The reference's transfer is the
+open-loop differential gain over the supply gain. Here the supply gain to the output CM stays
+flat at -47 dB to -53 dB up to about 1 MHz, far from 1, so the zero of that ratio is the
+differential dominant pole and the PGB is the gain-bandwidth over the supply gain. The ``.ac`` sweep reads
+172 to 346 times the formula over the corners (schematic, ``make pgb``). The closed-loop
+VDD-to-CM rejection is set by the CM loop, not by gm1 and Cc.
+
+A plain Miller variant, with a PMOS common-source second stage at the same current and the
+same loop phase margin (Cc 3.53 pF), rejects VDD-to-CM ripple by 26.3 dB at 1 MHz at tt,
+against 47.1 dB for the design (schematic, ``make pgb``). Its rejection falls from a zero at
+16.5 kHz, while the design's holds to 981 kHz. The PGB page (``doc/pgb.rst``) gives the
+derivation, the table at every corner and the variant.
 
 .. image:: img/rejection_miller.png

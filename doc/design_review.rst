@@ -40,8 +40,9 @@ Figures for L1 to L6 say whether they come from the extracted core.
        CM rejection against 30 dB.
      - misses psrr_cm
      - lvt cascode on each pair drain, gate on the vss-referred line vbic.
-     - psrr: 44.4 dB worst at 1 MHz (ss_cold). The ota1 block run with o1 held, which prints the ripple
-       current, is not built yet and is on the open list (model).
+     - psrr: 44.4 dB worst at 1 MHz (ss_cold). The model's rejection deck, with o1 held for AC,
+       gives the ripple current into o1: 1.44 uA per volt of VDD at low frequency at tt
+       (extracted core, model bench).
    * - D4
      - Cc, UGF and PGB contradicted each other.
      - margin on loop_pm
@@ -153,21 +154,27 @@ Figures for L1 to L6 say whether they come from the extracted core.
      - blocks the model
      - o1p and o1n are ports of hush_core, labelled on metal and joined to nothing in
        hush_driver.
-     - ``signoff run signoff/hush_core.toml``: LVS matches with both ports. The model's deck that
-       uses them is not built yet (open list, model).
+     - ``signoff run signoff/hush_core.toml``: LVS matches with both ports. The model's
+       rejection deck (``benches/model/rejection.sp``) shorts them for AC on the extracted core
+       at every corner in ``signoff run signoff/libhush.toml``.
    * - L4
      - Terms made of a DC ripple, G_cm, C1 and Cc miss the rejection's fall to 1 MHz by about
        3.2 dB.
      - misses model_psrr_cm
      - The model takes the ripple current and G_cm as complex .ac sweeps from the deck of L3.
-     - Not run: the model is not built (open list, model).
+     - model bench in ``signoff run signoff/libhush.toml``: the model reads 50.0 dB at DC and
+       44.2 dB at 1 MHz at tt against 44.3 dB from the transistors, and agrees to 0.20 dB or
+       better at every corner. The deck holds the outputs as well as the sense ports, because
+       a first deck that let them move read 2.2 dB low at tt (doc/failures.rst).
    * - L5
      - A slip in a netlist that both the model and the transistors use moves both sides of
        model_psrr_cm, so the model fault cannot trip it.
      - faults check
      - A project row on the model's predicted rejection at 1 MHz (30 dB or more), tripped by a
        slip in hush_bias.
-     - Not run: the model and its fault are not built (open list, fault_model).
+     - faults check of ``signoff run signoff/libhush.toml``: the vbp leg's cascode left out
+       reaches only 37.5 dB, so the fault ties vbn's decoupling to vdd. The row
+       model_psrr_pred catches it at ss_hot (29.6 dB predicted, 27.1 dB on the transistors).
    * - L6
      - One cut removed from an array leaves the unit joined, so LVS passes.
      - faults check

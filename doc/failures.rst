@@ -173,3 +173,74 @@ the resistor implant. Every coordinate and placement now snaps to 5 nm, met2 ris
 and spines are 0.32 um, resistor segments stand 1.0 um apart, and tap strips 0.7 um from the
 device boxes. After the grid fix one via1 was 0.155 um tall, because its centre lay on the
 half grid and its edges rounded apart. Via centres are snapped before the cut is drawn.
+
+Model deck with the outputs free
+--------------------------------
+
+The model's first rejection deck held only the sense ports for AC (the outputs joined to them
+through 1 GH) and let the outputs move. The ripple of the second stage's loads then moved the
+outputs, and Cc and the feedback network carried that motion back into the o1 shorts, so the
+ripple current read high above the zero. The model read 42.2 dB at 1 MHz against 44.3 dB from
+the transistors at tt (extracted core, model bench), and 10 dB low at 10 MHz. In the driver
+the CM loop holds the outputs near still, so the deck now holds the outputs with the sense
+ports joined to them, and the model agrees with the transistors to 0.1 to 0.2 dB at every
+corner.
+
+Model harmonic without the Miller loop
+--------------------------------------
+
+The model's first HD3 term divided the second stage's error by the outer loop alone, and read
+-84.5 dBc at tt against -99.3 dBc from the thd bench at the ports. Above the dominant pole Cc
+sets the impedance of o1, so the second stage's own Miller loop divides its error by 1 + A2
+(A2 = 5.4 in the loop's loading) as well. With that term the model reads -100.6 dBc at tt.
+
+Model's DC sweep under signoff's settings
+-----------------------------------------
+
+The model's DC transfer took 60 s a corner under signoff's ngspice settings
+(``ngbehavior=hsa``) against 3 s without them, and tightened tolerances changed neither its
+time nor its result. The sweep steps 20 mV in place of 10 mV, which leaves the fitted third
+harmonic unchanged to 0.01 dB and halves the time, and the tolerances are the defaults.
+
+Model fault candidates that did not trip
+----------------------------------------
+
+The plan's candidate for the model fault, the vbp leg's cascode XMB2C left out, moves the
+closed-loop VDD to CM rejection at 1 MHz only to 37.5 dB at its worst corner (ss_cold, psrr
+bench, extracted core), because the bias has changed since the first circuit. vbp's
+decoupling tied to vss in place of vdd gave 30.2 dB (ss_hot), and both PMOS lines' decoupling
+tied to vss gave 30.5 dB (ss_hot). None passes the row's 30 dB. The fault in use ties vbn's
+decoupling to vdd in place of vss. It reads 27.1 dB (ss_hot) on the transistors and 29.6 dB
+from the model.
+
+PGB bench with no supply ripple
+-------------------------------
+
+The first pgb run declared the VDD source with AC 0 for the supply sweep. The supply gain came
+out exactly zero, and ``hush.rejection`` refused it ("the transfer is exactly zero"). The bench
+now puts AC 1 on VDD for the supply sweep and moves it to the differential drive for the gain
+sweep.
+
+Plain Miller variant without its cells
+--------------------------------------
+
+The first miller run failed with "unknown subckt hush_ota1". signoff supplies a deck only the
+library cells that it instantiates, and hush_core's schematic include is replaced, so the
+variant's own blocks were missing. The variant's deck includes cells/hush_ota1.spice and
+cells/hush_cmfb.spice directly.
+
+Plain Miller variant's phase margin
+-----------------------------------
+
+At the design's 3.0 pF the plain Miller variant had 68.9 deg of loop phase margin at tt,
+against the design's 74.15 deg. Its Cc became 3.53 pF, with the load trimmed from 42 to 41
+units (423 uA), for 74.16 deg.
+
+Datasheet runs in one folder
+----------------------------
+
+The first drawing of the datasheet's curves found only the transient benches, because
+``signoff sim`` empties its ``--out`` folder at every call and the AC benches had been run into
+the same folder by an earlier call. ``make datasheet`` now runs the AC benches at the five
+corners and the transient benches at tt into two folders, and ``hush.datasheet`` takes both and
+refuses a bench found in both.

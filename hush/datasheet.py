@@ -11,6 +11,7 @@ import numpy as np
 from matplotlib.ticker import FixedLocator, NullFormatter, ScalarFormatter
 
 from hush.loopgain import loop_gain, margins
+from hush.model import supply_rejection
 from hush.rejection import rejection
 from hush.settle import settling_time
 from hush.thd import distortion
@@ -223,6 +224,30 @@ def draw_rejection(runs, out, mode):
     return save(figure, out / f"rejection_{mode}.png", source)
 
 
+# MODEL AGAINST TRANSISTORS
+def draw_model(runs, out):
+    corners = runs.corners("model")
+    figure, axis = plt.subplots(figsize=SIZE)
+    for corner in corners:
+        frequency, (ripple,) = read(runs.file("model", corner, "rejection_ripple.dat"),
+                                    "frequency", 1, complex_values=True)
+        _, (transconductance,) = read(runs.file("model", corner, "rejection_gcm.dat"),
+                                      "frequency", 1, complex_values=True)
+        closed_frequency, (closed,) = read(runs.file("model", corner, "closedloop_psrr.dat"),
+                                           "frequency", 1, complex_values=True)
+        predicted, _ = supply_rejection(frequency, ripple, transconductance, 1e6)
+        colour = COLOURS.get(corner)
+        axis.plot(closed_frequency, -20 * np.log10(np.abs(closed)), color=colour, label=corner)
+        axis.plot(frequency, -20 * np.log10(np.abs(predicted)), "--", color=colour, linewidth=0.9)
+    axis.plot([], [], "--", color="gray", label="model, Gcm/i_r")
+    axis.axvline(1e6, color="gray", linewidth=0.6)
+    axis.set_title("Rejection, VDD to the output CM: transistors and model", fontsize=11)
+    axis.set_ylabel("rejection (dB)")
+    axis.legend(fontsize=7)
+    frequency_axes((axis,))
+    return save(figure, out / "model.png", source_line(runs, "model", corners))
+
+
 # NOISE
 def draw_noise(runs, out):
     corners = runs.corners("noise")
@@ -322,6 +347,7 @@ DRAWINGS = [
     draw_loopgain,
     lambda runs, out: draw_rejection(runs, out, "cm"),
     lambda runs, out: draw_rejection(runs, out, "dm"),
+    draw_model,
     draw_noise,
     draw_thd,
     draw_settle,

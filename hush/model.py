@@ -71,8 +71,7 @@ def harmonic_distortion(second_stage, first_stage, amplitude, loop_at_harmonic,
     its harmonics lie far above the dominant pole, where Cc sets o1's impedance, so the
     stage's own Miller loop divides that error by 1 + A2 and the outer loop by 1 + T(f) at
     the harmonic. The first stage's curvature is an error e at the gates, which reaches the
-    output as e A(f) / (1 + T(f)). The two are added in magnitude, so the figure bounds the
-    harmonic.
+    output as e A(f) / (1 + T(f)). The two are added in magnitude.
     """
     h = nonlinear_harmonics(second_stage, amplitude, (order,))[order]
     a2 = abs(1 / second_stage[1])

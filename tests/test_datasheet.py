@@ -133,3 +133,13 @@ def test_transfer_that_is_zero_everywhere_fails(tmp_path):
     psrr_run(tmp_path / "runs", lines)
     with pytest.raises(MeasurementError, match="zero everywhere"):
         datasheet.draw_rejection(datasheet.Runs([tmp_path / "runs"]), tmp_path, "dm")
+
+
+def test_model_run_without_its_transconductance_fails(tmp_path):
+    folder = tmp_path / "runs" / "spec" / "model" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "cells.spice").write_text(EXTRACTED)
+    shutil.copy(case("rejection_zero_pole.dat"), folder / "rejection_ripple.dat")
+    shutil.copy(case("rejection_zero_pole.dat"), folder / "closedloop_psrr.dat")
+    with pytest.raises(MeasurementError, match="rejection_gcm.dat"):
+        datasheet.draw_model(datasheet.Runs([tmp_path / "runs"]), tmp_path)

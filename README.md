@@ -55,7 +55,8 @@ therefore uses pfet_01v8_lvt for the CMFB diodes, the CMFB share tops and the PM
 lvt sinks, and cascoded bias legs on a cascode line of their own. The `op` bench prints VDS
 less VDSAT and the current of every device at each corner.
 
-## Results
+The driver has no logic. The sampling clock and the switch belong to the converter, and the
+benches carry them only as a load, so no logic bench, reset test or digital flow is run.
 
 ## Layout
 
@@ -95,27 +96,29 @@ loads. Because two blocks stay schematics, signoff labels every row "met on the 
 The schematic column comes from the same benches with the core's schematic
 (`signoff sim signoff/libhush.toml BENCH --schematic` at the five corners). Mismatch rows take
 30 fixed-seed samples at tt. The shift is the extracted figure less the schematic one at the
-extracted worst corner.
+extracted worst corner. The model column is the Python model's prediction, from the `model`
+bench in the same `signoff run`, whose block runs use the extracted core (see Model below).
 
-| row | limit | extracted core, worst | corner | schematic, worst | shift |
-|---|---|---|---|---|---|
-| function at typical, gain of the held samples | 0.98 to 1.02 V/V | 1.0010 | tt | 1.0017 | -0.0007 |
-| function at every corner | 0.85 to 1.15 V/V | 1.0926 | ss_hot | 1.0936 | -0.0010 |
-| THD, 1.2 Vppd at 100 kHz, on the sampling capacitors | at most -66 dBc | -71.2 | ss_cold | -71.2 | 0.0 |
-| open-loop DC gain, loaded | at least 65 dB | 82.9 | ss_hot | 83.6 | -0.8 |
-| open-loop unity-gain frequency | at least 30 MHz | 67.6 | ss_hot | 72.9 | -5.2 |
-| loop phase margin (extracted) | at least 55 deg | 63.4 | ff_hot | 67.2 | -3.7 |
-| CM loop phase margin | at least 45 deg | 55.4 | ff_hot | 60.3 | -4.8 |
-| settling of a 0.6 Vppd step to 0.1% (extracted) | at most 150 ns | 48.6 | ss_hot | 45.6 | +3.0 |
-| VDD to output CM at 1 MHz | at least 30 dB | 41.9 | ss_cold | 44.0 | -2.1 |
-| VDD to differential output at 1 MHz, mismatch | at least 46 dB | 82.7 | tt, sample 15 | 85.8 | see below |
-| input-referred noise at 100 kHz | at most 25 nV/rtHz | 20.8 | ff_hot | 20.8 | 0.0 |
-| supply power at typical | at most 5 mW | 2.76 | tt | 2.76 | 0.00 |
-| start-up from a supply ramp | at most 10 us | 6.00 | ff_hot | 5.99 | +0.01 |
-| model against transistors, VDD to CM | at most 3 dB | not measured | | | model not built |
-| CMRR at 100 kHz, mismatch (stretch) | at least 45 dB | 51.0 | tt, sample 21 | 50.4 | see below |
-| offset sigma, untrimmed (stretch) | at most 3 mV | 2.61 | tt, 30 samples | 2.45 | +0.16 |
-| CM phase margin from a 10 uA CM step (own row) | at least 45 deg | 55.9 | ff_hot | 61.3 | -5.4 |
+| row | limit | extracted core, worst | corner | schematic, worst | shift | model, worst |
+|---|---|---|---|---|---|---|
+| function at typical, gain of the held samples | 0.98 to 1.02 V/V | 1.0010 | tt | 1.0017 | -0.0007 | 0.9999 (tt) |
+| function at every corner | 0.85 to 1.15 V/V | 1.0926 | ss_hot | 1.0936 | -0.0010 | 1.0913 (ss_hot) |
+| THD, 1.2 Vppd at 100 kHz, on the sampling capacitors | at most -66 dBc | -71.2 | ss_cold | -71.2 | 0.0 | -95.1 at the ports (ss_hot) |
+| open-loop DC gain, loaded | at least 65 dB | 82.9 | ss_hot | 83.6 | -0.8 | |
+| open-loop unity-gain frequency | at least 30 MHz | 67.6 | ss_hot | 72.9 | -5.2 | |
+| loop phase margin (extracted) | at least 55 deg | 63.4 | ff_hot | 67.2 | -3.7 | |
+| CM loop phase margin | at least 45 deg | 55.4 | ff_hot | 60.3 | -4.8 | |
+| settling of a 0.6 Vppd step to 0.1% (extracted) | at most 150 ns | 48.6 | ss_hot | 45.6 | +3.0 | |
+| VDD to output CM at 1 MHz | at least 30 dB | 41.9 | ss_cold | 44.0 | -2.1 | 41.8 (ss_cold) |
+| VDD to differential output at 1 MHz, mismatch | at least 46 dB | 82.7 | tt, sample 15 | 85.8 | see below | |
+| input-referred noise at 100 kHz | at most 25 nV/rtHz | 20.8 | ff_hot | 20.8 | 0.0 | 20.8 (ff_hot) |
+| supply power at typical | at most 5 mW | 2.75 | tt | 2.76 | -0.01 | |
+| start-up from a supply ramp | at most 10 us | 6.00 | ff_hot | 5.99 | +0.01 | |
+| model against transistors, VDD to CM | at most 3 dB | 0.20 | ff_hot | | | |
+| CMRR at 100 kHz, mismatch (stretch) | at least 45 dB | 51.0 | tt, sample 21 | 50.4 | see below | |
+| offset sigma, untrimmed (stretch) | at most 3 mV | 2.61 | tt, 30 samples | 2.45 | +0.16 | |
+| CM phase margin from a 10 uA CM step (own row) | at least 45 deg | 55.9 | ff_hot | 61.3 | -5.4 | |
+| model's VDD to output CM at 1 MHz (own row) | at least 30 dB | 41.8 | ss_cold | | | 41.8 (ss_cold) |
 
 Notes on the figures:
 
@@ -126,7 +129,7 @@ Notes on the figures:
   than the sample of the same number on the schematic. The mismatch figures compare only as
   worst cases.
 - THD is read on the sampling capacitors, which is what the converter samples, with the switch
-  in track. The driver's output ports read -93.7 dBc or better (`port_thd_dbc`).
+  in track. The driver's output ports read -93.9 dBc or better (`port_thd_dbc`, ss_hot).
 - The bench's switch is n 14/0.15 and p 32/0.35 in lvt, four fingers, with half-size dummy
   switches on the capacitor side clocked in antiphase. It costs 0.09 % to 0.22 % of gain error
   over the corners: a +10 mV DC step across the sources gives +9.999 mV across the outputs at
@@ -166,17 +169,40 @@ Benches with no locked row, from `signoff sim signoff/libhush.toml BENCH --corne
 extracted core:
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|
 | switch on-resistance, worst over 0.6 V to 1.2 V (Ohm) | 245 | 894 | 396 | 135 | 145 |
 | switch hold-state load (fF) | 14.9 | 16.0 | 16.5 | 13.4 | 13.8 |
 | CM step, implied phase margin (deg) | 65.3 | 67.3 | 66.0 | 63.6 | 55.9 |
 | cmloop phase margin, for comparison (deg) | 67.7 | 75.6 | 69.2 | 64.9 | 55.4 |
 | overload, inputs at 0 V for 2 us, return to within 1 mV (ns) | 135 | 286 | 350 | 93 | 554 |
 
+The thdsweep, pgb and miller benches feed the datasheet's curves and the PGB page, and no row
+reads them.
+
 The CM step bench steps 10 uA into both outputs and takes the undershoot over the overshoot
 of the output CM as the overshoot of a second-order loop, from which it derives the phase
 margin. Its figure is the project's own row cm_step. The second-order estimate flattens above
 about 70 deg, so it reads low where cmloop reads high.
+
+## Model
+
+`hush/model.py` gives the driver's gain error, third harmonic, noise and VDD-to-output-CM
+rejection from block runs that the `model` bench (`benches/model.py`, decks in `benches/model/`)
+makes at each corner on the extracted core. The rejection is the ripple current that VDD drives
+into the first stage's outputs over the CM loop's transconductance, both complex `.ac` sweeps
+from one deck that holds o1 and the outputs for AC. A closed-loop run in the same bench gives
+the transistors' figure. The model agrees with it to 0.20 dB or better at 1 MHz at every
+corner (model_psrr_cm, at most 3 dB), and predicts 41.8 dB at worst (ss_cold), which the
+project's own row model_psrr_pred holds to 30 dB or more. The model fault, vbn's decoupling
+capacitor tied to vdd in hush_bias (`tests/faults/bias_vbn_decoupled_to_vdd.patch`), drops
+that prediction to 29.6 dB at ss_hot and is caught there.
+
+The model also carries the long record: a coherent 1.2 Vppd, 100 kHz tone of 2^16 samples
+through an ideal 10-bit quantiser with a differential full scale of 1.4 Vpp gives an SNDR of
+59.0 dB (ff_hot) to 60.7 dB (ss_cold), and the dynamic range against that converter is 60.7 dB
+to 61.6 dB. HD2 is left out, because the driver is matched. The noise of the clocked circuit is
+an estimate from `.noise`. `doc/datasheet.rst` gives every term, the figures at each corner and
+the PGB check, which `doc/pgb.rst` details with the plain Miller comparison.
 
 Device-level figures (VDS less VDSAT, cmc pole, pair cgg, noise by device) come from the `op`
 and `devices` benches, which probe devices by name and so run on the schematic
@@ -200,6 +226,8 @@ list of open items in `signoff/pending`.
 | `make gmid` | sweeps the gm/ID tables into `build/gmid` and rewrites `doc/headroom.rst` |
 | `make crossings` | every bench once at the six range crossings, outside CI; rewrites the margins in `doc/headroom.rst` |
 | `make mismatch` | the 30-sample mismatch bench at tt, ss_cold and ff_hot, outside CI |
+| `make datasheet` | runs the AC benches and the model at the five corners and the transient benches at tt, and redraws the datasheet's curves in `doc/img` |
+| `make pgb` | the PGB check at the five corners and the plain Miller comparison at tt, on the schematic; redraws `doc/img/rejection_miller.png` |
 | `signoff sim signoff/libhush.toml BENCH --corner C` | one bench at one corner |
 
 CI runs `.ci/run`, which installs what the project uses and runs `make check`. A whole run took
@@ -211,8 +239,8 @@ about 3.5 minutes (211 s) on an 8-core machine.
 |---|---|
 | `cells/` | the driver's subcircuits |
 | `layout/` | the device generator script, the gdstk script that draws hush_core, and its picture script |
-| `benches/` | plain ngspice decks, one a bench (`op.sp` is typed out by `make_op.py`); `benches/lib/` holds the bench side (sampler, clock, references, the driver with its loop joints open) |
-| `hush/` | the measurements (THD, rejection, held-sample fit, Tian loop gain, settling, CM-step ringing), the gm/ID sweep, the headroom table and the crossings configuration |
+| `benches/` | plain ngspice decks, one a bench (`op.sp` is typed out by `make_op.py`); `benches/lib/` holds the bench side (sampler, clock, references, the driver with its loop joints open, and the plain Miller variant that only the comparison uses); `benches/model.py` is the model's command bench and `benches/model/` its block decks |
+| `hush/` | the model, the measurements (THD, rejection, held-sample fit, Tian loop gain, settling, CM-step ringing, PGB), the datasheet's curves, the gm/ID sweep, the headroom table and the crossings configuration |
 | `tests/` | pytest cases of known answer; `tests/cases/` holds their inputs, `tests/faults/` the planted faults |
 | `signoff/` | the sign-off configurations, the locked limits and the open items |
-| `doc/` | design review, design failures, headroom, range crossings, and the layout picture |
+| `doc/` | the datasheet, the PGB check, design review, design failures, headroom, range crossings, and the pictures |
