@@ -147,6 +147,8 @@ noise at 100 kHz (nV/rtHz)             16.6    14.0     20.3    14.3     20.8
 supply power (mW)                      2.75
 start-up (us)                          6.00    5.99     5.99    5.99     6.00
 CM step phase margin (deg)             65.3    67.3     66.0    63.6     55.9
+model against transistors (dB)         0.16    0.11     0.20    0.10     0.20
+model's VDD to CM at 1 MHz (dB)        44.2    41.8     42.0    45.4     45.1
 =====================================  ======  =======  ======  =======  ======
 
 Every corner, schematic (the ``signoff sim`` run above):
@@ -186,10 +188,10 @@ Curves
 ------
 
 The curves are drawn by ``python3 -m hush.datasheet`` from the runs of ``make datasheet``.
-That target runs the AC benches (openloop, loop, psrr, noise) at the five corners into
-``build/datasheet/corners`` and the transient benches (settle, thdsweep) at tt into
-``build/datasheet/typical``, all on the extracted core, and writes the pictures below. Each
-picture names its bench, corners and views in its footer and in its PNG metadata.
+That target runs the AC benches (openloop, loop, psrr, noise) and the model at the five
+corners into ``build/datasheet/corners`` and the transient benches (settle, thdsweep) at tt
+into ``build/datasheet/typical``, all on the extracted core, and writes the pictures below.
+Each picture names its bench, corners and views in its footer and in its PNG metadata.
 
 Open-loop gain
 ~~~~~~~~~~~~~~
