@@ -231,7 +231,11 @@ list of open items in `signoff/pending`.
 | `signoff sim signoff/libhush.toml BENCH --corner C` | one bench at one corner |
 
 CI runs `.ci/run`, which installs what the project uses and runs `make check`. A whole run took
-about 3.5 minutes (211 s) on an 8-core machine.
+about 4.3 minutes (256 s) on an 8-core machine, from a fresh clone with an empty HOME.
+
+`signoff sim` given several corners judges the rows held at tt alone (function_typ, power) at
+every one of them, and prints them as missed at the others. `signoff run` keeps those rows to
+tt, as the limits file says.
 
 ## Layout of the repository
 
