@@ -13,7 +13,7 @@ from matplotlib.ticker import FixedLocator, NullFormatter, ScalarFormatter
 from hush.loopgain import loop_gain, margins
 from hush.model import supply_rejection
 from hush.rejection import rejection
-from hush.settle import settling_time
+from hush.settle import settling_time, step_levels
 from hush.thd import distortion
 from hush.wrdata import MeasurementError, read
 
@@ -313,13 +313,7 @@ def draw_settle(runs, out):
     time, (voltage,) = read(runs.file("settle", "tt", "settle.dat"), "time", 1)
     settled = settling_time(time, voltage, SETTLE_STEP_TIME, SETTLE_TOLERANCE, SETTLE_FINAL_WINDOW)
 
-    # Final value as hush.settle takes it: the mean over the record's last 50 ns.
-    start = time[-1] - SETTLE_FINAL_WINDOW
-    inside = time > start
-    window_time = np.concatenate([[start], time[inside]])
-    window_value = np.concatenate([[np.interp(start, time, voltage)], voltage[inside]])
-    final = np.trapezoid(window_value, window_time) / SETTLE_FINAL_WINDOW
-    initial = np.interp(SETTLE_STEP_TIME, time, voltage)
+    final, initial = step_levels(time, voltage, SETTLE_STEP_TIME, time[-1] - SETTLE_FINAL_WINDOW)
     error = (voltage - final) / abs(final - initial) * 100
 
     after = (time - SETTLE_STEP_TIME) * 1e9

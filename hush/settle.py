@@ -8,6 +8,17 @@ from hush.wrdata import MeasurementError, final_window_start, finite_positive, r
 LEAST_STEP = 10e-3  # V
 
 
+def step_levels(time, voltage, step_time, window_start):
+    """Final value, the time average from `window_start` to the record's end, and the value
+    at `step_time`."""
+    inside = time > window_start
+    window_time = np.concatenate([[window_start], time[inside]])
+    window_value = np.concatenate([[np.interp(window_start, time, voltage)], voltage[inside]])
+    final = np.sum(np.diff(window_time) * (window_value[1:] + window_value[:-1]) / 2)
+    final /= time[-1] - window_start
+    return final, np.interp(step_time, time, voltage)
+
+
 def settling_time(time, voltage, step_time, tolerance, final_window=50e-9):
     """Settling time (s) of a step that starts at `step_time`.
 
@@ -24,11 +35,7 @@ def settling_time(time, voltage, step_time, tolerance, final_window=50e-9):
     window_start = final_window_start(time, step_time, final_window)
 
     # FINAL VALUE AND STEP
-    inside = time > window_start
-    window_time = np.concatenate([[window_start], time[inside]])
-    window_value = np.concatenate([[np.interp(window_start, time, voltage)], voltage[inside]])
-    final = np.sum(np.diff(window_time) * (window_value[1:] + window_value[:-1]) / 2) / final_window
-    initial = np.interp(step_time, time, voltage)
+    final, initial = step_levels(time, voltage, step_time, window_start)
     step = final - initial
     if abs(step) < LEAST_STEP:
         raise MeasurementError(f"the step is {1e3 * step:.3g} mV, under 10 mV")
