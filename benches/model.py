@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from hush import model  # noqa: E402
-from hush.rejection import rejection  # noqa: E402
+from hush.rejection import interpolate_log, rejection  # noqa: E402
 from hush.wrdata import MeasurementError, read  # noqa: E402
 
 ROOT = Path.cwd()
@@ -66,12 +66,9 @@ def printed(name, log):
 
 def value_at(frequency, transfer, at):
     """Complex transfer at one frequency, interpolated on a log scale."""
-    position = np.log10(at)
-    scale = np.log10(frequency)
-    transfer = np.asarray(transfer, dtype=complex)
-    if not scale[0] <= position <= scale[-1]:
+    if not frequency[0] <= at <= frequency[-1]:
         raise MeasurementError(f"{at:g} Hz lies outside the sweep")
-    return np.interp(position, scale, transfer.real) + 1j * np.interp(position, scale, transfer.imag)
+    return interpolate_log(frequency, np.asarray(transfer, dtype=complex), at)
 
 
 def evaluate(folder, openloop):

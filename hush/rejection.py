@@ -9,8 +9,13 @@ from hush.wrdata import MeasurementError, series, finite_positive, read, run
 RISE_DB = 10 * np.log10(2)  # a single zero lifts |H| by this at its frequency
 
 
-def _interpolate_log(frequency, values, at):
-    return np.interp(np.log10(at), np.log10(frequency), values)
+def interpolate_log(frequency, values, at):
+    """Value at `at`, linear against log frequency; a complex sweep part by part."""
+    position, scale = np.log10(at), np.log10(frequency)
+    values = np.asarray(values)
+    if np.iscomplexobj(values):
+        return np.interp(position, scale, values.real) + 1j * np.interp(position, scale, values.imag)
+    return np.interp(position, scale, values)
 
 
 def _crossing(frequency, values, level):
@@ -65,7 +70,7 @@ def rejection(frequency, transfer, at):
                      np.append(-RISE_DB, shortfall[upper]), RISE_DB)
 
     return {
-        "db": -_interpolate_log(frequency, gain_db, at),
+        "db": -interpolate_log(frequency, gain_db, at),
         "dc_db": -dc_gain_db,
         "zero_hz": zero,
         "pole_hz": pole,
