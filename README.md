@@ -231,7 +231,7 @@ list of open items in `signoff/pending`.
 | `signoff sim signoff/libhush.toml BENCH --corner C` | one bench at one corner |
 
 CI runs `.ci/run`, which installs what the project uses and runs `make check`. A whole run took
-about 4.3 minutes (256 s) on an 8-core machine, from a fresh clone with an empty HOME.
+about 4.2 minutes (249 s) on an 8-core machine, from a fresh clone with an empty HOME.
 
 `signoff sim` given several corners judges the rows held at tt alone (function_typ, power) at
 every one of them, and prints them as missed at the others. `signoff run` keeps those rows to
