@@ -189,8 +189,12 @@ corner.
 Model harmonic without the Miller loop
 --------------------------------------
 
-The model's first HD3 term divided the second stage's error by the outer loop alone, and read
--84.5 dBc at tt against -99.3 dBc from the thd bench at the ports. Above the dominant pole Cc
+The model's very first HD3 term took the error at the gates from a fifth-order fit of the
+core's input against its output and scaled it with the open-loop bench's A0 (86.2 dB at tt),
+which is loaded by 4 kOhm where the closed loop loads the outputs by 2 kOhm (81.4 dB from the
+DC sweep). It read -80.1 dBc at tt. Split into the two stages, the next term divided the
+second stage's error by the outer loop alone, and read -84.5 dBc at tt against -99.3 dBc from
+the thd bench at the ports. Above the dominant pole Cc
 sets the impedance of o1, so the second stage's own Miller loop divides its error by 1 + A2
 (A2 = 5.4 in the loop's loading) as well. With that term the model reads -100.6 dBc at tt.
 
