@@ -8,6 +8,13 @@ libhush cmloop: common-mode loop gain by Tian's double injection at the core out
 * SUPPLY
 vsup vdd 0 {vdd}
 
+* MODE PINS
+* Static CMOS levels from the supply, behind the same 50 Ohm as the clocks
+ben ensrc 0 v = {en} * v(vdd)
+ren ensrc en 50
+bg2 g2src 0 v = {g2} * v(vdd)
+rg2 g2src g2 50
+
 * TRACK COPY
 * A CM probe sits on each side between the core's output (y) and the node that feeds the CMFB
 * sense, the feedback network and the sampler (x). Every CM loop passes there: the CMFB loop and
@@ -17,7 +24,7 @@ vsigp_t sigp_t 0 {vcm}
 vsign_t sign_t 0 {vcm}
 rsourcep_t sigp_t vinp_t 1k
 rsourcen_t sign_t vinn_t 1k
-xdut_t vinp_t vinn_t outp_t outn_t vcm_t iref_t vdd 0 vgp_t vgn_t vgp_t vgn_t yp_t yn_t hush_driver_open
+xdut_t vinp_t vinn_t outp_t outn_t vcm_t iref_t en g2 vdd 0 t1p_t t1n_t t2p_t t2n_t t1p_t t1n_t t2p_t t2n_t yp_t yn_t hush_driver_open
 vinjp_t yp_t outp_t dc 0 ac 1
 vinjn_t yn_t outn_t dc 0 ac 1
 iinjp_t 0 outp_t dc 0 ac 0
@@ -30,7 +37,7 @@ vsigp_h sigp_h 0 {vcm}
 vsign_h sign_h 0 {vcm}
 rsourcep_h sigp_h vinp_h 1k
 rsourcen_h sign_h vinn_h 1k
-xdut_h vinp_h vinn_h outp_h outn_h vcm_h iref_h vdd 0 vgp_h vgn_h vgp_h vgn_h yp_h yn_h hush_driver_open
+xdut_h vinp_h vinn_h outp_h outn_h vcm_h iref_h en g2 vdd 0 t1p_h t1n_h t2p_h t2n_h t1p_h t1n_h t2p_h t2n_h yp_h yn_h hush_driver_open
 vinjp_h yp_h outp_h dc 0 ac 1
 vinjn_h yn_h outn_h dc 0 ac 1
 iinjp_h 0 outp_h dc 0 ac 0

@@ -8,13 +8,20 @@ libhush cmstep: output common mode after a 10 uA step into both outputs, track a
 * SUPPLY
 vsup vdd 0 {vdd}
 
+* MODE PINS
+* Static CMOS levels from the supply, behind the same 50 Ohm as the clocks
+ben ensrc 0 v = {en} * v(vdd)
+ren ensrc en 50
+bg2 g2src 0 v = {g2} * v(vdd)
+rg2 g2src g2 50
+
 * TRACK COPY
 xrefs_t vcm_t iref_t 0 hush_refs
 vsigp_t sigp_t 0 {vcm}
 vsign_t sign_t 0 {vcm}
 rsourcep_t sigp_t vinp_t 1k
 rsourcen_t sign_t vinn_t 1k
-xdut_t vinp_t vinn_t outp_t outn_t vcm_t iref_t vdd 0 hush_driver
+xdut_t vinp_t vinn_t outp_t outn_t vcm_t iref_t en g2 vdd 0 hush_driver
 xsampler_t outp_t outn_t capp_t capn_t vdd 0 vdd 0 hush_sampler
 istepp_t 0 outp_t pwl(0 0 1u 0 1.001u 10u)
 istepn_t 0 outn_t pwl(0 0 1u 0 1.001u 10u)
@@ -25,7 +32,7 @@ vsigp_h sigp_h 0 {vcm}
 vsign_h sign_h 0 {vcm}
 rsourcep_h sigp_h vinp_h 1k
 rsourcen_h sign_h vinn_h 1k
-xdut_h vinp_h vinn_h outp_h outn_h vcm_h iref_h vdd 0 hush_driver
+xdut_h vinp_h vinn_h outp_h outn_h vcm_h iref_h en g2 vdd 0 hush_driver
 xsampler_h outp_h outn_h capp_h capn_h 0 vdd vdd 0 hush_sampler
 istepp_h 0 outp_h pwl(0 0 1u 0 1.001u 10u)
 istepn_h 0 outn_h pwl(0 0 1u 0 1.001u 10u)

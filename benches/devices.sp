@@ -12,6 +12,13 @@ libhush devices: device-level figures of the schematic core (cmc pole, pair capa
 vsup vdd 0 {vdd}
 xrefs vcm iref 0 hush_refs
 
+* MODE PINS
+* Static CMOS levels from the supply, behind the same 50 Ohm as the clocks
+ben ensrc 0 v = {en} * v(vdd)
+ren ensrc en 50
+bg2 g2src 0 v = {g2} * v(vdd)
+rg2 g2src g2 50
+
 * DIFFERENTIAL INPUT
 vcmin cmin 0 {vcm}
 vdiff diff 0 dc 0 ac 1
@@ -21,7 +28,7 @@ rsourcep sigp vinp 1k noisy=0
 rsourcen sign vinn 1k noisy=0
 
 * DRIVER AND SAMPLER IN TRACK
-xdut vinp vinn outp outn vcm iref vdd 0 hush_driver
+xdut vinp vinn outp outn vcm iref en g2 vdd 0 hush_driver
 xsampler outp outn capp capn vdd 0 vdd 0 hush_sampler
 
 .nodeset v(outp)=0.9 v(outn)=0.9

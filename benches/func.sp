@@ -11,17 +11,24 @@ vsup vdd 0 {vdd}
 xrefs vcm iref 0 hush_refs
 
 * INPUT
-* 1.2 Vppd at 100 kHz, each side through its 1 kOhm source
-vsigp sigp 0 sin({vcm} 0.3 100k 0 0 0)
-vsign sign 0 sin({vcm} -0.3 100k 0 0 0)
+* 1.2 Vppd at the output at 100 kHz (0.6 Vppd in at gain 2), each side through its 1 kOhm source
+vsigp sigp 0 sin({vcm} {0.3/(1+g2)} 100k 0 0 0)
+vsign sign 0 sin({vcm} {-0.3/(1+g2)} 100k 0 0 0)
 vofsp sigpo sigp dc 0
 vofsn signo sign dc 0
 rsourcep sigpo vinp 1k
 rsourcen signo vinn 1k
 
+* MODE PINS
+* Static CMOS levels from the supply, behind the same 50 Ohm as the clocks
+ben ensrc 0 v = {en} * v(vdd)
+ren ensrc en 50
+bg2 g2src 0 v = {g2} * v(vdd)
+rg2 g2src g2 50
+
 * DRIVER AND SAMPLER
 * Track for 200 ns of every 1 us; the switch opens at 200.1 ns into each period.
-xdut vinp vinn voutp voutn vcm iref vdd 0 hush_driver
+xdut vinp vinn voutp voutn vcm iref en g2 vdd 0 hush_driver
 xclock phi phib vdd 0 hush_clock period=1u track=200n delay=0
 xsampler voutp voutn capp capn phi phib vdd 0 hush_sampler
 

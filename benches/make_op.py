@@ -9,15 +9,15 @@ DEVICES = [
     ("xbias.xmb9c", "nfet_01v8_lvt"), ("xbias.xmb9", "nfet_01v8_lvt"),
     ("xcore.xota1.xm0", "nfet_01v8_lvt"), ("xcore.xota1.xm1p", "nfet_01v8_lvt"),
     ("xcore.xota1.xm2p", "nfet_01v8_lvt"), ("xcore.xota1.xm3p", "pfet_01v8"),
-    ("xcore.xota1.xm4p", "pfet_01v8_lvt"), ("xcore.xota1.xm5p", "pfet_01v8_lvt"),
+    ("xcore.xota1.xm4p", "pfet_01v8"), ("xcore.xota1.xm5p", "pfet_01v8_lvt"),
     ("xcore.xota1.xm8p", "nfet_01v8_lvt"), ("xcore.xota1.xm9p", "nfet_01v8_lvt"),
     ("xcore.xota2.xm6p", "nfet_01v8"), ("xcore.xota2.xm10p", "pfet_01v8"),
     ("xcore.xota2.xm11p", "nfet_01v8_lvt"), ("xcore.xota2.xm12", "nfet_01v8_lvt"),
     ("xcore.xcmfb.xm13s", "nfet_01v8_lvt"), ("xcore.xcmfb.xm13r", "nfet_01v8_lvt"),
     ("xcore.xcmfb.xm14s", "nfet_01v8_lvt"), ("xcore.xcmfb.xm14r", "nfet_01v8_lvt"),
-    ("xcore.xcmfb.xm15s", "pfet_01v8_lvt"), ("xcore.xcmfb.xm16s", "pfet_01v8_lvt"),
+    ("xcore.xcmfb.xm15s", "pfet_01v8"), ("xcore.xcmfb.xm16s", "pfet_01v8_lvt"),
 ]
-STACK = ("xcore.xcmfb.xm15s", "xcore.xcmfb.xm16s", "pfet_01v8_lvt")   # sense diode under its cascode
+STACK = [("xcore.xcmfb.xm15s", "pfet_01v8"), ("xcore.xcmfb.xm16s", "pfet_01v8_lvt")]   # sense diode under its cascode
 LINES = ["vbn", "vbnc", "xbias.ncas_low", "xbias.ncas_vbp", "vbic", "vbp", "vbpc", "xcore.xota1.fp", "o1p"]
 
 HEAD = """libhush op: operating point of the driver, saturation margin and current of each device
@@ -37,7 +37,11 @@ vsigp sigp 0 {vcm}
 vsign sign 0 {vcm}
 rsourcep sigp vinp 1k
 rsourcen sign vinn 1k
-xdut vinp vinn outp outn vcm iref vdd 0 hush_driver
+ben ensrc 0 v = {en} * v(vdd)
+ren ensrc en 50
+bg2 g2src 0 v = {g2} * v(vdd)
+rg2 g2src g2 50
+xdut vinp vinn outp outn vcm iref en g2 vdd 0 hush_driver
 xsampler outp outn capp capn vdd 0 vdd 0 hush_sampler
 
 .nodeset v(outp)=0.9 v(outn)=0.9
@@ -85,7 +89,7 @@ def deck():
         ]
 
     # VSG of the sense diode less both VDSAT: what the diode leaves its cascode stack
-    diode, cascode = (f"@m.xdut.{path}.msky130_fd_pr__{STACK[2]}" for path in STACK[:2])
+    diode, cascode = (f"@m.xdut.{path}.msky130_fd_pr__{model}" for path, model in STACK)
     saves.append(f"{diode}[vgs]")
     lines += [
         f"let sense_stack_room_mv = (abs({diode}[vgs]) - abs({diode}[vdsat]) - abs({cascode}[vdsat])) * 1e3",

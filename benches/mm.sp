@@ -12,6 +12,13 @@ libhush mm: one mismatch sample, supply and common-mode rejection to the differe
 vsup vdd 0 dc {vdd} ac 0
 xrefs vcm iref 0 hush_refs
 
+* MODE PINS
+* Static CMOS levels from the supply, behind the same 50 Ohm as the clocks
+ben ensrc 0 v = {en} * v(vdd)
+ren ensrc en 50
+bg2 g2src 0 v = {g2} * v(vdd)
+rg2 g2src g2 50
+
 * INPUTS
 * vcmac carries the input CM excitation, vdiff the differential one.
 vcmac cmin 0 dc {vcm} ac 0
@@ -22,7 +29,7 @@ rsourcep sigp vinp 1k
 rsourcen sign vinn 1k
 
 * DRIVER AND SAMPLER IN TRACK
-xdut vinp vinn outp outn vcm iref vdd 0 hush_driver
+xdut vinp vinn outp outn vcm iref en g2 vdd 0 hush_driver
 xsampler outp outn capp capn vdd 0 vdd 0 hush_sampler
 
 .nodeset v(outp)=0.9 v(outn)=0.9

@@ -9,6 +9,13 @@ libhush noise: input-referred noise of the driver, source resistors noiseless
 vsup vdd 0 {vdd}
 xrefs vcm iref 0 hush_refs
 
+* MODE PINS
+* Static CMOS levels from the supply, behind the same 50 Ohm as the clocks
+ben ensrc 0 v = {en} * v(vdd)
+ren ensrc en 50
+bg2 g2src 0 v = {g2} * v(vdd)
+rg2 g2src g2 50
+
 * DIFFERENTIAL INPUT
 * One source drives both sides in antiphase, so .noise refers the output noise to vinp - vinn.
 vcmin cmin 0 {vcm}
@@ -19,7 +26,7 @@ rsourcep sigp vinp 1k noisy=0
 rsourcen sign vinn 1k noisy=0
 
 * DRIVER AND SAMPLER IN TRACK
-xdut vinp vinn outp outn vcm iref vdd 0 hush_driver
+xdut vinp vinn outp outn vcm iref en g2 vdd 0 hush_driver
 xsampler outp outn capp capn vdd 0 vdd 0 hush_sampler
 
 .nodeset v(outp)=0.9 v(outn)=0.9

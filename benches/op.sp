@@ -15,14 +15,18 @@ vsigp sigp 0 {vcm}
 vsign sign 0 {vcm}
 rsourcep sigp vinp 1k
 rsourcen sign vinn 1k
-xdut vinp vinn outp outn vcm iref vdd 0 hush_driver
+ben ensrc 0 v = {en} * v(vdd)
+ren ensrc en 50
+bg2 g2src 0 v = {g2} * v(vdd)
+rg2 g2src g2 50
+xdut vinp vinn outp outn vcm iref en g2 vdd 0 hush_driver
 xsampler outp outn capp capn vdd 0 vdd 0 hush_sampler
 
 .nodeset v(outp)=0.9 v(outn)=0.9
 
 .control
 set num_threads=1
-save all @m.xdut.xbias.xmb2c.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xbias.xmb2c.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xbias.xmb2c.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xbias.xmb2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xbias.xmb2.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xbias.xmb2.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xbias.xmb6.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xmb6.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xbias.xmb6.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmb9c.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xbias.xmb9c.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xbias.xmb9c.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xbias.xmb9.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xbias.xmb9.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xbias.xmb9.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xota1.xm0.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xota1.xm0.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xota1.xm0.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xota1.xm1p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xota1.xm1p.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xota1.xm1p.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xota1.xm2p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xota1.xm2p.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xota1.xm2p.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xota1.xm3p.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xota1.xm3p.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xota1.xm3p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xota1.xm4p.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xota1.xm4p.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xcore.xota1.xm4p.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xota1.xm5p.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xota1.xm5p.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xcore.xota1.xm5p.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xota1.xm8p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xota1.xm8p.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xota1.xm8p.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xota1.xm9p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xota1.xm9p.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xota1.xm9p.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xota2.xm6p.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xota2.xm6p.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xota2.xm6p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xota2.xm10p.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xota2.xm10p.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xota2.xm10p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xota2.xm11p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xota2.xm11p.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xota2.xm11p.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xota2.xm12.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xota2.xm12.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xota2.xm12.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xcmfb.xm13s.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xcmfb.xm13s.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xcmfb.xm13s.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xcmfb.xm13r.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xcmfb.xm13r.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xcmfb.xm13r.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xcmfb.xm14s.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xcmfb.xm14s.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xcmfb.xm14s.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xcmfb.xm14r.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xcmfb.xm14r.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xcmfb.xm14r.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xcmfb.xm15s.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xcmfb.xm15s.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xcore.xcmfb.xm15s.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xcmfb.xm16s.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xcmfb.xm16s.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xcore.xcmfb.xm16s.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xcmfb.xm15s.msky130_fd_pr__pfet_01v8_lvt[vgs]
+save all @m.xdut.xbias.xmb2c.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xbias.xmb2c.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xbias.xmb2c.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xbias.xmb2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xbias.xmb2.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xbias.xmb2.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xbias.xmb6.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xmb6.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xbias.xmb6.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmb9c.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xbias.xmb9c.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xbias.xmb9c.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xbias.xmb9.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xbias.xmb9.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xbias.xmb9.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xota1.xm0.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xota1.xm0.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xota1.xm0.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xota1.xm1p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xota1.xm1p.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xota1.xm1p.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xota1.xm2p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xota1.xm2p.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xota1.xm2p.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xota1.xm3p.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xota1.xm3p.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xota1.xm3p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xota1.xm4p.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xota1.xm4p.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xota1.xm4p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xota1.xm5p.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xota1.xm5p.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xcore.xota1.xm5p.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xota1.xm8p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xota1.xm8p.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xota1.xm8p.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xota1.xm9p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xota1.xm9p.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xota1.xm9p.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xota2.xm6p.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xota2.xm6p.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xota2.xm6p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xota2.xm10p.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xota2.xm10p.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xota2.xm10p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xota2.xm11p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xota2.xm11p.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xota2.xm11p.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xota2.xm12.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xota2.xm12.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xota2.xm12.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xcmfb.xm13s.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xcmfb.xm13s.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xcmfb.xm13s.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xcmfb.xm13r.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xcmfb.xm13r.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xcmfb.xm13r.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xcmfb.xm14s.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xcmfb.xm14s.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xcmfb.xm14s.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xcmfb.xm14r.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xcmfb.xm14r.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xcmfb.xm14r.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xcmfb.xm15s.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xcmfb.xm15s.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xcmfb.xm15s.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xcmfb.xm16s.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xcmfb.xm16s.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xcore.xcmfb.xm16s.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xcmfb.xm15s.msky130_fd_pr__pfet_01v8[vgs]
 op
 
 * OUTPUT CM AND SUPPLY CURRENT
@@ -123,9 +127,9 @@ if margin_m3p_mv < worst_margin_mv
   let worst_margin_mv = margin_m3p_mv
   set worst_device = m3p
 end
-let margin_m4p_mv = (abs(@m.xdut.xcore.xota1.xm4p.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xota1.xm4p.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1e3
+let margin_m4p_mv = (abs(@m.xdut.xcore.xota1.xm4p.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xota1.xm4p.msky130_fd_pr__pfet_01v8[vdsat])) * 1e3
 echo "margin_m4p_mv = $&margin_m4p_mv"
-let id_m4p_ua = abs(@m.xdut.xcore.xota1.xm4p.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e6
+let id_m4p_ua = abs(@m.xdut.xcore.xota1.xm4p.msky130_fd_pr__pfet_01v8[id]) * 1e6
 echo "id_m4p_ua = $&id_m4p_ua"
 if margin_m4p_mv < worst_margin_mv
   let worst_margin_mv = margin_m4p_mv
@@ -219,9 +223,9 @@ if margin_m14r_mv < worst_margin_mv
   let worst_margin_mv = margin_m14r_mv
   set worst_device = m14r
 end
-let margin_m15s_mv = (abs(@m.xdut.xcore.xcmfb.xm15s.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xcmfb.xm15s.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1e3
+let margin_m15s_mv = (abs(@m.xdut.xcore.xcmfb.xm15s.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xcmfb.xm15s.msky130_fd_pr__pfet_01v8[vdsat])) * 1e3
 echo "margin_m15s_mv = $&margin_m15s_mv"
-let id_m15s_ua = abs(@m.xdut.xcore.xcmfb.xm15s.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e6
+let id_m15s_ua = abs(@m.xdut.xcore.xcmfb.xm15s.msky130_fd_pr__pfet_01v8[id]) * 1e6
 echo "id_m15s_ua = $&id_m15s_ua"
 if margin_m15s_mv < worst_margin_mv
   let worst_margin_mv = margin_m15s_mv
@@ -235,7 +239,7 @@ if margin_m16s_mv < worst_margin_mv
   let worst_margin_mv = margin_m16s_mv
   set worst_device = m16s
 end
-let sense_stack_room_mv = (abs(@m.xdut.xcore.xcmfb.xm15s.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xdut.xcore.xcmfb.xm15s.msky130_fd_pr__pfet_01v8_lvt[vdsat]) - abs(@m.xdut.xcore.xcmfb.xm16s.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1e3
+let sense_stack_room_mv = (abs(@m.xdut.xcore.xcmfb.xm15s.msky130_fd_pr__pfet_01v8[vgs]) - abs(@m.xdut.xcore.xcmfb.xm15s.msky130_fd_pr__pfet_01v8[vdsat]) - abs(@m.xdut.xcore.xcmfb.xm16s.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1e3
 echo "sense_stack_room_mv = $&sense_stack_room_mv"
 echo "worst_margin_mv = $&worst_margin_mv"
 echo "worst margin at $worst_device"

@@ -9,6 +9,13 @@ libhush overload: both inputs held at 0 V for 2 us, then the return to the opera
 vsup vdd 0 {vdd}
 xrefs vcm iref 0 hush_refs
 
+* MODE PINS
+* Static CMOS levels from the supply, behind the same 50 Ohm as the clocks
+ben ensrc 0 v = {en} * v(vdd)
+ren ensrc en 50
+bg2 g2src 0 v = {g2} * v(vdd)
+rg2 g2src g2 50
+
 * INPUT OVERLOAD
 * Both sources fall from vcm to 0 V at 1 us and are released at 3.001 us, with 1 ns edges.
 vsigp sigp 0 pwl(0 {vcm} 1u {vcm} 1.001u 0 3.001u 0 3.002u {vcm})
@@ -18,7 +25,7 @@ rsourcen sign vinn 1k
 
 * DRIVER AND SAMPLER
 * The gates sit on the rails through the clock's 50 Ohm, so the switch stays in track.
-xdut vinp vinn voutp voutn vcm iref vdd 0 hush_driver
+xdut vinp vinn voutp voutn vcm iref en g2 vdd 0 hush_driver
 rphi vdd phi 50
 rphib phib 0 50
 xsampler voutp voutn capp capn phi phib vdd 0 hush_sampler

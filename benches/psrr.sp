@@ -10,12 +10,19 @@ libhush psrr: rejection from VDD to the outputs, closed loop, inputs at vcm
 vsup vdd 0 dc {vdd} ac 1
 xrefs vcm iref 0 hush_refs
 
+* MODE PINS
+* Static CMOS levels from the supply, behind the same 50 Ohm as the clocks
+ben ensrc 0 v = {en} * v(vdd)
+ren ensrc en 50
+bg2 g2src 0 v = {g2} * v(vdd)
+rg2 g2src g2 50
+
 * DRIVER
 vsigp sigp 0 {vcm}
 vsign sign 0 {vcm}
 rsourcep sigp vinp 1k
 rsourcen sign vinn 1k
-xdut vinp vinn outp outn vcm iref vdd 0 hush_driver
+xdut vinp vinn outp outn vcm iref en g2 vdd 0 hush_driver
 xsampler outp outn capp capn vdd 0 vdd 0 hush_sampler
 
 .nodeset v(outp)=0.9 v(outn)=0.9

@@ -9,6 +9,13 @@ libhush settle: the whole driver with the switch in track, a 0.6 Vppd step at th
 vsup vdd 0 {vdd}
 xrefs vcm iref 0 hush_refs
 
+* MODE PINS
+* Static CMOS levels from the supply, behind the same 50 Ohm as the clocks
+ben ensrc 0 v = {en} * v(vdd)
+ren ensrc en 50
+bg2 g2src 0 v = {g2} * v(vdd)
+rg2 g2src g2 50
+
 * INPUT STEP
 * The differential input steps from -0.3 V to +0.3 V at 1 us with a 1 ns edge, each side
 * through its 1 kOhm source.
@@ -19,7 +26,7 @@ rsourcen sign vinn 1k
 
 * DRIVER AND SAMPLER
 * The gates sit on the rails through the clock's 50 Ohm, so the switch stays in track.
-xdut vinp vinn voutp voutn vcm iref vdd 0 hush_driver
+xdut vinp vinn voutp voutn vcm iref en g2 vdd 0 hush_driver
 rphi vdd phi 50
 rphib phib 0 50
 xsampler voutp voutn capp capn phi phib vdd 0 hush_sampler

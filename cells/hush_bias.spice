@@ -1,6 +1,6 @@
 * hush_bias
 
-.subckt hush_bias iref vbn vbnc vbic vbp vbpc vdd vss
+.subckt hush_bias iref en g2 vbn vbnc vbic vbp vbpc vbt1 vbt2 pd vdd vss
 
 * REFERENCE
 * lvt L=2 at 1.67 uA/um (gm/ID near 12) is the unit of every NMOS current source. The
@@ -14,7 +14,8 @@ XRNCC ncas_vbp ndiode vss sky130_fd_pr__res_high_po w=0.69 l=27  $ 13k
 XMB1 ndiode ndiode vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ vbn unit, 10 uA at gm/ID 12
 
 * LINE FILTERS
-* 50k into the decoupling, a 3 MHz filter between the pin and the distributed lines
+* 50k into the decoupling. vbn also drives about 5 pF of gates, so its corner is near 0.5 MHz,
+* not the 3 MHz of the capacitor alone, and it sets how fast vbn wakes.
 XRBN ndiode vbn vss sky130_fd_pr__res_high_po w=0.69 l=105  $ 50k, filter with XCBN
 XRBNC iref vbnc vss sky130_fd_pr__res_high_po w=0.69 l=105  $ 50k, filter with XCBNC
 
@@ -56,12 +57,44 @@ XCBPC vbpc vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF
 XCBNL ncas_low vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15  $ 0.5 pF
 XCBNV ncas_vbp vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15  $ 0.5 pF
 
+* MODE INVERTERS
+* pd is high in power-down. g2b selects pair A.
+XIEN_N pd en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIEN_P pd en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XIG2_N g2b g2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIG2_P g2b g2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* TAIL LINES
+* Each tail line is vbn through a transmission gate, or vss through an NMOS when its pair is
+* not chosen. The gates carry only the tails' gate charge, so a few kOhm on is plenty against
+* the 50k filter. In power-down vbn is on vss, and so is every tail line.
+XST1_N vbn g2b vbt1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ vbt1 from vbn at gain 1
+XST1_P vbn g2 vbt1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XST1_G vbt1 g2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ vbt1 off at gain 2
+XST2_N vbn g2 vbt2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ vbt2 from vbn at gain 2
+XST2_P vbn g2b vbt2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XST2_G vbt2 g2b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ vbt2 off at gain 1
+
+* POWER-DOWN SWITCHES
+* Each line goes to the rail that turns its devices off, at the line's far end, after the
+* filter, so no line floats. The NMOS lines hang on 50k and more, so the switches are long
+* to keep their leakage at 125 C small against the line.
+XSN vbn pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSNC vbnc pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSIC vbic pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSP vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSPC vbpc en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * WIRE LOAD ESTIMATES
 CWN vbn vss 5f
 CWNC vbnc vss 5f
 CWIC vbic vss 5f
 CWP vbp vss 5f
 CWPC vbpc vss 5f
+CWT1 vbt1 vss 5f
+CWT2 vbt2 vss 5f
+CWPD pd vss 2f
+CWG2 g2b vss 2f
 CWD1 ndiode vss 2f
 CWD2 ic_diode vss 2f
 CWD4 mb2_drain vss 2f

@@ -30,10 +30,11 @@ XM14R src_r vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=90 l=2 nf=9 ad=14.5 as=14.
 * The same size as the CMFB share tops in ota1, so each share carries the sense current 1:1.
 * The sense diode sits under a cascode on vbpc, which holds its VSD at that of the shares; with
 * a plain diode the shares ran short by their channel-length modulation and the output CM sat
-* up to 40 mV high.
-XM15S cmc_source cmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=170 l=1 nf=12 ad=24.65 as=28.76 pd=3.48 ps=32.39  $ same as each share top
+* up to 40 mV high. Both stay saturated only if the diode's VSG covers two VDSAT, which is why
+* the diodes are pfet_01v8.
+XM15S cmc_source cmc vdd vdd sky130_fd_pr__pfet_01v8 w=170 l=0.5 nf=12 ad=24.65 as=28.76 pd=3.48 ps=32.39  $ same as each share top
 XM16S cmc vbpc cmc_source vdd sky130_fd_pr__pfet_01v8_lvt w=165 l=1 nf=12 ad=23.92 as=27.91 pd=3.48 ps=31.56  $ as the ota1 PMOS cascodes
-XM15R cmr cmr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=170 l=1 nf=12 ad=24.65 as=28.76 pd=3.48 ps=32.39  $ same as each share top
+XM15R cmr cmr vdd vdd sky130_fd_pr__pfet_01v8 w=170 l=0.5 nf=12 ad=24.65 as=28.76 pd=3.48 ps=32.39  $ same as each share top
 
 
 .ends hush_cmfb

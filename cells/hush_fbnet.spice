@@ -1,24 +1,47 @@
-.subckt hush_fbnet inp_pad inn_pad vgp vgn outp outn vss
+.subckt hush_fbnet inp_pad inn_pad t1p t1n t2p t2n outp outn vss
 
-* INPUT RESISTORS
-* Every resistor is the same w=5.73 l=16.37 unit, 1 kOhm at tt including its head. The
-* wide unit keeps the head near 6% of the unit and the unit mismatch near 0.27%, which
-* sets the input common-mode to differential conversion.
-xrinp inp_pad vgp vss sky130_fd_pr__res_high_po w=5.73 l=16.37   $ Rin, one unit
-xrinn inn_pad vgn vss sky130_fd_pr__res_high_po w=5.73 l=16.37   $ Rin, one unit
+* TAPPED STRINGS
+* Per side, pad to crossed output: Ra (one unit), tap t2, Rb (two units), tap t1, Rf (six
+* units). Every segment is the same w=5.73 l=4.6 unit, 333 Ohm at tt with its heads, so both
+* gains are unit counts and hold at every corner. Gain 1 takes the pair on t1 (Rin = Ra + Rb =
+* 1k, Rf = 2k); gain 2 the pair on t2 (Rin = Ra, Rf = Rb + Rf). No switch is in the path.
+xrap inp_pad t2p vss sky130_fd_pr__res_high_po w=5.73 l=4.6     $ Ra
+xrbp1 t2p rbp vss sky130_fd_pr__res_high_po w=5.73 l=4.6      $ Rb
+xrbp2 rbp t1p vss sky130_fd_pr__res_high_po w=5.73 l=4.6      $ Rb
+xrfp1 t1p rfp1 vss sky130_fd_pr__res_high_po w=5.73 l=4.6     $ Rf
+xrfp2 rfp1 rfp2 vss sky130_fd_pr__res_high_po w=5.73 l=4.6    $ Rf
+xrfp3 rfp2 rfp3 vss sky130_fd_pr__res_high_po w=5.73 l=4.6    $ Rf
+xrfp4 rfp3 rfp4 vss sky130_fd_pr__res_high_po w=5.73 l=4.6    $ Rf
+xrfp5 rfp4 rfp5 vss sky130_fd_pr__res_high_po w=5.73 l=4.6    $ Rf
+xrfp6 rfp5 outn vss sky130_fd_pr__res_high_po w=5.73 l=4.6    $ Rf, crossed
 
-* FEEDBACK RESISTORS, CROSSED
-* Rf is two units in series, so Rf/Rin stays 2 at every corner and the heads track.
-xrfp1 vgp fbp vss sky130_fd_pr__res_high_po w=5.73 l=16.37    $ Rf, first unit
-xrfp2 fbp outn vss sky130_fd_pr__res_high_po w=5.73 l=16.37   $ Rf, second unit
-xrfn1 vgn fbn vss sky130_fd_pr__res_high_po w=5.73 l=16.37    $ Rf, first unit
-xrfn2 fbn outp vss sky130_fd_pr__res_high_po w=5.73 l=16.37   $ Rf, second unit
+xran inn_pad t2n vss sky130_fd_pr__res_high_po w=5.73 l=4.6     $ Ra
+xrbn1 t2n rbn vss sky130_fd_pr__res_high_po w=5.73 l=4.6      $ Rb
+xrbn2 rbn t1n vss sky130_fd_pr__res_high_po w=5.73 l=4.6      $ Rb
+xrfn1 t1n rfn1 vss sky130_fd_pr__res_high_po w=5.73 l=4.6     $ Rf
+xrfn2 rfn1 rfn2 vss sky130_fd_pr__res_high_po w=5.73 l=4.6    $ Rf
+xrfn3 rfn2 rfn3 vss sky130_fd_pr__res_high_po w=5.73 l=4.6    $ Rf
+xrfn4 rfn3 rfn4 vss sky130_fd_pr__res_high_po w=5.73 l=4.6    $ Rf
+xrfn5 rfn4 rfn5 vss sky130_fd_pr__res_high_po w=5.73 l=4.6    $ Rf
+xrfn6 rfn5 outp vss sky130_fd_pr__res_high_po w=5.73 l=4.6    $ Rf, crossed
 
 * WIRE ESTIMATES
-cwvgp vgp vss 3f     $ wire estimate, Rin to the pair gate
-cwvgn vgn vss 3f     $ wire estimate, Rin to the pair gate
-cwfbp fbp vss 1f     $ wire estimate, between Rf units
-cwfbn fbn vss 1f     $ wire estimate, between Rf units
-cwoutp outp vss 5f   $ wire estimate, crossed Rf route
-cwoutn outn vss 5f   $ wire estimate, crossed Rf route
+cwt1p t1p vss 3f       $ tap t1 to pair A
+cwt1n t1n vss 3f
+cwt2p t2p vss 3f       $ tap t2 to pair B
+cwt2n t2n vss 3f
+cwrbp rbp vss 1f
+cwrbn rbn vss 1f
+cwrfp1 rfp1 vss 1f
+cwrfp2 rfp2 vss 1f
+cwrfp3 rfp3 vss 1f
+cwrfp4 rfp4 vss 1f
+cwrfp5 rfp5 vss 1f
+cwrfn1 rfn1 vss 1f
+cwrfn2 rfn2 vss 1f
+cwrfn3 rfn3 vss 1f
+cwrfn4 rfn4 vss 1f
+cwrfn5 rfn5 vss 1f
+cwoutp outp vss 5f     $ crossed Rf route
+cwoutn outn vss 5f
 .ends hush_fbnet

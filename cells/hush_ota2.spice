@@ -1,6 +1,6 @@
 * hush_ota2
 
-.subckt hush_ota2 o1p o1n inp inn outp outn vbp vbn vdd vss
+.subckt hush_ota2 o1p o1n inp1 inn1 inp2 inn2 outp outn vbp vbt1 vbt2 vdd vss
 
 * COMMON-SOURCE STAGE
 * About 360 uA at gm/ID near 8 gives gm6 near 3 mS. Sources on vss, so the Miller path carries no VDD ripple.
@@ -27,11 +27,15 @@ XCCN2 outn czn sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2  $ 0.75 pF unit
 XCCN3 outn czn sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2  $ 0.75 pF unit
 XCCN4 outn czn sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2  $ 0.75 pF unit
 
-* FEEDFORWARD PAIR
-* gmf near 0.9 mS; lvt at L=0.5 leaves the tail 0.14 V over VDSAT at ss_cold. The inp device drives outn.
-XM11P outn inp ftail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.74  $ 50 uA, gm/ID near 18
-XM11N outp inn ftail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.74  $ 50 uA, gm/ID near 18
-XM12 ftail vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=2 nf=6 ad=8.7 as=11.6 pd=1.74 ps=22.32  $ 6 units, 100 uA
-
+* FEEDFORWARD PAIRS
+* gmf near 0.9 mS; lvt at L=0.5 leaves the tail 0.14 V over VDSAT at ss_cold. The inp device
+* drives outn. Pair A sits on tap t1 and pair B on tap t2, each with its tail on the line of
+* the input pair on the same tap.
+XM11P outn inp1 ftail1 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.74  $ pair A, 50 uA, gm/ID near 18
+XM11N outp inn1 ftail1 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.74  $ pair A
+XM12 ftail1 vbt1 vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=2 nf=6 ad=8.7 as=11.6 pd=1.74 ps=22.32  $ 6 units, 100 uA
+XM11BP outn inp2 ftail2 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.74  $ pair B, equal to A
+XM11BN outp inn2 ftail2 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.74  $ pair B
+XM12B ftail2 vbt2 vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=2 nf=6 ad=8.7 as=11.6 pd=1.74 ps=22.32  $ as XM12
 
 .ends hush_ota2

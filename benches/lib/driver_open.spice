@@ -1,14 +1,17 @@
 * The driver as hush_driver builds it, with the joints that the loop benches cut left to the
-* bench: summing node to pair gate on each side, and the core's outputs to the output nodes
-* that feed the CMFB sense and the feedback network.
+* bench: each tap of the feedback network to the gates of the pairs on it (t1 to pair A, t2 to
+* pair B), and the core's outputs to the output nodes that feed the CMFB sense and the
+* feedback network.
 
-.subckt hush_driver_open vinp vinn voutp voutn vcm iref vdd vss vgp vgn gatep gaten corep coren
-XBIAS iref vbn vbnc vbic vbp vbpc vdd vss hush_bias
-XCORE gatep gaten corep coren voutp voutn o1p o1n vcm vbn vbnc vbic vbp vbpc vdd vss hush_core
-XFB vinp vinn vgp vgn voutp voutn vss hush_fbnet
+.subckt hush_driver_open vinp vinn voutp voutn vcm iref en g2 vdd vss t1p t1n t2p t2n gate1p gate1n gate2p gate2n corep coren
+XBIAS iref en g2 vbn vbnc vbic vbp vbpc vbt1 vbt2 pd vdd vss hush_bias
+XCORE gate1p gate1n gate2p gate2n corep coren voutp voutn o1p o1n vcm vbn vbnc vbic vbp vbpc vbt1 vbt2 en pd vdd vss hush_core
+XFB vinp vinn t1p t1n t2p t2n voutp voutn vss hush_fbnet
 
 * WIRE LOAD ESTIMATES
 * as in hush_driver
-CWGP vgp vss 20f
-CWGN vgn vss 20f
+CWT1P t1p vss 20f
+CWT1N t1n vss 20f
+CWT2P t2p vss 20f
+CWT2N t2n vss 20f
 .ends hush_driver_open
