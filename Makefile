@@ -1,6 +1,6 @@
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/libhush.toml
-BENCHES := func thd openloop loop cmloop cmstep settle psrr noise startup overload sampler
+BENCHES := func thd openloop loop cmloop cmstep settle psrr noise startup overload sampler g2toggle pdcurrent wakeup g2sweep
 DEVICE_BENCHES := op devices
 PYTHON ?= python3
 
@@ -49,10 +49,10 @@ layout: setup
 
 # RANGE CROSSINGS, OUTSIDE CI
 # Every bench once at each crossing of the ranges, on the extracted core, then the op bench on
-# the schematic (it probes devices) at the crossings and the locked corners for the margins in
-# doc/headroom.rst. A bench that misses a row or fails is reported at the end, after the others
+# the schematic (it probes devices) at the crossings and the locked corners, at both gains, for
+# the margins in doc/headroom.rst. A bench that misses a row or fails is reported at the end, after the others
 # have run.
-CROSSING_BENCHES := startup openloop loop cmloop cmstep func psrr thd settle noise sampler overload
+CROSSING_BENCHES := startup openloop loop cmloop cmstep func psrr thd settle noise sampler overload g2toggle pdcurrent wakeup
 LOCKED_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 
 crossings: setup layout
@@ -63,9 +63,11 @@ crossings: setup layout
 			--out build/crossings/$$bench > build/crossings/$$bench.log 2>&1 || failed="$$failed $$bench"; \
 		cat build/crossings/$$bench.log; \
 	done; \
-	signoff sim build/crossings/crossings.toml op --schematic --corner $$corners -j 2 --out build/crossings/op \
+	signoff sim build/crossings/crossings.toml op --schematic --corner $$corners --at g2=0,1 -j 2 \
+		--out build/crossings/op \
 		> build/crossings/op.log 2>&1 || failed="$$failed op"; \
-	signoff sim $(CONFIG) op --schematic --corner $(LOCKED_CORNERS) -j 2 --out build/crossings/op_locked \
+	signoff sim $(CONFIG) op --schematic --corner $(LOCKED_CORNERS) --at g2=0,1 -j 2 \
+		--out build/crossings/op_locked \
 		> build/crossings/op_locked.log 2>&1 || failed="$$failed op_locked"; \
 	$(PYTHON) -m hush.headroom --op build/crossings/op_locked/spec/op --op build/crossings/op/spec/op \
 		--out doc/headroom.rst || failed="$$failed headroom"; \
@@ -88,14 +90,15 @@ pgb: setup
 
 # DATASHEET CURVES, OUTSIDE CI
 # signoff empties its --out folder at every call, so the AC benches at the locked corners and
-# the transient benches at tt run into folders of their own.
+# the transient benches at tt run into folders of their own, each at both gains.
 DATASHEET_CORNER_BENCHES := openloop loop psrr noise model
 DATASHEET_TYPICAL_BENCHES := settle thdsweep
 
 datasheet: setup layout
-	signoff sim $(CONFIG) $(DATASHEET_CORNER_BENCHES) --corner $(LOCKED_CORNERS) -j 2 \
+	signoff sim $(CONFIG) $(DATASHEET_CORNER_BENCHES) --corner $(LOCKED_CORNERS) --at g2=0,1 -j 2 \
 		--out build/datasheet/corners
-	signoff sim $(CONFIG) $(DATASHEET_TYPICAL_BENCHES) --corner tt -j 2 --out build/datasheet/typical
+	signoff sim $(CONFIG) $(DATASHEET_TYPICAL_BENCHES) --corner tt --at g2=0,1 -j 2 \
+		--out build/datasheet/typical
 	$(PYTHON) -m hush.datasheet --runs build/datasheet/corners --runs build/datasheet/typical --out doc/img
 
 clean:

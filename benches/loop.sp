@@ -73,7 +73,7 @@ echo "op_pair_gate_v = $&cmgate"
 
 * PROBE OF THE CONDUCTING PAIRS
 * The ac plots reach these through op1.
-let sel2 = v(g2) / v(vdd) > 0.5
+let sel2 = v(g2) / v(vdd) gt 0.5
 let sel1 = 1 - sel2
 if abs(cm_t - 0.9) < 0.05 & abs(cm_h - 0.9) < 0.05
 

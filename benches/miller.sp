@@ -12,24 +12,32 @@ libhush miller: supply rejection and loop phase margin of the plain Miller varia
 * REJECTION COPY
 * As the psrr bench: 1 V of AC on its own supply, references on their quiet rail.
 vsup vdd 0 dc {vdd} ac 1
+ben ensrc 0 v = {en} * v(vdd)
+ren ensrc en 50
 xrefs vcm iref 0 hush_refs
 vsigp sigp 0 {vcm}
 vsign sign 0 {vcm}
 rsourcep sigp vinp 1k
 rsourcen sign vinn 1k
-xdut vinp vinn outp outn vcm iref vdd 0 miller_driver
+xdut vinp vinn outp outn vcm iref en vdd 0 miller_driver
 xsampler outp outn capp capn vdd 0 vdd 0 hush_sampler
+
+* GAIN SELECT
+* Read only to refuse gain 2. The variant's bias holds its own g2 pin on vss.
+bg2 g2 0 v = {g2} * v(vdd)
 
 * LOOP COPIES
 * As the loop bench, on a quiet supply of their own, in track and in hold.
 vsupl vddl 0 {vdd}
+benl enlsrc 0 v = {en} * v(vddl)
+renl enlsrc enl 50
 
 xrefs_t vcm_t iref_t 0 hush_refs
 vsigp_t sigp_t 0 {vcm}
 vsign_t sign_t 0 {vcm}
 rsourcep_t sigp_t vinp_t 1k
 rsourcen_t sign_t vinn_t 1k
-xdut_t vinp_t vinn_t outp_t outn_t vcm_t iref_t vddl 0 vgp_t vgn_t gp_t gn_t outp_t outn_t miller_driver_open
+xdut_t vinp_t vinn_t outp_t outn_t vcm_t iref_t enl vddl 0 vgp_t vgn_t gp_t gn_t outp_t outn_t miller_driver_open
 vinjp_t vgp_t gp_t dc 0 ac 0.5
 vinjn_t vgn_t gn_t dc 0 ac -0.5
 iinjp_t 0 gp_t dc 0 ac 0
@@ -41,7 +49,7 @@ vsigp_h sigp_h 0 {vcm}
 vsign_h sign_h 0 {vcm}
 rsourcep_h sigp_h vinp_h 1k
 rsourcen_h sign_h vinn_h 1k
-xdut_h vinp_h vinn_h outp_h outn_h vcm_h iref_h vddl 0 vgp_h vgn_h gp_h gn_h outp_h outn_h miller_driver_open
+xdut_h vinp_h vinn_h outp_h outn_h vcm_h iref_h enl vddl 0 vgp_h vgn_h gp_h gn_h outp_h outn_h miller_driver_open
 vinjp_h vgp_h gp_h dc 0 ac 0.5
 vinjn_h vgn_h gn_h dc 0 ac -0.5
 iinjp_h 0 gp_h dc 0 ac 0
@@ -55,7 +63,7 @@ vsigp_c sigp_c 0 {vcm}
 vsign_c sign_c 0 {vcm}
 rsourcep_c sigp_c vinp_c 1k
 rsourcen_c sign_c vinn_c 1k
-xdut_c vinp_c vinn_c outp_c outn_c vcm_c iref_c vddl 0 vgp_c vgn_c vgp_c vgn_c yp_c yn_c miller_driver_open
+xdut_c vinp_c vinn_c outp_c outn_c vcm_c iref_c enl vddl 0 vgp_c vgn_c vgp_c vgn_c yp_c yn_c miller_driver_open
 vinjp_c yp_c outp_c dc 0 ac 1
 vinjn_c yn_c outn_c dc 0 ac 1
 iinjp_c 0 outp_c dc 0 ac 0
@@ -85,7 +93,15 @@ let cc_pf = (@c.xdut.xcore.xota2.xccn1.c1[capacitance] + @c.xdut.xcore.xota2.xcc
 echo "cc_pf = $&cc_pf"
 let stage2_ua = @m.xdut.xcore.xota2.xm10p.msky130_fd_pr__nfet_01v8_lvt[id] * 1e6
 echo "stage2_ua = $&stage2_ua"
-if abs(cm - 0.9) < 0.05 & abs(cm_t - 0.9) < 0.05 & abs(cm_h - 0.9) < 0.05 & abs(cm_c - 0.9) < 0.05
+let gain2 = v(g2) / v(vdd) gt 0.5
+let centred = (abs(cm - 0.9) lt 0.05) and (abs(cm_t - 0.9) lt 0.05) and (abs(cm_h - 0.9) lt 0.05) and (abs(cm_c - 0.9) lt 0.05)
+if gain2
+  echo "miller: the plain Miller variant has gain 1 only, so no comparison is made at g2 = 1"
+end
+if centred = 0
+  echo "miller: an operating point is off its output common mode, so no figure is taken"
+end
+if centred & gain2 = 0
 
   * REJECTION AND VOLTAGE INJECTION
   ac dec 20 10 2g
@@ -127,8 +143,6 @@ if abs(cm - 0.9) < 0.05 & abs(cm_t - 0.9) < 0.05 & abs(cm_h - 0.9) < 0.05 & abs(
   let vx_c = (v(outp_c) + v(outn_c)) / 2
   let ix_c = i(vinjp_c) + i(vinjn_c)
   wrdata cmtrack2.dat vx_c ix_c
-else
-  echo "miller: an operating point is off its output common mode, so no figure is taken"
 end
 .endc
 

@@ -26,11 +26,14 @@ class SimulationError(RuntimeError):
     pass
 
 
-def simulate(name, folder):
+def simulate(name, folder, gain2=False):
+    """Run one block deck in `folder`, at the corner's mode or with the g2 pin on the supply."""
     text = (DECKS / f"{name}.sp").read_text()
     text = (text.replace("@HEADER@", os.environ["SIGNOFF_HEADER"])
                 .replace("@NETLIST@", os.environ["SIGNOFF_NETLIST"])
-                .replace("@ROOT@", str(ROOT)))
+                .replace("@ROOT@", str(ROOT))
+                .replace("@G2@", "1" if gain2 else "g2"))
+    folder.mkdir(exist_ok=True)
     (folder / f"{name}.sp").write_text(text)
     try:
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
@@ -61,7 +64,19 @@ def printed(name, log):
         raise SimulationError(f"{name}: no operating point was printed")
     if abs(values["cm"] - 0.9) > 0.05:
         raise SimulationError(f"{name}: the output common mode sits at {values['cm']:.3f} V")
+    if "g2_pin" not in values:
+        raise SimulationError(f"{name}: no level of the g2 pin was printed")
+    if min(abs(values["g2_pin"]), abs(values["g2_pin"] - 1)) > 0.05:
+        raise SimulationError(f"{name}: the g2 pin sits at {values['g2_pin']:.3f} of the supply")
     return values
+
+
+def mode(runs):
+    """True at gain 2, from the g2 pin as each block run of one mode saw it."""
+    levels = {name: values["g2_pin"] > 0.5 for name, values in runs.items()}
+    if len(set(levels.values())) != 1:
+        raise SimulationError(f"the block runs disagree on the g2 pin: {levels}")
+    return levels.popitem()[1]
 
 
 def value_at(frequency, transfer, at):
@@ -71,25 +86,25 @@ def value_at(frequency, transfer, at):
     return interpolate_log(frequency, np.asarray(transfer, dtype=complex), at)
 
 
-def evaluate(folder, openloop):
-    """The model's figures from the block runs' results in `folder`."""
+def amplifier(folder, openloop, gain2):
+    """Gain, HD3, noise and the long record at one gain, from one mode's block runs."""
     figures = []
 
     # GAIN
     frequency, (open_gain,) = read(folder / "openloop_ac.dat", "frequency", 1, complex_values=True)
     dc_gain = abs(value_at(frequency, open_gain, LOW))
-    if not {"rin", "rf"} <= openloop.keys():
+    if not {"ra", "rb", "rf"} <= openloop.keys():
         raise MeasurementError("the open-loop block printed no resistors")
-    rin, rf = openloop["rin"], openloop["rf"]
+    rin, rf = model.feedback_resistors(openloop["ra"], openloop["rb"], openloop["rf"], gain2)
     beta = model.feedback_factor(SOURCE, rin, rf)
     gain = model.closed_loop_gain(dc_gain, SOURCE, rin, rf)
     figures += [("a0_db", 20 * np.log10(dc_gain)), ("rin_ohm", rin), ("rf_ohm", rf),
-                ("gain", gain), ("loop_error_pct", 100 / (1 + dc_gain * beta))]
+                ("beta", beta), ("gain", gain), ("loop_error_pct", 100 / (1 + dc_gain * beta))]
 
     # HARMONICS
     # HD2 is left out: the driver is matched, so its DC transfer has no even curvature.
     _, (error, first, output) = read(folder / "transfer_dc.dat", "v-sweep", 3)
-    amplitude = gain * model.TONE_AMPLITUDE
+    amplitude = gain * model.input_amplitude(gain2)
     second_stage = model.curvature(output, first, SPAN)
     first_stage = model.curvature(first, error, SPAN / abs(1 / second_stage[1]))
     at_third = value_at(frequency, open_gain, 3 * model.TONE)
@@ -103,36 +118,70 @@ def evaluate(folder, openloop):
     figures += [("vn_nv", 1e9 * value_at(port_frequency, input_noise, model.TONE).real),
                 ("sampled_noise_uv", 1e6 * sampled)]
 
-    # VDD TO OUTPUT CM
-    frequency, (ripple,) = read(folder / "rejection_ripple.dat", "frequency", 1, complex_values=True)
-    gcm_frequency, (transconductance,) = read(folder / "rejection_gcm.dat", "frequency", 1, complex_values=True)
-    if not np.array_equal(frequency, gcm_frequency):
-        raise MeasurementError("the ripple and Gcm sweeps have different frequencies")
-    _, predicted = model.supply_rejection(frequency, ripple, transconductance, AT)
-    cl_frequency, (closed,) = read(folder / "closedloop_psrr.dat", "frequency", 1, complex_values=True)
-    transistors = rejection(cl_frequency, closed, AT)
-    figures += [("psrr_cm_db", predicted["db"]), ("psrr_cm_dc_db", predicted["dc_db"]),
-                ("psrr_cm_zero_hz", predicted["zero_hz"])]
-    if predicted["pole_hz"] is not None:
-        figures += [("psrr_cm_pole_hz", predicted["pole_hz"])]
-    figures += [("pgb_mhz", predicted["pgb_hz"] / 1e6),
-                ("psrr_cm_transistors_db", transistors["db"]),
-                ("psrr_cm_err_db", abs(predicted["db"] - transistors["db"]))]
-
     # LONG RECORD
-    samples = model.record(gain, {3: hd3}, sampled)
+    samples = model.record(gain, {3: hd3}, sampled, amplitude=model.input_amplitude(gain2))
     figures += [("sndr_db", model.sndr(model.quantise(samples))),
                 ("dr_db", model.dynamic_range(sampled))]
     return figures
 
 
+def sweep(folder, name, frequency=None):
+    """One complex CM current of the rejection block, on the same frequencies as the others."""
+    points, (values,) = read(folder / f"rejection_{name}.dat", "frequency", 1, complex_values=True)
+    if frequency is not None and not np.array_equal(points, frequency):
+        raise MeasurementError(f"the {name} sweep has other frequencies than the ripple sweep")
+    return points, values
+
+
+def supply(folder):
+    """VDD to output CM from the rejection block, against the closed-loop transistors."""
+    frequency, ripple = sweep(folder, "ripple")
+    terms = {key: sweep(folder, name, frequency)[1] for key, name in [
+        ("transconductance", "gcm"), ("output_ripple", "ripple_out"),
+        ("output_admittance", "out"), ("first_admittance", "o1"), ("second_stage", "second")]}
+    transconductance = terms.pop("transconductance")
+    _, predicted = model.supply_rejection(frequency, ripple, transconductance, AT, **terms)
+    through_outputs = terms["first_admittance"] * terms["output_ripple"] / terms["second_stage"]
+    _, held = model.supply_rejection(frequency, ripple, transconductance, AT)
+    cl_frequency, (closed,) = read(folder / "closedloop_psrr.dat", "frequency", 1, complex_values=True)
+    transistors = rejection(cl_frequency, closed, AT)
+
+    figures = [("psrr_cm_db", predicted["db"]), ("psrr_cm_dc_db", predicted["dc_db"]),
+               ("psrr_cm_zero_hz", predicted["zero_hz"])]
+    if predicted["pole_hz"] is not None:
+        figures += [("psrr_cm_pole_hz", predicted["pole_hz"])]
+    figures += [("pgb_mhz", predicted["pgb_hz"] / 1e6),
+                ("ripple_o1_ua", 1e6 * abs(value_at(frequency, ripple, AT))),
+                ("ripple_outputs_ua", 1e6 * abs(value_at(frequency, through_outputs, AT))),
+                ("psrr_cm_held_db", held["db"]),
+                ("psrr_cm_transistors_db", transistors["db"]),
+                ("psrr_cm_err_db", abs(predicted["db"] - transistors["db"]))]
+    return figures
+
+
+def evaluate(folder, runs, gain2_folder, gain2_runs):
+    """The model's figures: the corner's mode under their own names, gain 2 with a g2_ prefix."""
+    corner_gain2 = mode(runs)
+    if not mode(gain2_runs):
+        raise SimulationError("the gain-2 block runs did not see the g2 pin high")
+    figures = amplifier(folder, runs["openloop"], corner_gain2)
+    figures += supply(folder)
+    figures += [(f"g2_{name}", value)
+                for name, value in amplifier(gain2_folder, gain2_runs["openloop"], True)]
+    return figures
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    openloop = simulate("openloop", folder)
-    simulate("rejection", folder)
-    simulate("closedloop", folder)
-    simulate("transfer", folder)
-    for name, value in evaluate(folder, openloop):
+    runs = {name: simulate(name, folder)
+            for name in ("openloop", "rejection", "closedloop", "transfer")}
+    if mode(runs):
+        gain2_folder, gain2_runs = folder, runs
+    else:
+        gain2_folder = folder / "g2"
+        gain2_runs = {name: simulate(name, gain2_folder, gain2=True)
+                      for name in ("openloop", "closedloop", "transfer")}
+    for name, value in evaluate(folder, runs, gain2_folder, gain2_runs):
         print(f"{name} = {value:.6g}")
 
 

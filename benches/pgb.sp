@@ -12,20 +12,34 @@ libhush pgb: open-loop differential gain over the supply gain to the output CM, 
 vsup vdd 0 dc {vdd} ac 1
 xrefs vcm iref 0 hush_refs
 
+* MODE PINS
+* Static CMOS levels from the supply, behind the same 50 Ohm as the clocks
+ben ensrc 0 v = {en} * v(vdd)
+ren ensrc en 50
+bg2 g2src 0 v = {g2} * v(vdd)
+rg2 g2src g2 50
+
 * DRIVER, DIFFERENTIAL LOOP OPENED FOR AC
-* As in the openloop bench. The CM loop stays closed, because it sets the bias.
+* As in the openloop bench, the drive reaches the gates of the conducting pairs only. The CM
+* loop stays closed, because it sets the bias.
 vsigp sigp 0 {vcm}
 vsign sign 0 {vcm}
 rsourcep sigp vinp 1k
 rsourcen sign vinn 1k
-xdut vinp vinn outp outn vcm iref vdd 0 vgp vgn gp gn outp outn hush_driver_open
-lbreakp vgp gp 1g
-lbreakn vgn gn 1g
+xdut vinp vinn outp outn vcm iref en g2 vdd 0 t1p t1n t2p t2n g1p g1n g2p g2n outp outn hush_driver_open
+lbreak1p t1p g1p 1g
+lbreak1n t1n g1n 1g
+lbreak2p t2p g2p 1g
+lbreak2n t2n g2n 1g
 vdrive drive 0 dc 0 ac 0
-edrivep drivep 0 drive 0 0.5
-edriven driven 0 drive 0 -0.5
-cdrivep drivep gp 1
-cdriven driven gn 1
+edrive1p drive1p 0 drive 0 {0.5*(1-g2)}
+edrive1n drive1n 0 drive 0 {-0.5*(1-g2)}
+edrive2p drive2p 0 drive 0 {0.5*g2}
+edrive2n drive2n 0 drive 0 {-0.5*g2}
+cdrive1p drive1p g1p 1
+cdrive1n drive1n g1n 1
+cdrive2p drive2p g2p 1
+cdrive2n drive2n g2n 1
 xsampler outp outn capp capn vdd 0 vdd 0 hush_sampler
 
 .nodeset v(outp)=0.9 v(outn)=0.9
@@ -45,7 +59,15 @@ if abs(cm - 0.9) < 0.05
   * C1 is o1p to AC ground: the CS gate's intrinsic cgs and cgb with its source and bulk
   * overlaps, and the drain overlap and junction of the PMOS cascode and the NMOS sink
   * cascode. The CS gate's cgd goes to the output, in parallel with Cc, and is printed apart.
-  let gm1 = @m.xdut.xcore.xota1.xm1p.msky130_fd_pr__nfet_01v8_lvt[gm]
+  * The pair on the conducting tap: A at gain 1, B at gain 2.
+  let gain2 = v(g2) / v(vdd) gt 0.5
+  if gain2
+    let gm1 = @m.xdut.xcore.xota1.xm1bp.msky130_fd_pr__nfet_01v8_lvt[gm]
+    let gds1 = @m.xdut.xcore.xota1.xm1bn.msky130_fd_pr__nfet_01v8_lvt[gds]
+  else
+    let gm1 = @m.xdut.xcore.xota1.xm1p.msky130_fd_pr__nfet_01v8_lvt[gm]
+    let gds1 = @m.xdut.xcore.xota1.xm1n.msky130_fd_pr__nfet_01v8_lvt[gds]
+  end
   let c_gate6 = abs(@m.xdut.xcore.xota2.xm6n.msky130_fd_pr__nfet_01v8[cgs]) + abs(@m.xdut.xcore.xota2.xm6n.msky130_fd_pr__nfet_01v8[cgb]) + @m.xdut.xcore.xota2.xm6n.msky130_fd_pr__nfet_01v8[cgso] + @m.xdut.xcore.xota2.xm6n.msky130_fd_pr__nfet_01v8[cgbo]
   let c_drain5 = @m.xdut.xcore.xota1.xm5p.msky130_fd_pr__pfet_01v8_lvt[cgdo] + @m.xdut.xcore.xota1.xm5p.msky130_fd_pr__pfet_01v8_lvt[capbd]
   let c_drain8 = @m.xdut.xcore.xota1.xm8p.msky130_fd_pr__nfet_01v8_lvt[cgdo] + @m.xdut.xcore.xota1.xm8p.msky130_fd_pr__nfet_01v8_lvt[capbd]
@@ -60,8 +82,8 @@ if abs(cm - 0.9) < 0.05
   * the pair's gds, then the PMOS cascode's source against the gds of both tops at the fold.
   let g_cas2 = @m.xdut.xcore.xota1.xm2n.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xdut.xcore.xota1.xm2n.msky130_fd_pr__nfet_01v8_lvt[gmbs]
   let g_cas5 = @m.xdut.xcore.xota1.xm5p.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xdut.xcore.xota1.xm5p.msky130_fd_pr__pfet_01v8_lvt[gmbs]
-  let g_tops = @m.xdut.xcore.xota1.xm3p.msky130_fd_pr__pfet_01v8[gds] + @m.xdut.xcore.xota1.xm4p.msky130_fd_pr__pfet_01v8_lvt[gds]
-  let fold_share = g_cas2 / (g_cas2 + @m.xdut.xcore.xota1.xm1n.msky130_fd_pr__nfet_01v8_lvt[gds]) * g_cas5 / (g_cas5 + g_tops)
+  let g_tops = @m.xdut.xcore.xota1.xm3p.msky130_fd_pr__pfet_01v8[gds] + @m.xdut.xcore.xota1.xm4p.msky130_fd_pr__pfet_01v8[gds]
+  let fold_share = g_cas2 / (g_cas2 + gds1) * g_cas5 / (g_cas5 + g_tops)
   echo "fold_share = $&fold_share"
 
   let gm1_ms = gm1 * 1e3

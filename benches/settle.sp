@@ -18,9 +18,9 @@ rg2 g2src g2 50
 
 * INPUT STEP
 * The differential input steps from -0.3 V to +0.3 V at 1 us with a 1 ns edge, each side
-* through its 1 kOhm source.
-vsigp sigp 0 pwl(0 {vcm-0.15} 1u {vcm-0.15} 1.001u {vcm+0.15})
-vsign sign 0 pwl(0 {vcm+0.15} 1u {vcm+0.15} 1.001u {vcm-0.15})
+* through its 1 kOhm source. At gain 2 the step is halved, so the output still steps 0.6 V.
+vsigp sigp 0 pwl(0 {vcm-0.15/(1+g2)} 1u {vcm-0.15/(1+g2)} 1.001u {vcm+0.15/(1+g2)})
+vsign sign 0 pwl(0 {vcm+0.15/(1+g2)} 1u {vcm+0.15/(1+g2)} 1.001u {vcm-0.15/(1+g2)})
 rsourcep sigp vinp 1k
 rsourcen sign vinn 1k
 

@@ -22,9 +22,17 @@ vsign sign 0 pwl({refs_delay} 0 {refs_delay+1u} {vcm})
 rsourcep sigp vinp 1k
 rsourcen sign vinn 1k
 
+* MODE PINS
+* Static CMOS levels from the supply, behind the same 50 Ohm as the clocks. They follow the
+* supply as they ramp, as a register's outputs on the same domain would.
+ben ensrc 0 v = {en} * v(vdd)
+ren ensrc en 50
+bg2 g2src 0 v = {g2} * v(vdd)
+rg2 g2src g2 50
+
 * DRIVER AND SAMPLER
 * The gates sit on the rails through the clock's 50 Ohm, so the switch stays in track.
-xdut vinp vinn voutp voutn vcm iref vdd 0 hush_driver
+xdut vinp vinn voutp voutn vcm iref en g2 vdd 0 hush_driver
 rphi vdd phi 50
 rphib phib 0 50
 xsampler voutp voutn capp capn phi phib vdd 0 hush_sampler

@@ -17,8 +17,9 @@ bg2 g2src 0 v = {g2} * v(vdd)
 rg2 g2src g2 50
 
 * INPUT
-vsigp sigp 0 sin({vcm} 0.3 100k 0 0 0)
-vsign sign 0 sin({vcm} -0.3 100k 0 0 0)
+* 1.2 Vppd at the output at either gain (0.6 Vppd in at gain 2)
+vsigp sigp 0 sin({vcm} {0.3/(1+g2)} 100k 0 0 0)
+vsign sign 0 sin({vcm} {-0.3/(1+g2)} 100k 0 0 0)
 rsourcep sigp vinp 1k
 rsourcen sign vinn 1k
 

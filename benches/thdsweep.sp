@@ -19,8 +19,9 @@ bg2 g2src 0 v = {g2} * v(vdd)
 rg2 g2src g2 50
 
 * INPUT
-vsigp sigp 0 sin({vcm} {vppd/4} {freq} 0 0 0)
-vsign sign 0 sin({vcm} {-vppd/4} {freq} 0 0 0)
+* vppd is the differential swing at the output, so the input is halved at gain 2.
+vsigp sigp 0 sin({vcm} {vppd/4/(1+g2)} {freq} 0 0 0)
+vsign sign 0 sin({vcm} {-vppd/4/(1+g2)} {freq} 0 0 0)
 rsourcep sigp vinp 1k
 rsourcen sign vinn 1k
 

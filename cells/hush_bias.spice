@@ -14,8 +14,9 @@ XRNCC ncas_vbp ndiode vss sky130_fd_pr__res_high_po w=0.69 l=27  $ 13k
 XMB1 ndiode ndiode vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ vbn unit, 10 uA at gm/ID 12
 
 * LINE FILTERS
-* 50k into the decoupling. vbn also drives about 5 pF of gates, so its corner is near 0.5 MHz,
-* not the 3 MHz of the capacitor alone, and it sets how fast vbn wakes.
+* 50k into the decoupling. vbn also drives about 2.8 pF of gates (sinks, CMFB tails, bias legs),
+* so its corner is near 0.8 MHz, not the 3 MHz of the capacitor alone, and it sets how fast vbn
+* wakes.
 XRBN ndiode vbn vss sky130_fd_pr__res_high_po w=0.69 l=105  $ 50k, filter with XCBN
 XRBNC iref vbnc vss sky130_fd_pr__res_high_po w=0.69 l=105  $ 50k, filter with XCBNC
 
@@ -64,25 +65,35 @@ XIEN_P pd en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2
 XIG2_N g2b g2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIG2_P g2b g2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
+* TAIL LINE SOURCE
+* The tails of one gain take about 2.3 pF of gates. Charged from vbn through its 50k filter, they pulled vbn
+* down by 0.16 V at every change of g2, and the output took 0.8 us to settle. A leg of their
+* own at 40 uA, vbn's density, charges the chosen line in about 50 ns and leaves vbn alone.
+XMBT vbtail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=104 l=3 nf=8 ad=15.08 as=17.4 pd=2.32 ps=30.48  $ twice XMB3, 40 uA
+XMBTD vbtail vbtail vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=2 nf=4 ad=3.48 as=4.64 pd=1.16 ps=13.16  $ 4 units at vbn's density
+
 * TAIL LINES
-* Each tail line is vbn through a transmission gate, or vss through an NMOS when its pair is
-* not chosen. The gates carry only the tails' gate charge, so a few kOhm on is plenty against
-* the 50k filter. In power-down vbn is on vss, and so is every tail line.
-XST1_N vbn g2b vbt1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ vbt1 from vbn at gain 1
-XST1_P vbn g2 vbt1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XST1_G vbt1 g2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ vbt1 off at gain 2
-XST2_N vbn g2 vbt2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ vbt2 from vbn at gain 2
-XST2_P vbn g2b vbt2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XST2_G vbt2 g2b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ vbt2 off at gain 1
+* Each tail line is vbtail through a transmission gate, or vss through an NMOS when its pair is
+* not chosen. The gate only passes the tails' gate charge, so a few kOhm on is plenty. The
+* pull-down is long, so the old tail fades out over about the time the new one takes to come
+* up: a hard pull-down left the loop with no tail for 50 ns and kicked the output CM by 270 mV.
+XST1_N vbtail g2b vbt1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ vbt1 on at gain 1
+XST1_P vbtail g2 vbt1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XST1_G vbt1 g2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ vbt1 off at gain 2
+XST2_N vbtail g2 vbt2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ vbt2 on at gain 2
+XST2_P vbtail g2b vbt2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XST2_G vbt2 g2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ vbt2 off at gain 1
 
 * POWER-DOWN SWITCHES
 * Each line goes to the rail that turns its devices off, at the line's far end, after the
 * filter, so no line floats. The NMOS lines hang on 50k and more, so the switches are long
-* to keep their leakage at 125 C small against the line.
+* to keep their leakage at 125 C small against the line. vbtail follows, and through it the
+* chosen tail line.
 XSN vbn pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSNC vbnc pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSIC vbic pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSP vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSBT vbtail pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSPC vbpc en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * WIRE LOAD ESTIMATES
@@ -91,6 +102,7 @@ CWNC vbnc vss 5f
 CWIC vbic vss 5f
 CWP vbp vss 5f
 CWPC vbpc vss 5f
+CWBT vbtail vss 3f
 CWT1 vbt1 vss 5f
 CWT2 vbt2 vss 5f
 CWPD pd vss 2f

@@ -14,14 +14,15 @@ XM10P outp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=1 nf=20 ad=43.5 as=47.85 
 XM10N outn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=1 nf=20 ad=43.5 as=47.85 pd=5.8 ps=36.38  $ about 420 uA at the VSG of vbp
 
 * MILLER COMPENSATION
-* 3 pF each; Rz near 600 Ohm, above 1/gm6, moves the zero into the left half plane.
+* 3 pF each; Rz near 760 Ohm, above 1/gm6, moves the zero into the left half plane. At 600 Ohm
+* the loop kept only 61 deg at ff_hot on the schematic once the CMFB shares became pfet_01v8.
 * Cc is four units of 0.75 pF, because the PDK's MIM generator stops at 30 um a side.
-XRZP o1n czp vss sky130_fd_pr__res_high_po w=1.41 l=1.4  $ about 600 Ohm
+XRZP o1n czp vss sky130_fd_pr__res_high_po w=1.41 l=2.1  $ about 760 Ohm
 XCCP1 outp czp sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2  $ 0.75 pF unit
 XCCP2 outp czp sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2  $ 0.75 pF unit
 XCCP3 outp czp sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2  $ 0.75 pF unit
 XCCP4 outp czp sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2  $ 0.75 pF unit
-XRZN o1p czn vss sky130_fd_pr__res_high_po w=1.41 l=1.4  $ about 600 Ohm
+XRZN o1p czn vss sky130_fd_pr__res_high_po w=1.41 l=2.1  $ about 760 Ohm
 XCCN1 outn czn sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2  $ 0.75 pF unit
 XCCN2 outn czn sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2  $ 0.75 pF unit
 XCCN3 outn czn sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2  $ 0.75 pF unit

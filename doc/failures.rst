@@ -248,3 +248,36 @@ The first drawing of the datasheet's curves found only the transient benches, be
 the same folder by an earlier call. ``make datasheet`` now runs the AC benches at the five
 corners and the transient benches at tt into two folders, and ``hush.datasheet`` takes both and
 refuses a bench found in both.
+
+CMFB sense cascode in triode at ff_hot
+--------------------------------------
+
+The op bench showed XM16S, the cascode over the CMFB sense diode, 123 mV under saturation at
+ff_hot on the schematic, which cost a share excess of 2.7 % and -6.3 mV of CM offset. The diode
+and its cascode stay saturated only if the diode's VSG covers both VDSAT with 100 mV to spare.
+The pfet_01v8_lvt diode at 150 uA read a VSG of 0.41 V at ff_hot against VDSAT of 0.23 V and
+0.26 V, and a table of lvt diodes from L = 0.35 to 4 um and one to four times the width never
+left more than +11 mV for the two margins together, so no size of an lvt diode could meet it.
+The threshold of pfet_01v8 is about 0.5 V higher, so the diodes and the shares they mirror to
+went to pfet_01v8.
+
+- Attempt 1, L = 0.25 um, W = 85 um: XM16S 236 mV over saturation at ff_hot, every device of
+  the five locked corners 68 mV or more, and the CMFB pair 176 mV at ss_cold, where cmc is
+  lowest. noise rose from 20.8 to 24.5 nV/rtHz at ff_hot, 2 % under the specification's limit,
+  from the shares' flicker noise.
+- Attempt 2, L = 0.5 um, W = 170 um (kept): XM16S 342 mV at ff_hot, the CMFB pair 122 mV at
+  ss_cold, noise 22.6 nV/rtHz at ff_hot. The cmc pole moved out with the smaller gate area, and
+  cmloop rose from 60.3 to 73.9 deg at ff_hot.
+
+Tail lines charged from vbn
+---------------------------
+
+The tail lines first took vbn itself through their gates. In a first toggle of g2 at tt (the
+func deck with a fixed input and the switch in track, before the g2toggle bench), each change
+of g2 charged about 2.3 pF of tail gates from vbn's 1 pF behind 50k. vbn fell from 0.60 to
+0.45 V, the output CM moved by 317 mV, and the differential output took 0.75 to 0.83 us to
+settle to 0.1 %, too close to the 1 us that the gain change is allowed. The tail lines now come from a leg of their
+own at 40 uA (vbtail), which recharges a line in about 50 ns, and vbn dips by 6 mV. The output
+then settled in 0.09 us, but the hard pull-down of the old line left the loop with no tail for
+about 50 ns and the output CM still moved by 270 mV. The pull-down became an NMOS of L = 8 um,
+so the old tail fades while the new one comes up: 0.25 us and 80 mV at tt.

@@ -29,7 +29,7 @@ def configuration(base):
             f"temp = {temp}",
             f'res = "{passives}"',
             f'cap = "{passives}"',
-            f"params = {{vcm = {VCM}, iref = {IREF:g}}}",
+            f"params = {{vcm = {VCM}, iref = {IREF:g}, en = 1, g2 = 0}}",
             "",
         ]
     return "\n".join(lines)

@@ -303,7 +303,8 @@ def measured_section(folders, deck_path=OP_DECK):
     header = ["corner", "worst margin mV", "device", "output CM V"]
     rows = []
     for corner, figures in runs.items():
-        name = min(devices, key=lambda device: figures[f"margin_{device}_mv"])
+        printed = [device for device in devices if f"margin_{device}_mv" in figures]
+        name = min(printed, key=lambda device: figures[f"margin_{device}_mv"])
         cell, instance = devices[name]
         rows.append([corner, f"{figures[f'margin_{name}_mv']:.1f}", f"{cell} {instance}",
                      f"{figures['op_cm_v']:.4f}"])
@@ -313,7 +314,11 @@ def measured_section(folders, deck_path=OP_DECK):
     header = ["cell", "device", "least mV", "at", "status"]
     rows, short = [], []
     for name, (cell, instance) in devices.items():
-        corner = min(runs, key=lambda corner: runs[corner][f"margin_{name}_mv"])
+        # a device of one gain's pair is printed only in the runs of that gain
+        judged = [corner for corner in runs if f"margin_{name}_mv" in runs[corner]]
+        if not judged:
+            raise ValueError(f"no op run prints the margin of {instance} of {cell}")
+        corner = min(judged, key=lambda corner: runs[corner][f"margin_{name}_mv"])
         least = runs[corner][f"margin_{name}_mv"]
         if least < MARGIN_FLOOR:
             short.append(name)

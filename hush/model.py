@@ -17,10 +17,26 @@ FULL_SCALE = 1.4
 # count shares no factor with 2^16, so every sample falls on a new phase of the tone.
 SAMPLES = 2 ** 16
 TONE = 100e3
-TONE_AMPLITUDE = 0.6  # V, differential peak, 1.2 Vppd
+TONE_AMPLITUDE = 0.6  # V, differential peak at the output, 1.2 Vppd
 PERIODS = 6553
 SAMPLE_RATE = TONE * SAMPLES / PERIODS
 SEED = 1
+
+
+def feedback_resistors(ra, rb, rf, gain2):
+    """Rin and Rf of the tapped string for the conducting pair.
+
+    Gain 1 takes pair A on tap t1, so Rin = Ra + Rb and Rf = Rf. Gain 2 takes pair B on tap t2,
+    so Rin = Ra and Rf = Rb + Rf.
+    """
+    if gain2:
+        return ra, rb + rf
+    return ra + rb, rf
+
+
+def input_amplitude(gain2):
+    """Differential peak at the input that gives the 1.2 Vppd tone at the nominal gain."""
+    return TONE_AMPLITUDE / (2 if gain2 else 1)
 
 
 def feedback_factor(source, rin, rf):
@@ -81,13 +97,34 @@ def harmonic_distortion(second_stage, first_stage, amplitude, loop_at_harmonic,
     return 20 * np.log10(output / amplitude)
 
 
-def supply_rejection(frequency, ripple, transconductance, at):
-    """VDD-to-output-CM rejection from the first stage's ripple current and the CM loop's Gm.
+def supply_rejection(frequency, ripple, transconductance, at, output_ripple=None,
+                     output_admittance=None, first_admittance=None, second_stage=None):
+    """VDD-to-output-CM rejection from the CM currents into the held o1 and outputs.
 
-    The CM loop holds o1 still, so it must draw from the first stage's outputs the ripple
-    current i_r that VDD drives into them: Gcm vcm = -i_r, and vcm/vdd = -i_r(f)/Gcm(f).
+    Every term is a CM current that the circuit drives into a node held for AC, with 1 V on
+    VDD (i_r into o1, i_o into the outputs), on the outputs (Gcm into o1, y_o into the
+    outputs) or on o1 (y_1 into o1, g_2 into the outputs). In the driver both nodes are free.
+    The second stage holds the outputs by moving o1 by v_1 = -(i_o + y_o vcm)/g_2, and o1 then
+    draws y_1 v_1 beside i_r, which the CM loop must cancel:
+
+        vcm/vdd = -(i_r - y_1 i_o / g_2) / (Gcm - y_1 y_o / g_2)
+
+    Without the output terms o1 is taken as still, and vcm/vdd = -i_r/Gcm.
     """
-    transfer = -np.asarray(ripple, dtype=complex) / np.asarray(transconductance, dtype=complex)
+    ripple = np.asarray(ripple, dtype=complex)
+    transconductance = np.asarray(transconductance, dtype=complex)
+    output_terms = (output_ripple, output_admittance, first_admittance, second_stage)
+    if all(term is None for term in output_terms):
+        transfer = -ripple / transconductance
+    elif any(term is None for term in output_terms):
+        raise MeasurementError("the output ripple term needs i_o, y_o, y_1 and g_2 together")
+    else:
+        output_ripple, output_admittance, first_admittance, second_stage = (
+            np.asarray(term, dtype=complex) for term in output_terms)
+        if np.any(second_stage == 0):
+            raise MeasurementError("the second stage's CM transconductance is exactly zero")
+        share = first_admittance / second_stage
+        transfer = -(ripple - share * output_ripple) / (transconductance - share * output_admittance)
     return transfer, rejection(frequency, transfer, at)
 
 

@@ -19,13 +19,14 @@ def step_levels(time, voltage, step_time, window_start):
     return final, np.interp(step_time, time, voltage)
 
 
-def settling_time(time, voltage, step_time, tolerance, final_window=50e-9):
+def settling_time(time, voltage, step_time, tolerance, final_window=50e-9, band_of="step"):
     """Settling time (s) of a step that starts at `step_time`.
 
     The final value is the time average over the record's last `final_window`.
     The step is the final value less the value at `step_time`. The settling
-    time is the last instant at which |v - final| exceeds tolerance * |step|,
-    interpolated between points, less `step_time`.
+    time is the last instant at which |v - final| exceeds tolerance * |step|
+    (or tolerance * |final| with `band_of="final"`), interpolated between
+    points, less `step_time`.
     """
     time = np.asarray(time, dtype=float)
     voltage = np.asarray(voltage, dtype=float)
@@ -39,7 +40,9 @@ def settling_time(time, voltage, step_time, tolerance, final_window=50e-9):
     step = final - initial
     if abs(step) < LEAST_STEP:
         raise MeasurementError(f"the step is {1e3 * step:.3g} mV, under 10 mV")
-    band = tolerance * abs(step)
+    if band_of not in ("step", "final"):
+        raise MeasurementError(f"the band is taken of the step or the final value, not '{band_of}'")
+    band = tolerance * abs(step if band_of == "step" else final)
 
     # LAST EXCURSION
     later = time > step_time

@@ -1,3 +1,4 @@
+import itertools
 import pathlib
 
 import gdstk
@@ -20,15 +21,17 @@ VIA2 = (69, 44)
 MET3 = (70, 20)
 VIA3 = (70, 44)
 MET4 = (71, 20)
+DIFF = (65, 20)
 LABEL = {MET1: (68, 5)}
 PIN = {MET1: (68, 16)}
 
 # P half -> N half
-HALVES = {"inp": "inn", "outp": "outn", "sensep": "sensen", "o1p": "o1n", "czp": "czn",
-          "dp": "dn", "fp": "fn", "sp": "sn", "rsp1": "rsn1", "rsp2": "rsn2", "rsp3": "rsn3",
-          "src_s": "src_r", "cmc": "cmr"}
+HALVES = {"inp1": "inn1", "inp2": "inn2", "outp": "outn", "sensep": "sensen", "o1p": "o1n",
+          "czp": "czn", "dp": "dn", "fp": "fn", "sp": "sn", "rsp1": "rsn1", "rsp2": "rsn2",
+          "rsp3": "rsn3", "src_s": "src_r", "cmc": "cmr"}
 
-PORTS = "inp inn outp outn sensep sensen o1p o1n vcm vbn vbnc vbic vbp vbpc vdd vss".split()
+PORTS = ("inp1 inn1 inp2 inn2 outp outn sensep sensen o1p o1n vcm vbn vbnc vbic vbp vbpc vbt1 vbt2 "
+         "en pd vdd vss").split()
 
 # PITCHES
 WIRE = 0.32         # track, riser, bus and spine width
@@ -47,10 +50,6 @@ class Unit:
         self.flip = flip
 
 
-def mos(device, count, nets, **options):
-    return [Unit(device, nets, **options) for _ in range(count)]
-
-
 # DEVICE TABLE
 # MOS nets are drain, gate, source; resistor nets are bottom head, top head. A unit with
 # no nets is a dummy, every terminal on the row's bulk. Drains rise to the channel above
@@ -58,6 +57,12 @@ def mos(device, count, nets, **options):
 def abba(dummy, a, b, nets_a, nets_b, **options):
     return [Unit(dummy), Unit(a, nets_a, **options), Unit(b, nets_b, **options),
             Unit(b, nets_b, **options), Unit(a, nets_a, **options), Unit(dummy)]
+
+
+def interleave(dummy, device, nets, **options):
+    # outside-in order of one half; the other half repeats it in reverse
+    return ([Unit(dummy)] + [Unit(device, n, **options) for n in nets]
+            + [Unit(device, n, **options) for n in reversed(nets)] + [Unit(dummy)])
 
 
 ROWS = [
@@ -79,14 +84,19 @@ ROWS = [
         abba("cs_dum", "cs", "cs", "outp o1n vss", "outn o1p vss"),
         abba("sink_dum", "sink", "sink", "sp vbn vss", "sn vbn vss"),
         abba("scas_dum", "scas", "scas", "o1p vbnc sp", "o1n vbnc sn", flip=True),
+        [Unit("clampn", "o1p pd vss"), Unit("clampn", "o1n pd vss")],
     ]),
     ("vss", [
-        mos("tail", 2, "tail vbn vss", flip=True),
-        abba("pair_dum", "pair", "pair", "dp inp tail", "dn inn tail"),
+        interleave("tail_dum", "tail", ["tail1 vbt1 vss", "tail2 vbt2 vss"]),
     ]),
     ("vss", [
-        mos("ftail", 2, "ftail vbn vss", flip=True),
-        abba("gmf_dum", "gmf", "gmf", "outn inp ftail", "outp inn ftail"),
+        interleave("pair_dum", "pair", ["dp inp1 tail1", "dp inp2 tail2", "dn inn1 tail1",
+                                        "dn inn2 tail2"]),
+    ]),
+    ("vss", [
+        interleave("ftail_dum", "ftail", ["ftail1 vbt1 vss", "ftail2 vbt2 vss"], flip=True),
+        interleave("gmf_dum", "gmf", ["outn inp1 ftail1", "outn inp2 ftail2", "outp inn1 ftail1",
+                                      "outp inn2 ftail2"]),
         abba("pair_dum", "pair", "pair", "fn vbic dp", "fp vbic dn"),
     ]),
     ("vdd", [
@@ -95,10 +105,11 @@ ROWS = [
     ]),
     ("vdd", [
         [Unit("share_dum"),
-         Unit("share", "fp cmc vdd"), Unit("share", "fn cmc vdd"),
+         Unit("share", "fp cmc vdd", flip=True), Unit("share", "fn cmc vdd", flip=True),
          Unit("share", "cmc_source cmc vdd"), Unit("share", "cmc_source cmc vdd"),
-         Unit("share", "fn cmc vdd"), Unit("share", "fp cmc vdd"),
+         Unit("share", "fn cmc vdd", flip=True), Unit("share", "fp cmc vdd", flip=True),
          Unit("share_dum")],
+        [Unit("clampp", "cmc en vdd")],
     ]),
     ("vdd", [
         [Unit("dcas_dum"),
@@ -176,10 +187,11 @@ class Device:
         metal1 = boxes(self.cell, MET1)
         self.kind = "mim" if not metal1 else "res" if len(metal1) == 2 else "mos"
         if self.kind == "mos":
-            middle = (self.y0 + self.y1) / 2
-            self.strips = [b for b in metal1 if b[3] - b[1] > 1.0]
-            pads = [b for b in metal1 if b[3] - b[1] <= 1.0]
-            self.pads = sorted(b for b in pads if b[1] > middle)
+            diff = boxes(self.cell, DIFF)[0]
+            self.strips = [b for b in metal1 if diff[1] < (b[1] + b[3]) / 2 < diff[3]]
+            self.pads = [b for b in metal1 if b[1] > diff[3]]
+            # too short for two buses across the strips
+            self.small = self.strips[0][3] - self.strips[0][1] < 1.0
         elif self.kind == "res":
             self.heads = sorted(metal1, key=lambda b: b[1])
         else:
@@ -258,9 +270,12 @@ def terminals(item, bulk):
         x = item.at(centre(device.heads[0]))
         return [(nets[0], x, -1, "bottom"), (nets[1], x, +1, "top")]
     drain, gate, source = nets
+    up, down = (source, drain) if unit.flip else (drain, source)
+    if device.small:
+        left, right = (item.at(centre(strip)) for strip in device.strips)
+        return [(gate, left, +1, "gate"), (up, right, +1, "upper"), (down, left, -1, "lower")]
     first = item.at(centre(device.pads[0]))
     last = item.at(centre(device.pads[-1]))
-    up, down = (source, drain) if unit.flip else (drain, source)
     return [(gate, first, +1, "gate"), (up, last, +1, "upper"), (down, first, -1, "lower")]
 
 
@@ -278,6 +293,9 @@ def draw_unit(layout, item, y):
             via1(top, item.at(centre(head)), cy)
             starts[part] = cy
         return starts
+
+    if device.small:
+        return draw_small(top, item, dy)
 
     # gate bar over the top contacts
     pad0, pad1 = device.pads[0], device.pads[-1]
@@ -306,6 +324,46 @@ def draw_unit(layout, item, y):
     return starts
 
 
+def draw_small(top, item, dy):
+    # A single short finger has no room for buses. The strips take their cuts directly, and
+    # the gate bar reaches back over the left strip, so that the gate rises clear of the
+    # right strip's riser and the left strip's riser drops clear of the gate's.
+    device = item.device
+    pad = device.pads[0]
+    strips = device.strips
+    starts = {}
+    for part, strip in zip(("lower", "upper"), strips):
+        cx, cy = item.at(centre(strip)), dy + (strip[1] + strip[3]) / 2
+        rect(top, MET1, cx - 0.145, cy - 0.175, cx + 0.145, cy + 0.175)
+        via1(top, cx, cy)
+        starts[part] = cy
+    y_bar = dy + pad[1]
+    x0, x1 = item.span(centre(strips[0]) - 0.16, pad[2])
+    rect(top, MET1, x0, y_bar, x1, y_bar + 0.33)
+    via1(top, item.at(centre(strips[0])), y_bar + 0.165)
+    starts["gate"] = y_bar + 0.165
+    return starts
+
+
+def shared_order(c, nets, risers):
+    # Between two shared tracks the risers that drop to the lower one pass those that rise to
+    # the upper one, so an order is kept only if no two of them come within the met2 spacing
+    # (with margin). A net that fits no order keeps a track in each group.
+    def clashes(order):
+        return [(a, b) for i, a in enumerate(order) for b in order[i + 1:]
+                if any(abs(x_a - x_b) < WIRE + 0.2
+                       for x_a in risers[(a, c, "upper")] for x_b in risers[(b, c, "lower")])]
+
+    nets = list(nets)
+    while nets:
+        for order in itertools.permutations(nets):
+            if not clashes(order):
+                return list(order)
+        worst = clashes(nets)
+        nets.remove(max(nets, key=lambda n: sum(n in pair for pair in worst)))
+    return []
+
+
 def build():
     layout = Layout()
     top = layout.top
@@ -313,8 +371,10 @@ def build():
 
     # TERMINALS AND CHANNELS
     # Channel c lies under row c. Its lower tracks take what rises from row c-1, its upper
-    # tracks what drops from row c, so risers from the two rows never overlap.
+    # tracks what drops from row c, so risers from the two rows never overlap. A net reached
+    # from both rows gets one track between the two groups where its risers allow it.
     channels = [{"lower": [], "upper": []} for _ in range(len(rows) + 1)]
+    risers = {}    # (net, channel, group) -> [x...]
     for r, row in enumerate(rows):
         row["terminals"] = []
         for item in row["items"]:
@@ -322,14 +382,23 @@ def build():
                 row["terminals"].append((net, tx, direction, part, item))
                 if net == row["bulk"]:
                     continue
-                channel = channels[r + 1]["lower"] if direction > 0 else channels[r]["upper"]
-                if net not in channel:
-                    channel.append(net)
+                c, group = (r + 1, "lower") if direction > 0 else (r, "upper")
+                if net not in channels[c][group]:
+                    channels[c][group].append(net)
+                risers.setdefault((net, c, group), []).append(tx)
+
+    alias = {}     # upper key -> lower key of a net with one track in the channel
+    for c, channel in enumerate(channels):
+        shared = shared_order(c, [n for n in channel["lower"] if n in channel["upper"]], risers)
+        channel["order"] = ([(n, "lower") for n in channel["lower"] if n not in shared]
+                            + [(n, "lower") for n in shared]
+                            + [(n, "upper") for n in channel["upper"] if n not in shared])
+        alias.update({(n, c, "upper"): (n, c, "lower") for n in shared})
 
     # ROW AND CHANNEL HEIGHTS
     y = 0.0
     for r, row in enumerate(rows):
-        count = len(channels[r]["lower"]) + len(channels[r]["upper"])
+        count = len(channels[r]["order"])
         height = 0.9 + max(count - 1, 0) * PITCH
         if r > 0 and rows[r - 1]["bulk"] != row["bulk"]:
             height = max(height, 3.0)
@@ -344,13 +413,13 @@ def build():
 
     tracks = {}    # (net, where) -> y
     for c, channel in enumerate(channels):
-        for i, net in enumerate(channel["lower"] + channel["upper"]):
-            group = "lower" if i < len(channel["lower"]) else "upper"
+        for i, (net, group) in enumerate(channel["order"]):
             tracks[(net, c, group)] = channel["y"] + 0.45 + i * PITCH
 
     # DEVICES AND RISERS
     half = grid(max(row["width"] for row in rows) / 2)
     wires = {}     # track key -> [x...]
+    arrivals = {}  # shared track key -> [(x, direction)...]
     for r, row in enumerate(rows):
         starts = {id(item): draw_unit(layout, item, row["device_y"]) for item in row["items"]}
         for net, tx, direction, part, item in row["terminals"]:
@@ -362,11 +431,23 @@ def build():
                 key = (net, r + 1, "lower")
                 y1 = tracks[key]
             else:
-                key = (net, r, "upper")
+                key = alias.get((net, r, "upper"), (net, r, "upper"))
                 y1 = tracks[key]
             wires.setdefault(key, []).append(tx)
             rect(top, MET2, tx - WIRE / 2, y0 - direction * 0.15, tx + WIRE / 2, y1 + direction * 0.15)
             via1(top, tx, y1)
+            if key in alias.values():
+                arrivals.setdefault(key, []).append((tx, direction))
+
+    # A riser from above and one from below that meet on a shared track side by side would
+    # leave a met2 notch, so the gap between them is filled.
+    for key, found in arrivals.items():
+        rising = [x for x, direction in found if direction > 0]
+        dropping = [x for x, direction in found if direction < 0]
+        for x_rise, x_drop in itertools.product(rising, dropping):
+            if 0 < abs(x_rise - x_drop) < WIRE + 0.14:
+                x0, x1 = sorted((x_rise, x_drop))
+                rect(top, MET2, x0 - WIRE / 2, tracks[key] - 0.15, x1 + WIRE / 2, tracks[key] + 0.15)
 
     # TAP RINGS
     # Each row sits in a ring of taps to its bulk. Only the top and bottom strips carry met1,

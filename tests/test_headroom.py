@@ -64,3 +64,25 @@ def test_deck_without_probes_fails(tmp_path):
     deck.write_text("title\n.end\n")
     with pytest.raises(ValueError):
         headroom.op_devices(deck)
+
+
+# DEVICES OF ONE GAIN
+def test_device_printed_in_one_mode_is_judged_there(tmp_path):
+    for corner, m4p in (("tt", "90.0"), ("tt_g2_1.0", None)):
+        folder = tmp_path / corner
+        folder.mkdir()
+        lines = ["op_cm_v = 0.9", "margin_mb2c_mv = 200.0"]
+        lines += [f"margin_m4p_mv = {m4p}"] if m4p else []
+        folder.joinpath("run.log").write_text("\n".join(lines + ["worst_margin_mv = 90.0", ""]))
+    lines, short = headroom.measured_section([tmp_path], DECK)
+    assert rows(lines, "hush_ota1") == [["hush_ota1", "XM4P", "90.0", "tt", "OK"]]
+    assert rows(lines, "tt_g2_1.0") == [["tt_g2_1.0", "200.0", "hush_bias", "XMB2C", "0.9000"]]
+    assert short == []
+
+
+def test_device_printed_in_no_run_fails(tmp_path):
+    folder = tmp_path / "tt"
+    folder.mkdir()
+    folder.joinpath("run.log").write_text("op_cm_v = 0.9\nmargin_mb2c_mv = 200.0\nworst_margin_mv = 200.0\n")
+    with pytest.raises(ValueError):
+        headroom.measured_section([tmp_path], DECK)

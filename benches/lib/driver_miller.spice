@@ -26,26 +26,33 @@ XCCN3 outn czn sky130_fd_pr__cap_mim_m3_1 w=20.85 l=20.85
 XCCN4 outn czn sky130_fd_pr__cap_mim_m3_1 w=20.85 l=20.85
 .ends miller_ota2
 
-* hush_ota1 and hush_cmfb unchanged
-.subckt miller_core inp inn outp outn sensep sensen o1p o1n vcm vbn vbnc vbic vbp vbpc vdd vss
-XOTA1 inp inn o1p o1n cmc vbn vbnc vbic vbp vbpc vdd vss hush_ota1
+* hush_ota1 and hush_cmfb unchanged. The variant keeps the gain-1 network alone: pair A on tap
+* t1 with its tail line from the bias, whose g2 pin sits on vss, and pair B's gates on t2 with its
+* tail line held on vss, so the taps carry the same load as in hush_driver at gain 1. It has no
+* power-down clamps.
+.subckt miller_core inp1 inn1 inp2 inn2 outp outn sensep sensen o1p o1n vcm vbn vbnc vbic vbp vbpc vbt1 vdd vss
+XOTA1 inp1 inn1 inp2 inn2 o1p o1n cmc vbn vbnc vbic vbp vbpc vbt1 vss vdd vss hush_ota1
 XOTA2 o1p o1n outp outn vbn vdd vss miller_ota2
 XCMFB sensep sensen vcm cmc vbn vbpc vdd vss hush_cmfb
 .ends miller_core
 
-.subckt miller_driver vinp vinn voutp voutn vcm iref vdd vss
-XBIAS iref vbn vbnc vbic vbp vbpc vdd vss hush_bias
-XCORE vgp vgn voutp voutn voutp voutn o1p o1n vcm vbn vbnc vbic vbp vbpc vdd vss miller_core
-XFB vinp vinn vgp vgn voutp voutn vss hush_fbnet
-CWGP vgp vss 20f
-CWGN vgn vss 20f
+.subckt miller_driver vinp vinn voutp voutn vcm iref en vdd vss
+XBIAS iref en vss vbn vbnc vbic vbp vbpc vbt1 vbt2 pd vdd vss hush_bias
+XCORE t1p t1n t2p t2n voutp voutn voutp voutn o1p o1n vcm vbn vbnc vbic vbp vbpc vbt1 vdd vss miller_core
+XFB vinp vinn t1p t1n t2p t2n voutp voutn vss hush_fbnet
+CWT1P t1p vss 20f
+CWT1N t1n vss 20f
+CWT2P t2p vss 20f
+CWT2N t2n vss 20f
 .ends miller_driver
 
-* With the summing-node to gate and core to output joints left to the bench, as hush_driver_open
-.subckt miller_driver_open vinp vinn voutp voutn vcm iref vdd vss vgp vgn gatep gaten corep coren
-XBIAS iref vbn vbnc vbic vbp vbpc vdd vss hush_bias
-XCORE gatep gaten corep coren voutp voutn o1p o1n vcm vbn vbnc vbic vbp vbpc vdd vss miller_core
-XFB vinp vinn vgp vgn voutp voutn vss hush_fbnet
-CWGP vgp vss 20f
-CWGN vgn vss 20f
+* With the tap t1 to pair A and core to output joints left to the bench, as hush_driver_open
+.subckt miller_driver_open vinp vinn voutp voutn vcm iref en vdd vss t1p t1n gate1p gate1n corep coren
+XBIAS iref en vss vbn vbnc vbic vbp vbpc vbt1 vbt2 pd vdd vss hush_bias
+XCORE gate1p gate1n t2p t2n corep coren voutp voutn o1p o1n vcm vbn vbnc vbic vbp vbpc vbt1 vdd vss miller_core
+XFB vinp vinn t1p t1n t2p t2n voutp voutn vss hush_fbnet
+CWT1P t1p vss 20f
+CWT1N t1n vss 20f
+CWT2P t2p vss 20f
+CWT2N t2n vss 20f
 .ends miller_driver_open

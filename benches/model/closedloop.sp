@@ -10,6 +10,13 @@ libhush model block: the closed-loop driver, for its VDD-to-CM transfer and its 
 vsup vdd 0 dc {vdd} ac 1
 xrefs vcm iref 0 hush_refs
 
+* MODE PINS
+* Static CMOS levels from the supply, behind the same 50 Ohm as the clocks
+ben ensrc 0 v = {en} * v(vdd)
+ren ensrc en 50
+bg2 g2src 0 v = {@G2@} * v(vdd)
+rg2 g2src g2 50
+
 * DIFFERENTIAL INPUT
 vcmin cmin 0 {vcm}
 vdiff diff 0 dc 0 ac 0
@@ -19,7 +26,7 @@ rsourcep sigp vinp 1k noisy=0
 rsourcen sign vinn 1k noisy=0
 
 * DRIVER, LOOP CLOSED
-xdut vinp vinn outp outn vcm iref vdd 0 hush_driver
+xdut vinp vinn outp outn vcm iref en g2 vdd 0 hush_driver
 xsampler outp outn capp capn vdd 0 vdd 0 hush_sampler
 
 .nodeset v(outp)=0.9 v(outn)=0.9
@@ -31,7 +38,8 @@ set wr_vecnames
 
 op
 let cm = (v(outp) + v(outn)) / 2
-print cm
+let g2_pin = v(g2) / v(vdd)
+print cm g2_pin
 
 * VDD TO OUTPUT CM
 ac dec 20 10 1g
