@@ -3,6 +3,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -171,16 +172,25 @@ def evaluate(folder, runs, gain2_folder, gain2_runs):
     return figures
 
 
+def simulate_all(names, folder, gain2=False):
+    return {name: simulate(name, folder, gain2) for name in names}
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    runs = {name: simulate(name, folder)
-            for name in ("openloop", "rejection", "closedloop", "transfer")}
-    if mode(runs):
+    names = ("openloop", "rejection", "closedloop", "transfer")
+    if float(os.environ["SIGNOFF_G2"]) > 0.5:
+        runs = simulate_all(names, folder)
         gain2_folder, gain2_runs = folder, runs
     else:
+        # The two gains' DC sweeps take most of the time, so the gains run side by side.
         gain2_folder = folder / "g2"
-        gain2_runs = {name: simulate(name, gain2_folder, gain2=True)
-                      for name in ("openloop", "closedloop", "transfer")}
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            first = pool.submit(simulate_all, names, folder)
+            second = pool.submit(simulate_all, ("openloop", "closedloop", "transfer"), gain2_folder, True)
+            runs, gain2_runs = first.result(), second.result()
+    if gain2_folder != folder and mode(runs):
+        raise SimulationError("the corner's block runs saw the g2 pin high at a gain-1 corner")
     for name, value in evaluate(folder, runs, gain2_folder, gain2_runs):
         print(f"{name} = {value:.6g}")
 

@@ -82,9 +82,16 @@ if abs(cm - 0.9) < 0.05
   * the pair's gds, then the PMOS cascode's source against the gds of both tops at the fold.
   let g_cas2 = @m.xdut.xcore.xota1.xm2n.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xdut.xcore.xota1.xm2n.msky130_fd_pr__nfet_01v8_lvt[gmbs]
   let g_cas5 = @m.xdut.xcore.xota1.xm5p.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xdut.xcore.xota1.xm5p.msky130_fd_pr__pfet_01v8_lvt[gmbs]
-  let g_tops = @m.xdut.xcore.xota1.xm3p.msky130_fd_pr__pfet_01v8[gds] + @m.xdut.xcore.xota1.xm4p.msky130_fd_pr__pfet_01v8[gds]
-  let fold_share = g_cas2 / (g_cas2 + gds1) * g_cas5 / (g_cas5 + g_tops)
+  let gds4 = @m.xdut.xcore.xota1.xm4p.msky130_fd_pr__pfet_01v8[gds]
+  let g_tops = @m.xdut.xcore.xota1.xm3p.msky130_fd_pr__pfet_01v8[gds] + gds4
+  let fold_pair_share = g_cas2 / (g_cas2 + gds1)
+  let fold_top_share = g_cas5 / (g_cas5 + g_tops)
+  let fold_share = fold_pair_share * fold_top_share
+  let gds4_share = gds4 / g_tops
   echo "fold_share = $&fold_share"
+  echo "fold_pair_share = $&fold_pair_share"
+  echo "fold_top_share = $&fold_top_share"
+  echo "gds4_share = $&gds4_share"
 
   let gm1_ms = gm1 * 1e3
   let c1_ff = c1 * 1e15

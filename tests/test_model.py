@@ -181,7 +181,7 @@ FAKE = """#!/bin/sh
 """
 
 
-def run_bench(tmp_path, body):
+def run_bench(tmp_path, body, g2="0"):
     tools = tmp_path / "tools"
     tools.mkdir()
     fake = tools / "ngspice"
@@ -193,7 +193,8 @@ def run_bench(tmp_path, body):
     (tmp_path / "cells.spice").write_text("* cells\n")
     environment = dict(os.environ, PATH=f"{tools}:{os.environ['PATH']}",
                        SIGNOFF_HEADER=str(tmp_path / "header.spice"),
-                       SIGNOFF_NETLIST=str(tmp_path / "cells.spice"), SIGNOFF_DIR=str(folder))
+                       SIGNOFF_NETLIST=str(tmp_path / "cells.spice"), SIGNOFF_DIR=str(folder),
+                       SIGNOFF_G2=g2)
     return subprocess.run([sys.executable, "benches/model.py"], cwd=ROOT, env=environment,
                           capture_output=True, text=True, timeout=120)
 
@@ -339,3 +340,21 @@ def test_missing_or_garbled_output_ripple_sweep_fails_the_bench(tmp_path, spoil,
     assert result.returncode == 1
     assert reason in result.stderr
     assert "psrr_cm_db" not in result.stdout
+
+
+def test_gain_one_corner_whose_runs_see_the_pin_high_fails(tmp_path):
+    body = GOOD_LOG.replace(PIN, 'echo "g2_pin = 1"')
+    result = run_bench(tmp_path, body)
+    assert result.returncode == 1
+    assert "saw the g2 pin high at a gain-1 corner" in result.stderr
+
+
+def test_gain_two_corner_runs_its_blocks_once(tmp_path):
+    blocks = tmp_path / "blocks.py"
+    blocks.write_text(BLOCKS.replace('high = "v = {1} * v(vdd)" in deck.read_text()', "high = True"))
+    result = run_bench(tmp_path, f'exec "{sys.executable}" "{blocks}" "$2"', g2="1")
+    assert result.returncode == 0, result.stderr
+    assert not (tmp_path / "run" / "g2").exists()
+    figures = dict((name, float(value)) for name, value in
+                   (line.split(" = ") for line in result.stdout.splitlines()))
+    assert figures["gain"] == pytest.approx(figures["g2_gain"], rel=1e-12)

@@ -12,18 +12,18 @@ XM10P outp vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=246 l=2 nf=41 ad=36.54 as=3
 XM10N outn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=246 l=2 nf=41 ad=36.54 as=36.54 pd=24.18 ps=24.18
 
 * MILLER COMPENSATION
-* Rz as in hush_ota2. Cc is four 0.88 pF units a side, 3.53 pF, which gives the loop the phase
-* margin of hush_driver at tt (the loop bench's figure, in track).
-XRZP o1n czp vss sky130_fd_pr__res_high_po w=1.41 l=1.4
-XCCP1 outp czp sky130_fd_pr__cap_mim_m3_1 w=20.85 l=20.85
-XCCP2 outp czp sky130_fd_pr__cap_mim_m3_1 w=20.85 l=20.85
-XCCP3 outp czp sky130_fd_pr__cap_mim_m3_1 w=20.85 l=20.85
-XCCP4 outp czp sky130_fd_pr__cap_mim_m3_1 w=20.85 l=20.85
-XRZN o1p czn vss sky130_fd_pr__res_high_po w=1.41 l=1.4
-XCCN1 outn czn sky130_fd_pr__cap_mim_m3_1 w=20.85 l=20.85
-XCCN2 outn czn sky130_fd_pr__cap_mim_m3_1 w=20.85 l=20.85
-XCCN3 outn czn sky130_fd_pr__cap_mim_m3_1 w=20.85 l=20.85
-XCCN4 outn czn sky130_fd_pr__cap_mim_m3_1 w=20.85 l=20.85
+* Rz as in hush_ota2, about 760 Ohm. Cc is four 0.85 pF units a side, 3.41 pF, which gives the
+* loop the phase margin of hush_driver at tt (the loop bench's figure in track, 75.8 deg).
+XRZP o1n czp vss sky130_fd_pr__res_high_po w=1.41 l=2.1
+XCCP1 outp czp sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
+XCCP2 outp czp sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
+XCCP3 outp czp sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
+XCCP4 outp czp sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
+XRZN o1p czn vss sky130_fd_pr__res_high_po w=1.41 l=2.1
+XCCN1 outn czn sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
+XCCN2 outn czn sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
+XCCN3 outn czn sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
+XCCN4 outn czn sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
 .ends miller_ota2
 
 * hush_ota1 and hush_cmfb unchanged. The variant keeps the gain-1 network alone: pair A on tap
