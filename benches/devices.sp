@@ -91,18 +91,20 @@ if abs(cm - 0.9) < 0.05
   let sic = abs(@m.xdut.xbias.xsic.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xbias.xsic.msky130_fd_pr__nfet_01v8[ibd])
   let sp = abs(@m.xdut.xbias.xsp.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbias.xsp.msky130_fd_pr__pfet_01v8[ibd])
   let spc = abs(@m.xdut.xbias.xspc.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbias.xspc.msky130_fd_pr__pfet_01v8[ibd])
-  let gate1_vbn = abs(@m.xdut.xbias.xst1_n.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xbias.xst1_n.msky130_fd_pr__nfet_01v8[ibd]) + abs(@m.xdut.xbias.xst1_p.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbias.xst1_p.msky130_fd_pr__pfet_01v8[ibd])
+  let sbt = abs(@m.xdut.xbias.xsbt.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xbias.xsbt.msky130_fd_pr__nfet_01v8[ibd])
+  let gate1_tail = abs(@m.xdut.xbias.xst1_n.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xbias.xst1_n.msky130_fd_pr__nfet_01v8[ibd]) + abs(@m.xdut.xbias.xst1_p.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbias.xst1_p.msky130_fd_pr__pfet_01v8[ibd])
   let gate1_vbt = abs(@m.xdut.xbias.xst1_n.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xbias.xst1_n.msky130_fd_pr__nfet_01v8[ibs]) + abs(@m.xdut.xbias.xst1_p.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbias.xst1_p.msky130_fd_pr__pfet_01v8[ibs])
-  let gate2_vbn = abs(@m.xdut.xbias.xst2_n.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xbias.xst2_n.msky130_fd_pr__nfet_01v8[ibd]) + abs(@m.xdut.xbias.xst2_p.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbias.xst2_p.msky130_fd_pr__pfet_01v8[ibd])
+  let gate2_tail = abs(@m.xdut.xbias.xst2_n.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xbias.xst2_n.msky130_fd_pr__nfet_01v8[ibd]) + abs(@m.xdut.xbias.xst2_p.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbias.xst2_p.msky130_fd_pr__pfet_01v8[ibd])
   let gate2_vbt = abs(@m.xdut.xbias.xst2_n.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xbias.xst2_n.msky130_fd_pr__nfet_01v8[ibs]) + abs(@m.xdut.xbias.xst2_p.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbias.xst2_p.msky130_fd_pr__pfet_01v8[ibs])
   let hold1 = abs(@m.xdut.xbias.xst1_g.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xbias.xst1_g.msky130_fd_pr__nfet_01v8[ibd])
   let hold2 = abs(@m.xdut.xbias.xst2_g.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xbias.xst2_g.msky130_fd_pr__nfet_01v8[ibd])
+  let leak_vbn_na = sn * 1e9
   if gain2
-    let leak_vbn_na = (sn + gate1_vbn) * 1e9
+    let leak_vbtail_na = (sbt + gate1_tail) * 1e9
     let leak_vbt1_na = gate1_vbt * 1e9
     let leak_vbt2_na = hold2 * 1e9
   else
-    let leak_vbn_na = (sn + gate2_vbn) * 1e9
+    let leak_vbtail_na = (sbt + gate2_tail) * 1e9
     let leak_vbt1_na = hold1 * 1e9
     let leak_vbt2_na = gate2_vbt * 1e9
   end
@@ -115,6 +117,7 @@ if abs(cm - 0.9) < 0.05
   echo "leak_vbic_na = $&leak_vbic_na"
   echo "leak_vbp_na = $&leak_vbp_na"
   echo "leak_vbpc_na = $&leak_vbpc_na"
+  echo "leak_vbtail_na = $&leak_vbtail_na"
   echo "leak_vbt1_na = $&leak_vbt1_na"
   echo "leak_vbt2_na = $&leak_vbt2_na"
 

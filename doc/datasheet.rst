@@ -2,33 +2,54 @@ libhush input driver datasheet
 ==============================
 
 hush_driver is a fully differential input driver for a SAR ADC, built on the sky130A PDK. It
-runs at a differential gain of +1 from a 1 kOhm source and drives the converter's sampling
-capacitors, 2 pF per side, through a transmission-gate switch. Input and output common mode are
-0.9 V, on a supply of 1.62 V to 1.98 V from -40 C to 125 C.
+drives the converter's sampling capacitors, 2 pF per side, through a transmission-gate switch,
+from a source of 1 kOhm per side. Input and output common mode are 0.9 V, on a supply of
+1.62 V to 1.98 V from -40 C to 125 C. Two static pins set its mode. g2 chooses a differential
+gain of +1 or +2, and en powers the driver down.
 
-The amplifier has two stages. The first is a folded cascode with a cascoded nfet_01v8_lvt
-input pair. The second is an NMOS common-source stage with its sources on vss, compensated by
-Miller capacitors with series resistors and a feedforward transconductor (gmf) from the
-input. We call this hybrid Miller-feedforward compensation. Because the second stage is
-referred to ground, the Miller capacitor does not carry VDD ripple to the output above the
-dominant pole, as it does in a plain PMOS-output Miller stage. The feedforward path lets the
-capacitor shrink at the same phase margin, which raises the PGB of the supply rejection. A
-continuous-time CMFB amplifier senses
-the outputs through 40 kOhm res_high_po resistors and holds their common mode at vcm. The input
-resistors (1 kOhm) and the crossed feedback resistors (2 kOhm) are on chip in res_high_po, so
-the gain is Rf/(Rs+Rin) with the source's own 1 kOhm.
+The amplifier has two stages. The first is a folded cascode with two equal cascoded
+nfet_01v8_lvt input pairs, A and B, whose drains share the cascodes. The second is an NMOS
+common-source stage with its sources on vss, compensated by Miller capacitors with series
+resistors and a feedforward transconductor (gmf) from the input, again as two equal pairs. We
+call this hybrid Miller-feedforward compensation. Because the second stage is referred to
+ground, the Miller capacitor does not carry VDD ripple to the output above the dominant pole,
+as it does in a plain PMOS-output Miller stage. The feedforward path lets the capacitor shrink
+at the same phase margin, which raises the PGB of the supply rejection. A continuous-time CMFB
+amplifier senses the outputs through 40 kOhm res_high_po resistors and holds their common mode
+at vcm.
 
-================  ==================================================  ==========================
-cell              contents                                            view in the figures
-================  ==================================================  ==========================
-hush_bias         reference diode, cascoded mirror legs, five lines   schematic
-hush_core         first stage, second stage, CMFB amplifier           extracted layout (C only)
-hush_fbnet        Rin and Rf, one res_high_po unit                    schematic
-================  ==================================================  ==========================
+The feedback network is one tapped res_high_po string per side, from the input pad to the
+crossed output: Ra (333 Ohm), tap t2, Rb (667 Ohm), tap t1 and Rf (2 kOhm). Pair A and gmf
+pair A have their gates on t1, pair B and gmf pair B on t2, and g2 chooses which tails conduct.
+At gain 1 Rin = Ra + Rb = 1 kOhm and Rf = 2 kOhm, the specification's network. At gain 2
+Rin = Ra and Rf = Rb + Rf. With the source's own 1 kOhm the gain is Rf/(Rs + Rin) in both
+cases. No switch sits in the signal path, because the switches that choose the tails carry
+only the tails' gate lines. With en low every bias line goes to the rail that turns its devices
+off, and small clamps hold the first stage's outputs (o1p, o1n) at vss and the CMFB line (cmc)
+at vdd.
+
+===========  =============================  ==========================================================  =========================
+cell         ports                          contents                                                    view in the figures
+===========  =============================  ==========================================================  =========================
+hush_bias    iref en g2 vbn vbnc vbic       reference diode, cascoded mirror legs and five filtered,    schematic
+             vbp vbpc vbt1 vbt2 pd          decoupled lines; a 40 uA leg (vbtail) that feeds the
+             vdd vss                        chosen tail line through a transmission gate while a long
+                                            NMOS holds the other at vss; the en and g2 inverters; the
+                                            power-down switches at the far end of every line
+hush_core    inp1 inn1 inp2 inn2 outp outn  first stage with pairs A (inp1, inn1) and B (inp2, inn2)    extracted layout (C only)
+             sensep sensen o1p o1n vcm      on shared cascodes, second stage with gmf pairs A and B,
+             vbn vbnc vbic vbp vbpc vbt1    CMFB amplifier, power-down clamps on o1p, o1n and cmc
+             vbt2 en pd vdd vss
+hush_fbnet   inp_pad inn_pad t1p t1n t2p    per side one tapped res_high_po string, pad, Ra (333 Ohm),  schematic
+             t2n outp outn vss              t2, Rb (667 Ohm), t1, Rf (2 kOhm), crossed output, all
+                                            of one 333 Ohm segment; no switch
+hush_driver  vinp vinn voutp voutn vcm      bias, core and fbnet                                        as its blocks
+             iref en g2 vdd vss
+===========  =============================  ==========================================================  =========================
 
 Every schematic carries junction areas and estimated wire loads. hush_core is drawn
-(162.8 um by 194.8 um, from ``make layout``), and every bench simulates Magic's extraction of
-it with capacitance only.
+(166.1 um by 214.2 um, 35,568 um², from ``make layout``), and every bench simulates Magic's
+extraction of it with capacitance only. hush_bias and hush_fbnet are simulated as schematics.
 
 .. image:: img/hush_core.png
    :width: 50%
@@ -36,238 +57,543 @@ it with capacitance only.
 Pins
 ----
 
-==========  =========  ===========================================  ==============================================
-pin         direction  level                                        connects to
-==========  =========  ===========================================  ==============================================
-vinp, vinn  input      0.9 V common mode, 0.3 V peak a side at      the signal source, whose 1 kOhm per side is
-                       1.2 Vppd                                     part of the gain
-voutp       output     0.9 V common mode, 0.6 V to 1.2 V            the converter's sampling switch and 2 pF,
-                                                                    in phase with vinp
-voutn       output     as voutp                                     as voutp, in phase with vinn
-vcm         input      0.9 V                                        the converter's common-mode reference
-iref        input      10 uA into the pin                           a reference current source on the supply side
-vdd         supply     1.62 V to 1.98 V                             the analog supply
-vss         ground     0 V                                          ground, the only substrate net
-==========  =========  ===========================================  ==============================================
+==========  =========  =======================================  =============================================
+pin         direction  level                                    connects to
+==========  =========  =======================================  =============================================
+vinp, vinn  input      0.9 V common mode, 0.3 V peak a side at  the signal source, whose 1 kOhm per side is
+                       1.2 Vppd out (half that at gain 2)       part of the gain
+voutp       output     0.9 V common mode, 0.6 V to 1.2 V        the converter's sampling switch and 2 pF,
+                                                                in phase with vinp
+voutn       output     as voutp                                 as voutp, in phase with vinn
+vcm         input      0.9 V                                    the converter's common-mode reference
+iref        input      10 uA into the pin, also in power-down   a reference current source on the supply side
+en          input      static CMOS on the vdd domain, high to   a register of the converter
+                       run, low for power-down
+g2          input      static CMOS on the vdd domain, low for   a register of the converter
+                       gain 1, high for gain 2; switches at
+                       0.804 V (ss_cold) to 0.989 V (ff_hot)
+vdd         supply     1.62 V to 1.98 V                         the analog supply
+vss         ground     0 V                                      ground, the only substrate net
+==========  =========  =======================================  =============================================
+
+en and g2 are static. They come from the converter's registers and change only between
+conversions. Each drives one inverter in hush_bias (nfet_01v8 0.42/0.15 and pfet_01v8
+0.84/0.15). The g2 threshold comes from a DC sweep of the pin on the extracted core (g2sweep
+bench, section Mode pins). en's inverter has the same size, and its threshold has not been
+swept.
 
 Default conditions
 ------------------
 
 Every bench uses the conditions below unless its section says otherwise.
 
-====================  ===========================================================================
-condition             value
-====================  ===========================================================================
-supply                1.8 V at tt, 1.62 V at ss, 1.98 V at ff
-temperature           27 C at tt, -40 C (cold) and 125 C (hot) at ss and ff
-passives              nominal at tt, high resistance and capacitance at ss, low at ff
-source                1 kOhm per side, common mode 0.9 V
-vcm                   0.9 V behind 500 Ohm, with 10 pF to vss
-iref                  10 uA from a quiet rail at the supply's value, with 20 MOhm in parallel
-load                  per side, a transmission gate of nfet_01v8_lvt 14/0.15 and pfet_01v8_lvt
-                      32/0.35 (four fingers each) with half-size dummy switches clocked in
-                      antiphase, then 2 pF of cap_mim_m3_1 to vss
-clock (func bench)    1 MS/s, 200 ns track, 200 ps edges behind 50 Ohm, swinging from vss to vdd
-switch elsewhere      held in track with its gates on the rails through 50 Ohm, or open for the
-                      hold state of the loop benches
-====================  ===========================================================================
+==================  ==================================================================================
+condition           value
+==================  ==================================================================================
+supply              1.8 V at tt, 1.62 V at ss, 1.98 V at ff
+temperature         27 C at tt, -40 C (cold) and 125 C (hot) at ss and ff
+passives            nominal at tt, high resistance and capacitance at ss, low at ff
+source              1 kOhm per side, common mode 0.9 V
+vcm                 0.9 V behind 500 Ohm, with 10 pF to vss
+iref                10 uA from a quiet rail at the supply's value, with 20 MOhm in parallel
+mode pins           en at vdd and g2 at vss, each from a source of {en} or {g2} times v(vdd) behind
+                    50 Ohm, with the corners' .params en = 1 and g2 = 0, so the pins follow VDD as a
+                    register output would
+gain-2 rows         g2 = 1 at every corner (``at = {g2 = 1}``), en at vdd. The func, thd, thdsweep and
+                    settle benches halve the input at gain 2, so the output swing is that of gain 1
+load                per side, a transmission gate of nfet_01v8_lvt 14/0.15 and pfet_01v8_lvt
+                    32/0.35 (four fingers each) with half-size dummy switches clocked in
+                    antiphase, then 2 pF of cap_mim_m3_1 to vss
+clock (func bench)  1 MS/s, 200 ns track, 200 ps edges behind 50 Ohm, swinging from vss to vdd
+switch elsewhere    held in track with its gates on the rails through 50 Ohm, or open for the
+                    hold state of the loop benches
+==================  ==================================================================================
+
+Every locked row is judged with en high and g2 low, the mode that the locked corners set. No
+deck defines its own en or g2. The benches of the mode rows drive one pin with an edge of their
+own (200 ps, scaled by the supply, behind the same 50 Ohm) and the other from the corner:
+
+- g2toggle raises g2 at 2 us and lowers it at 7 us, with en high.
+- pdcurrent drops en at 2 us, with g2 low.
+- wakeup starts in power-down and raises en at 5 us, with g2 low.
+- g2sweep sweeps g2 from 0 to vdd as a share of the supply, with en high.
 
 The references vcm and iref sit on a quiet rail of their own in every bench, so they carry
-none of the VDD ripple in the supply-rejection figures.
+none of the VDD ripple in the supply-rejection figures. The mode pins do carry it, as a
+register output on vdd would.
 
 No logic
 --------
 
-The driver contains no logic. The sampling clock and the switch belong to the converter, and
-the benches model them only as a load. No logic bench, reset test or digital flow is run, and
-the sign-off configuration reports its Liberty, arc and logic checks as not applicable for that
-reason.
+The driver contains no clocked logic. Its mode pins drive two static CMOS inverters in
+hush_bias, and the sampling clock and the switch belong to the converter, which the benches
+model only as a load. No logic bench, reset test or digital flow is run, and the sign-off
+configuration reports its Liberty, arc and logic checks as not applicable for that reason.
 
 Results
 -------
 
-Each row of the specification's table is given below with its worst figure over the five
-corners and the corner where it falls. The columns come from two runs:
+Each row is given below with its worst figure over the five corners and the corner where it
+falls. The gain-1 columns are the locked rows, judged with en high and g2 low, and the
+project's rows cm_step and model_psrr_pred, judged in the same mode. The gain-2 columns are the
+project's seven gain-2 rows (function_g2_typ, function_g2, thd_g2, loop_pm_g2, settling_g2,
+noise_g2, psrr_cm_g2), which run the same benches with g2 high (``at = {g2 = 1}``) and en high.
+The three mode rows follow in a table of their own. The columns come from these runs:
 
 - Extracted core: ``signoff run signoff/libhush.toml``. hush_core is the extracted layout,
   hush_bias and hush_fbnet are schematics, so signoff labels each row "met on the schematic".
-- Schematic: ``signoff sim signoff/libhush.toml func thd openloop loop cmloop cmstep settle
-  psrr noise startup --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic -j 2 --out
-  build/schematic``, and for the mismatch rows ``signoff sim signoff/libhush.toml mm --corner
-  tt --samples 30 --schematic -j 2 --out build/schematic_mm``.
+- Schematic: the same benches with ``signoff sim signoff/libhush.toml BENCH --schematic`` at
+  the five corners into ``build/schematic``, each row at its own gain, and for the mismatch rows
+  ``signoff sim signoff/libhush.toml mm --corner tt --samples 30 --schematic`` into
+  ``build/schematic_mm``.
 - Model: the ``model`` bench in the same ``signoff run``, whose block runs use the extracted
-  core (section Model). It predicts the rows marked in its column and nothing else.
+  core (section Model). It runs the gain-2 block decks beside those of the corner's own mode and
+  prints their figures with a ``g2_`` prefix. The model's gain-2 rejection comes from the model
+  bench at ``g2 = 1`` in ``make datasheet``, on the same extracted core. The model predicts the
+  rows marked in its columns and nothing else.
 
-Mismatch rows take 30 fixed-seed samples at tt. Extraction renumbers the devices, so a sample
-of the extracted core is a different draw from the sample of the same number on the schematic,
-and the two columns compare only as worst cases.
+Mismatch rows take 30 fixed-seed samples at tt, at gain 1. Extraction renumbers the devices, so
+a sample of the extracted core is a different draw from the sample of the same number on the
+schematic, and the two columns compare only as worst cases. Each gain has its own offset, from
+its own pair, and no row judges the offset at gain 2.
 
-=============================================  ==================  ======================  ======================  =====================
-row                                            limit               schematic, signoff sim  extracted, signoff run  model
-=============================================  ==================  ======================  ======================  =====================
-function at typical, gain of the held samples  0.98 to 1.02 V/V    1.0017 (tt)             1.0010 (tt)             0.9999 (tt)
-function at every corner                       0.85 to 1.15 V/V    1.0936 (ss_hot)         1.0926 (ss_hot)         1.0913 (ss_hot)
-THD, 1.2 Vppd at 100 kHz, switch in track      at most -66 dBc     -71.2 (ss_cold)         -71.2 (ss_cold)         ports only, see Model
-open-loop differential DC gain, loaded         at least 65 dB      83.6 (ss_hot)           82.9 (ss_hot)           not modelled
-open-loop unity-gain frequency                 at least 30 MHz     72.9 (ss_hot)           67.6 (ss_hot)           not modelled
-differential loop phase margin                 at least 55 deg     67.2 (ff_hot)           63.4 (ff_hot)           not modelled
-CM loop phase margin                           at least 45 deg     60.3 (ff_hot)           55.4 (ff_hot)           not modelled
-settling of a 0.6 Vppd step to 0.1%            at most 150 ns      45.6 (ss_hot)           48.6 (ss_hot)           not modelled
-VDD to output CM at 1 MHz                      at least 30 dB      44.0 (ss_cold)          41.9 (ss_cold)          41.8 (ss_cold)
-VDD to differential output at 1 MHz, mismatch  at least 46 dB      85.8 (sample 15)        82.7 (sample 15)        not modelled
-input-referred noise at 100 kHz                at most 25 nV/rtHz  20.8 (ff_hot)           20.8 (ff_hot)           20.8 (ff_hot)
-supply power at typical                        at most 5 mW        2.76 (tt)               2.75 (tt)               not modelled
-start-up from a supply ramp                    at most 10 us       5.99 (ff_cold)          6.00 (ff_hot)           not modelled
-model against transistors, VDD to CM           at most 3 dB        not run                 0.20 (ff_hot)           0.20 (ff_hot)
-CMRR at 100 kHz, mismatch (stretch)            at least 45 dB      50.4 (sample 25)        51.0 (sample 21)        not modelled
-offset sigma, untrimmed (stretch)              at most 3 mV        2.45 (30 samples)       2.61 (30 samples)       not modelled
-CM phase margin from a 10 uA CM step           at least 45 deg     61.3 (ff_hot)           55.9 (ff_hot)           not modelled
-model's VDD to output CM at 1 MHz              at least 30 dB      not run                 41.8 (ss_cold)          41.8 (ss_cold)
-=============================================  ==================  ======================  ======================  =====================
+==============================================  ====================  =================  =================  =================  ===============  ===============  ================
+row                                             limit                 gain 1,            gain 1,            gain 1,            gain 2,          gain 2,          gain 2,
+                                                                      schematic          extracted          model              schematic        extracted        model
+==============================================  ====================  =================  =================  =================  ===============  ===============  ================
+function at typical, gain of the held samples   0.98 to 1.02 V/V      1.0017 (tt)        1.0010 (tt)        0.9999 (tt)        2.0032 (tt)      2.0019 (tt)      1.9998 (tt)
+                                                gain 2: 1.96 to 2.04
+function at every corner                        0.85 to 1.15 V/V      1.0895 (ss_hot)    1.0886 (ss_hot)    1.0872 (ss_hot)    2.2783 (ss_hot)  2.2764 (ss_hot)  2.2737 (ss_hot)
+                                                gain 2: 1.6 to 2.4
+THD, 1.2 Vppd out at 100 kHz, switch in track   at most -66 dBc       -70.5 (ss_cold)    -70.5 (ss_cold)    ports only,        -70.4 (ss_cold)  -70.4 (ss_cold)  ports only,
+                                                                                                            -94.7 (ss_hot)                                       -94.1 (ss_hot)
+open-loop differential DC gain, loaded          at least 65 dB        89.6 (ss_hot)      88.5 (ss_hot)      not modelled       no row           no row
+open-loop unity-gain frequency                  at least 30 MHz       88.1 (ss_hot)      80.1 (ss_hot)      not modelled       no row           no row
+differential loop phase margin, track and hold  at least 55 deg       66.9 (ff_hot)      63.1 (ff_hot)      not modelled       71.7 (ff_hot)    68.8 (ff_hot)    not modelled
+CM loop phase margin                            at least 45 deg       75.2 (ff_hot)      69.6 (ff_hot)      not modelled       no row           no row
+settling of a 0.6 Vppd output step to 0.1%      at most 150 ns        57.8 (ss_hot)      62.4 (ss_hot)      not modelled       43.5 (ss_hot)    51.4 (ss_hot)    not modelled
+VDD to output CM at 1 MHz                       at least 30 dB        42.7 (ss_hot)      41.2 (ss_hot)      41.2 (ss_hot)      42.8 (ss_hot)    41.3 (ss_hot)    41.3 (ss_hot)
+VDD to differential output at 1 MHz, mismatch   at least 46 dB        77.2 (sample 15)   77.7 (sample 19)   not modelled       no row           no row
+input-referred noise at 100 kHz                 at most 25 nV/rtHz    22.8 (ff_hot)      22.8 (ff_hot)      22.8 (ff_hot)      16.3 (ff_hot)    16.3 (ff_hot)    16.3 (ff_hot)
+supply power at typical                         at most 5 mW          2.80 (tt)          2.80 (tt)          not modelled       no row           no row
+start-up from a supply ramp                     at most 10 us         6.00 (tt)          6.00 (ff_hot)      not modelled       no row           no row
+model against transistors, VDD to CM            at most 3 dB          not run            1.2e-05 (ss_cold)  1.2e-05 (ss_cold)  not run          no row           1.2e-05 (ff_hot)
+CMRR at 100 kHz, mismatch (stretch)             at least 45 dB        46.7 (sample 12)   48.7 (sample 19)   not modelled       no row           no row
+offset sigma, untrimmed (stretch)               at most 3 mV          2.92 (30 samples)  2.14 (30 samples)  not modelled       no row           no row
+CM phase margin from a 10 uA CM step            at least 45 deg       69.0 (ff_hot)      64.3 (ff_hot)      not modelled       no row           no row
+model's VDD to output CM at 1 MHz               at least 30 dB        not run            41.2 (ss_hot)      41.2 (ss_hot)      not run          no row           41.3 (ss_hot)
+==============================================  ====================  =================  =================  =================  ===============  ===============  ================
 
-The last two rows are the project's own (cm_step and model_psrr_pred). The two model rows
-come from the model bench alone, which simulates the extracted core, so they have no schematic
-figure. The model's figure for the THD row is at the driver's ports, because the model leaves
-the switch out, and the switch sets the row's figure.
+"no row" marks a row that is judged at gain 1 only. cm_step (the CM step) and model_psrr_pred
+(the model's own VDD-to-CM figure) are the project's own rows. The two model rows come from the
+model bench alone, which simulates the extracted core, so they have no schematic figure. The
+model's figure for the THD rows is its HD3 at the driver's ports, because the model leaves the
+switch out, and the switch sets the rows' figures.
 
-Every corner, extracted core (``signoff run signoff/libhush.toml``):
+The mode rows, from the same two runs:
 
-=====================================  ======  =======  ======  =======  ======
-row                                    tt      ss_cold  ss_hot  ff_cold  ff_hot
-=====================================  ======  =======  ======  =======  ======
-gain of the held samples (V/V)         1.0010  1.0505   1.0926  0.9097   0.9502
-THD on the capacitors (dBc)            -96.4   -71.2    -84.6   -97.2    -93.7
-open-loop DC gain (dB)                 86.2    86.1     82.9    86.4     84.9
-open-loop unity-gain frequency (MHz)   94.9    122.3    67.6    123.1    77.1
-loop phase margin (deg)                70.5    81.7     73.9    66.5     63.4
-CM loop phase margin (deg)             67.7    75.6     69.2    64.9     55.4
-settling to 0.1% (ns)                  38.1    40.8     48.6    28.2     40.1
-VDD to output CM at 1 MHz (dB)         44.3    41.9     42.2    45.5     45.4
-noise at 100 kHz (nV/rtHz)             16.6    14.0     20.3    14.3     20.8
-supply power (mW)                      2.75
-start-up (us)                          6.00    5.99     5.99    5.99     6.00
-CM step phase margin (deg)             65.3    67.3     66.0    63.6     55.9
-model against transistors (dB)         0.16    0.11     0.20    0.10     0.20
-model's VDD to CM at 1 MHz (dB)        44.2    41.8     42.0    45.4     45.1
-=====================================  ======  =======  ======  =======  ======
+================================================  ============  ============================  ===============  ===============
+row                                               limit         mode                          schematic        extracted
+================================================  ============  ============================  ===============  ===============
+re-settling to 0.1% after g2 changes, worse edge  at most 1 us  g2 up at 2 us, down at 7 us,  0.451 (ss_hot)   0.475 (ss_hot)
+                                                                en high
+vdd current in power-down, settled                at most 5 uA  en falls at 2 us,             0.0277 (ff_hot)  0.0305 (ff_hot)
+                                                                g2 low
+wake-up to the output within 0.1%                 at most 2 us  en rises at 5 us,             1.42 (ss_cold)   1.45 (ss_cold)
+                                                                g2 low
+================================================  ============  ============================  ===============  ===============
 
-Every corner, schematic (the ``signoff sim`` run above):
+The power-down current is in uA, the row's unit. Section Mode pins gives these rows at every
+corner.
 
-=====================================  ======  =======  ======  =======  ======
-row                                    tt      ss_cold  ss_hot  ff_cold  ff_hot
-=====================================  ======  =======  ======  =======  ======
-gain of the held samples (V/V)         1.0017  1.0510   1.0936  0.9104   0.9506
-THD on the capacitors (dBc)            -96.9   -71.2    -84.4   -97.6    -94.2
-open-loop DC gain (dB)                 86.6    86.8     83.6    86.9     85.0
-open-loop unity-gain frequency (MHz)   103.9   137.7    72.9    136.7    84.5
-loop phase margin (deg)                74.2    85.4     77.4    70.3     67.2
-CM loop phase margin (deg)             72.4    80.2     73.7    69.8     60.3
-settling to 0.1% (ns)                  35.3    37.7     45.6    26.2     31.7
-VDD to output CM at 1 MHz (dB)         47.1    44.0     44.8    48.2     48.7
-noise at 100 kHz (nV/rtHz)             16.6    14.0     20.3    14.3     20.8
-supply power (mW)                      2.76
-start-up (us)                          5.99    5.99     5.99    5.99     5.99
-CM step phase margin (deg)             69.3    70.4     69.7    68.2     61.3
-=====================================  ======  =======  ======  =======  ======
+Every corner, extracted core (``signoff run signoff/libhush.toml``), at gain 1 (g2 low) and
+gain 2 (g2 high):
+
+====================================  ====  =======  =======  =======  =======  =======
+row                                   gain  tt       ss_cold  ss_hot   ff_cold  ff_hot
+====================================  ====  =======  =======  =======  =======  =======
+gain of the held samples (V/V)        1     1.0010   1.0515   1.0886   0.9130   0.9484
+                                      2     2.0019   2.1578   2.2764   1.7487   1.8483
+THD on the capacitors (dBc)           1     -92.7    -70.5    -86.3    -95.9    -92.9
+                                      2     -96.4    -70.4    -84.9    -102.2   -99.6
+THD at the ports (dBc)                1     -95.2    -99.2    -90.4    -99.5    -94.4
+                                      2     -101.9   -102.8   -93.0    -110.8   -103.0
+open-loop DC gain (dB)                1     92.9     93.3     88.5     93.7     90.2
+open-loop unity-gain frequency (MHz)  1     113.8    181.2    80.1     145.6    83.0
+loop phase margin (deg)               1     71.6     85.0     76.7     65.7     63.1
+                                      2     76.5     86.7     80.5     70.8     68.8
+loop crossover, track (MHz)           1     51.6     56.2     36.2     67.6     44.1
+                                      2     35.0     35.5     23.5     48.4     31.7
+CM loop phase margin (deg)            1     75.3     81.0     76.8     73.1     69.6
+settling to 0.1% (ns)                 1     50.5     50.1     62.4     37.1     41.7
+                                      2     40.2     44.5     51.4     28.1     44.3
+VDD to output CM at 1 MHz (dB)        1     43.2     42.6     41.2     44.8     43.1
+                                      2     43.3     42.8     41.3     44.8     43.1
+noise at 100 kHz (nV/rtHz)            1     18.1     15.3     21.7     15.9     22.8
+                                      2     12.7     10.6     15.2     11.3     16.3
+supply power (mW)                     1     2.80     2.49     2.45     3.15     3.08
+start-up (us)                         1     5.99     6.00     5.99     5.99     6.00
+CM step phase margin (deg)            1     66.4     66.8     66.8     65.1     64.3
+model against transistors (dB)        1     9.3e-06  1.2e-05  1.1e-05  7.9e-06  1.2e-05
+model's VDD to CM at 1 MHz (dB)       1     43.2     42.6     41.2     44.8     43.1
+====================================  ====  =======  =======  =======  =======  =======
+
+Every corner, schematic (the ``signoff sim`` runs above):
+
+====================================  ====  ======  =======  ======  =======  ======
+row                                   gain  tt      ss_cold  ss_hot  ff_cold  ff_hot
+====================================  ====  ======  =======  ======  =======  ======
+gain of the held samples (V/V)        1     1.0017  1.0519   1.0895  0.9138   0.9489
+                                      2     2.0032  2.1587   2.2783  1.7501   1.8490
+THD on the capacitors (dBc)           1     -92.9   -70.5    -86.2   -96.2    -93.3
+                                      2     -96.7   -70.4    -84.6   -102.5   -100.7
+THD at the ports (dBc)                1     -95.5   -99.7    -90.8   -100.0   -95.0
+                                      2     -102.5  -103.3   -94.1   -111.8   -104.7
+open-loop DC gain (dB)                1     93.4    94.1     89.6    94.2     90.6
+open-loop unity-gain frequency (MHz)  1     127.4   225.5    88.1    165.4    92.1
+loop phase margin (deg)               1     75.8    89.6     80.5    70.0     66.9
+                                      2     79.6    89.7     83.1    74.2     71.7
+loop crossover, track (MHz)           1     55.0    59.6     38.3    72.8     47.3
+                                      2     37.0    37.3     24.7    51.6     33.7
+CM loop phase margin (deg)            1     80.4    86.0     81.7    78.5     75.2
+settling to 0.1% (ns)                 1     45.8    47.3     57.8    33.3     37.7
+                                      2     35.4    37.9     43.5    25.7     31.9
+VDD to output CM at 1 MHz (dB)        1     45.0    44.5     42.7    46.6     45.0
+                                      2     45.0    44.6     42.8    46.6     45.0
+noise at 100 kHz (nV/rtHz)            1     18.1    15.3     21.7    15.9     22.8
+                                      2     12.7    10.6     15.2    11.3     16.3
+supply power (mW)                     1     2.80    2.50     2.45    3.14     3.07
+start-up (us)                         1     6.00    5.98     6.00    5.99     5.99
+CM step phase margin (deg)            1     70.3    70.1     70.6    69.4     69.0
+====================================  ====  ======  =======  ======  =======  ======
+
+The THD at the ports and the loop crossover are printed by the thd and loop benches beside
+their rows' figures. Supply power is judged at tt only. The func bench prints it at every corner
+and at both gains, which agree to 0.01 mW.
 
 Notes on the figures:
 
 - The gain of the held samples moves with the resistor corner (high at ss, low at ff) because
-  the 1 kOhm source is a bench resistor and Rin and Rf are res_high_po. Only the typical
-  corner is held to 2%.
-- THD is read on the sampling capacitors with the switch in track. At ss_cold the switch's
-  on-resistance sets it: the driver's output ports read -100.8 dBc there
-  (``port_thd_dbc``, extracted run).
+  the 1 kOhm source is a bench resistor and the string is res_high_po. Only the typical corner
+  is held to 2 %, at each gain. At gain 2 only Ra lies ahead of the summing node, so the fixed
+  source weighs more and the gain spreads about 1.5 times as far (1.749 to 2.276 against 0.913
+  to 1.089 on the extracted core).
+- THD is read on the sampling capacitors with the switch in track. At gain 2 the input is
+  0.6 Vppd, so the output swings 1.2 Vppd as at gain 1. At ss_cold the switch's on-resistance
+  sets the figure at both gains. The driver's output ports read -99.2 dBc there at gain 1 and
+  -102.8 dBc at gain 2 (``port_thd_dbc``, extracted run).
+- Settling at gain 2 is read after a 0.3 Vppd input step, so the output steps 0.6 Vppd as at
+  gain 1.
+- The extracted wiring costs the differential loop 3.8 to 4.6 deg at gain 1 and 2.6 to 3.4 deg
+  at gain 2, the CM loop 4.9 to 5.7 deg and the VDD-to-CM rejection 1.5 to 1.9 dB. Settling
+  takes 2.8 to 4.8 ns longer at gain 1, and 2.4 to 12.4 ns longer at gain 2 (the most at ff_hot).
 - Noise comes from ``.noise`` with the sampler in track. ngspice has no periodic noise
   analysis and its devices are silent in transient, so the noise of the clocked circuit is an
   estimate from ``.noise``. The bench sources are noiseless and the on-chip resistors are not.
+  At gain 2 the amplifier's noise reaches the input through 1/β over the gain, 3/2 against 2/1,
+  and only Ra lies ahead of the summing node, so the input-referred density is about 30 % lower
+  (12.7 against 18.1 nV/rtHz at tt).
 - Start-up is timed from the start of the VDD ramp, and the worst of three starts is the one
-  whose vcm and inputs arrive 5 us after VDD.
+  whose vcm and inputs arrive 5 us after VDD. Timed from the moment its last supply or
+  reference reaches its final value (``t_a_ready_us`` and so on), every start settles within
+  0.85 us (ss_cold, extracted run).
+- The offset sigma is 2.92 mV on the schematic and 2.14 mV on the extracted core. They are
+  different draws of 30 samples.
 
 Curves
 ------
 
 The curves are drawn by ``python3 -m hush.datasheet`` from the runs of ``make datasheet``.
-That target runs the AC benches (openloop, loop, psrr, noise) and the model at the five
-corners into ``build/datasheet/corners`` and the transient benches (settle, thdsweep) at tt
-into ``build/datasheet/typical``, all on the extracted core, and writes the pictures below.
-Each picture names its bench, corners and views in its footer and in its PNG metadata.
+That target runs the AC benches (openloop, loop, psrr, noise) and the model at the five corners
+into ``build/datasheet/corners`` and the transient benches (settle, thdsweep) at tt into
+``build/datasheet/typical``, each with ``--at g2=0,1``, all on the extracted core. Its gain-1
+runs repeat the figures of the ``signoff run`` above. The pictures come in pairs, the plain
+name at gain 1 and the ``_g2`` twin at gain 2, except thd.png and settle.png, which carry both
+gains. Each picture names its bench, corners, gain and views in its footer and in its PNG
+metadata. Every figure quoted below is read from the data files of the same runs. The model's
+pair is in section Model.
 
 Open-loop gain
 ~~~~~~~~~~~~~~
 
 .. image:: img/openloop.png
 
-The openloop bench breaks the loop at the pair gates for AC only and keeps the feedback
-network and the sampler in track on the outputs. The DC gain is 82.9 dB to 86.4 dB over the
-corners with its first pole at 5 kHz to 6 kHz, and the gain falls at 20 dB per decade to a
-unity-gain frequency of 67.6 MHz (ss_hot) to 123.1 MHz (ff_cold).
+.. image:: img/openloop_g2.png
+
+The openloop bench breaks the loop for AC only at the gates of the pairs that conduct (pair A
+on t1 at gain 1, pair B on t2 at gain 2) and keeps the feedback network and the sampler in
+track on the outputs. The DC gain is 88.5 dB (ss_hot) to 93.7 dB (ff_cold) with its first pole
+at 2.4 kHz to 2.9 kHz. From 100 kHz to 10 MHz the phase stays within 3 deg of -90 deg, and the
+gain falls at 20 dB per decade to a unity-gain frequency of 80.1 MHz (ss_hot) to 181.2 MHz
+(ss_cold), where the phase is -87 deg to -116 deg. At ss_cold the phase rises again to -78 deg
+near 90 MHz, and its unity-gain frequency lies furthest out. Above every unity-gain
+frequency the magnitude has a notch between 400 MHz and 800 MHz. The gain-2 curves lie on the
+gain-1 ones within 0.002 dB up to 100 MHz, because pair B equals pair A and sees the same load.
+The gain changes only the feedback factor, which is in the loop gain.
 
 Loop gain
 ~~~~~~~~~
 
 .. image:: img/loopgain.png
 
+.. image:: img/loopgain_g2.png
+
 The differential loop gain T with the feedback network in place is measured by Tian's double
-injection between each summing node and its pair gate, with nothing opened, and read by the
+injection between each summing node and its pair's gates, with nothing opened, and read by the
 same code as the loop bench (``hush.loopgain``). Hold has the switch open and the smaller load,
-so it crosses over slightly higher with more margin. The worst margin is 63.4 deg in track at
-ff_hot, crossing at 43.7 MHz. The DC loop gain is 76.3 dB to 80.7 dB.
+so it crosses over slightly higher with more margin. At gain 1 the loop crosses over at
+36.2 MHz (ss_hot) to 67.6 MHz (ff_cold) in track. The worst margin is 63.1 deg in track at
+ff_hot, crossing at 44.1 MHz, and hold keeps 73.3 deg or more. At gain 2 the feedback factor
+falls from 1/2 to 1/3, so T lies 3.1 dB to 4.6 dB lower at 1 kHz (80.3 dB to 87.5 dB at gain 1,
+75.6 dB to 84.4 dB at gain 2, at the sweep's start). The crossover falls to 23.5 MHz (ss_hot)
+to 48.4 MHz (ff_cold), and the worst margin rises to 68.8 deg in track at ff_hot, crossing at
+31.7 MHz, with 76.4 deg or more in hold.
 
 Supply rejection
 ~~~~~~~~~~~~~~~~
 
 .. image:: img/rejection_cm.png
 
-Rejection from VDD to the output common mode is the closed-loop transfer with 1 V of AC on
-VDD and the inputs at vcm. It holds a DC value of 46.0 dB (ss_cold) to 52.8 dB (ff_hot) up to
-a zero at 430 kHz to 802 kHz, then falls at 20 dB per decade to between 22.0 dB and 30.5 dB
-from 10 MHz to 300 MHz. The dashed lines are PGB/f, with the PGB taken from the same transfer
-by ``hush.rejection`` as the DC rejection times the zero frequency: 188 MHz at tt, 153 MHz at
-ss_hot (the lowest) and 221 MHz at ff_cold (the highest).
+.. image:: img/rejection_cm_g2.png
+
+Rejection from VDD to the output common mode is the closed-loop transfer with 1 V of AC on VDD
+and the inputs at vcm. At gain 1 it holds a DC value of 59.1 dB (ff_hot) to 65.1 dB (ss_hot) up
+to a zero at 51 kHz (ss_hot) to 135 kHz (ff_hot), then falls at about 20 dB per decade to
+41.2 dB to 44.8 dB at 1 MHz. Past a pole at 1.3 MHz to 2.6 MHz it flattens into a shoulder of
+29 dB (ss_cold) to 37 dB (ff_hot) at 10 MHz, and it reads 25 dB to 27 dB at 100 MHz and 15 dB
+(ss_hot) to 24 dB (ff_cold) at 1 GHz. The dashed lines are PGB/f, with the PGB taken from the
+same transfer by ``hush.rejection`` as the DC rejection times the zero frequency: 124 MHz at
+tt, 92 MHz at ss_hot (the lowest) and 154 MHz at ff_cold (the highest). The gain-2 curves lie
+within 0.2 dB of the gain-1 ones over the whole sweep, because a CM ripple does not pass through
+the differential feedback that g2 changes.
 
 .. image:: img/rejection_dm.png
 
-Rejection from VDD to the differential output comes from the same run. With no mismatch
-it is set by the small asymmetry of the extracted layout, which is capacitive, so the transfer
-rises with frequency from the start of the sweep. It has no DC value and therefore no PGB, and
-no asymptote is drawn. It reads 89.1 dB to 93.6 dB at 1 MHz. The row's figure is the worst
-of the mismatch run in the table above.
+.. image:: img/rejection_dm_g2.png
+
+Rejection from VDD to the differential output comes from the same runs. With no mismatch it is
+set by the small asymmetry of the extracted layout, which is capacitive, so the transfer rises
+at 20 dB per decade from the start of the sweep. It has no DC value and therefore no PGB, and no
+asymptote is drawn. It reads 87.3 dB to 92.2 dB at 1 MHz at gain 1 and 85.1 dB to 90.8 dB at
+gain 2, and it reaches its lowest, 44 dB to 51 dB, between 90 MHz and 400 MHz. The rows'
+figure is the worst of the mismatch run in the table above.
 
 Noise
 ~~~~~
 
 .. image:: img/noise.png
 
-The input-referred noise density is taken with the source resistors noiseless, so it
-contains the noise of the amplifier and the on-chip resistors. At low frequency the density
-falls as 1/sqrt(f), the slope of flicker noise, and comes within 3 dB of its floor at 20 kHz
-to 25 kHz. The floor lies between 12.8 nV/rtHz (ss_cold) and 19.4 nV/rtHz (ff_hot) near
-3 MHz, and the density is 3 dB above it again at 63 MHz to 100 MHz. It is an estimate from
-``.noise``, as noted above.
+.. image:: img/noise_g2.png
+
+The input-referred noise density is taken with the source resistors noiseless, so it contains
+the noise of the amplifier and the on-chip resistors. At low frequency the density falls as
+1/sqrt(f), the slope of flicker noise, and comes within 3 dB of its floor at 32 kHz to 50 kHz at
+both gains. The floor lies near 3 MHz to 5 MHz, between 13.2 nV/rtHz (ss_cold) and
+20.1 nV/rtHz (ff_hot) at gain 1 and between 8.9 nV/rtHz and 14.1 nV/rtHz at gain 2. Toward the
+sweep's end the density rises again, and at 100 MHz it lies 2.0 dB to 4.2 dB above the floor at
+gain 1 and 2.3 dB to 5.0 dB at gain 2, the most at the hot corners. The devices
+bench (``signoff sim signoff/libhush.toml devices --schematic``, ff_hot, gain 1) puts the
+largest shares at 100 kHz on one device each of the input pair (9.2 nV/rtHz), the CMFB share
+tops XM4 (8.8 nV/rtHz) and the sinks XM9 (5.3 nV/rtHz). It is an estimate from ``.noise``, as
+noted above.
 
 THD
 ~~~
 
 .. image:: img/thd.png
 
-The thdsweep bench repeats the thd bench's circuit and source at six amplitudes at 100 kHz
-and at three more frequencies at 1.2 Vppd, and ``hush.thd`` reads the last four of five
-periods on the sampling capacitors. At 1.2 Vppd and 100 kHz it gives -96.4 dBc at tt, as the
-thd bench does. THD rises to -89.1 dBc at 2.0 Vppd and to -82.4 dBc at 500 kHz. HD3
-dominates. HD2 stays below -95 dBc and comes from the small asymmetry of the extracted layout,
-since the schematic's thd run puts it below -250 dBc. These curves are for tt only, while the
-row is set at ss_cold by the switch (-71.2 dBc).
+The thdsweep bench repeats the thd bench's circuit and source at six output amplitudes at
+100 kHz and at three more frequencies at 1.2 Vppd out, at both gains with the input halved at
+gain 2, and ``hush.thd`` reads the last four of five periods on the sampling capacitors. Solid
+lines are gain 1 and dashed lines gain 2. At 1.2 Vppd and 100 kHz it gives -92.7 dBc at gain 1
+and -96.4 dBc at gain 2, as the thd bench does at tt. At gain 1 THD rises from -117.0 dBc at
+0.2 Vppd to -85.5 dBc at 2.0 Vppd, and from -98.6 dBc at 50 kHz to -79.1 dBc at 500 kHz. Gain 2
+lies 1.6 dB to 7.6 dB lower at the same output swing (-93.1 dBc at 2.0 Vppd, -81.9 dBc at
+500 kHz). HD3 dominates at both gains. HD2 stays at -118 dBc or below at 100 kHz and reaches
+-97 dBc at 500 kHz. It comes from the small asymmetry of the extracted layout, since the
+schematic's thd runs put it at -152 dBc or below. These curves are for tt only, while the rows
+are set at ss_cold by the switch (-70.5 dBc and -70.4 dBc).
 
 Settling
 ~~~~~~~~
 
 .. image:: img/settle.png
 
-The settle bench steps the differential input from -0.3 V to +0.3 V with a 1 ns edge and
-records the voltage across the sampling capacitors with the switch in track. The error is
-shown against the final value, the mean of the record's last 50 ns, with the 0.1% band
-shaded. At tt the step settles in 38.1 ns, read by ``hush.settle``.
+The settle bench steps the differential input from -0.3 V to +0.3 V (half that at gain 2) with
+a 1 ns edge and records the voltage across the sampling capacitors with the switch in track.
+The error is shown against the final value, the mean of the record's last 50 ns, with the 0.1%
+band shaded. The output rises from 10 % to 90 % in 16.5 ns at gain 1 and 16.0 ns at gain 2. It
+overshoots by 7.8 % of the step at gain 1 and 6.3 % at gain 2, near 28 to 30 ns after the step.
+Gain 1 then approaches its final value from above and enters the band at 50.5 ns. Gain 2 swings
+0.07 % under and settles at 40.2 ns. Both times are read by ``hush.settle``.
+
+Mode pins
+---------
+
+===  ========================================  ====================================
+pin  low                                       high
+===  ========================================  ====================================
+en   power-down                                on (every locked row is judged here)
+g2   gain 1 (every locked row is judged here)  gain 2
+===  ========================================  ====================================
+
+Gain 2
+~~~~~~
+
+Both gains are unit counts of one resistor segment, so Ra, Rb and Rf keep their ratios at every
+corner, and only the fixed 1 kOhm source spreads the gain. The off pair's gates load the other
+tap. At gain 1 that tap (t2) lies on the input side of the summing node. At gain 2 the gates of
+pair A and gmf pair A load t1, inside the feedback path, with 195 fF (tt) to 278 fF (ff_hot) a
+side (section Mode devices), and the gain-2 loop still keeps more phase margin than gain 1. The
+figures below come from the model bench (network, extracted) and from the func and loop benches
+in ``signoff run signoff/libhush.toml``:
+
+=====================================  ======  =======  ======  =======  ======
+figure                                 tt      ss_cold  ss_hot  ff_cold  ff_hot
+=====================================  ======  =======  ======  =======  ======
+Rf/(Rs + Rin), gain 2                  1.9999  2.1565   2.2739  1.7465   1.8479
+held samples, gain 2 (func)            2.0019  2.1578   2.2764  1.7487   1.8483
+held samples, gain 2 over gain 1       1.9999  2.0522   2.0912  1.9153   1.9489
+loop gain at 1 kHz, gain 1 (dB)        86.1    86.4     80.3    87.5     80.7
+loop gain at 1 kHz, gain 2 (dB)        82.6    82.6     75.6    84.4     76.2
+loop phase margin, hold, gain 2 (deg)  84.6    93.2     87.9    79.0     76.4
+loop crossover, hold, gain 2 (MHz)     35.9    38.0     24.3    49.4     32.2
+=====================================  ======  =======  ======  =======  ======
+
+The gain-2 rows themselves are in section Results, beside gain 1 at every corner.
+
+Gain change
+~~~~~~~~~~~
+
+The g2toggle bench changes g2 while the driver runs, with +0.3 V across the sources and the
+switch in track, so the differential output steps between 0.3 V and 0.6 V. g2 rises at 2 us and
+falls at 7 us, and ``hush.edges`` times each edge to 0.1 % of the new value. The row
+(g2_toggle, at most 1 us) takes the worse edge.
+
+============================  =============  =============  =============  =============  =============
+extracted / schematic         tt             ss_cold        ss_hot         ff_cold        ff_hot
+============================  =============  =============  =============  =============  =============
+gain 1 to 2, re-settled (us)  0.220 / 0.207  0.199 / 0.188  0.462 / 0.434  0.126 / 0.117  0.292 / 0.277
+gain 2 to 1, re-settled (us)  0.234 / 0.224  0.209 / 0.203  0.475 / 0.451  0.135 / 0.129  0.298 / 0.285
+output CM excursion (mV)      80 / 78        100 / 96       120 / 112      142 / 136      88 / 82
+============================  =============  =============  =============  =============  =============
+
+The chosen tail line comes from a leg of its own (vbtail, 40 uA), which recharges about 2.3 pF
+of tail gates in about 50 ns, and the line being turned off is pulled to vss by a long NMOS, so
+the old tails fade while the new ones come up. The output CM still leaves 0.9 V by 80 mV (tt) to
+142 mV (ff_cold) during the change. The design failures note (section Tail lines charged from
+vbn) gives the circuits that were tried first.
+
+Power-down and wake-up
+~~~~~~~~~~~~~~~~~~~~~~
+
+With en low, pd (the en inverter's output) puts vbn, vbnc, vbic and vbtail on vss, and PMOS
+switches put vbp and vbpc on vdd, so every current source is off and both tail lines follow
+vbtail to vss. In hush_core two small NMOS clamps hold o1p and o1n at vss and a PMOS clamp holds
+cmc at vdd, so no gate floats. The pdcurrent bench drops en at 2 us and averages the driver's
+vdd current over two 50 us windows from 202 us, which must agree to 2 % or 1 nA. The wakeup bench
+starts in power-down with +0.3 V across the sources and raises en at 5 us. Extracted core, and
+after the slash the schematic:
+
+=================================  ===========  ===========  =============  ===========  =============
+figure                             tt           ss_cold      ss_hot         ff_cold      ff_hot
+=================================  ===========  ===========  =============  ===========  =============
+vdd current, running (mA)          1.56         1.54         1.51           1.59         1.55
+vdd current, power-down (nA)       0.46 / 0.35  0.15 / 0.06  24.81 / 22.36  0.25 / 0.13  30.50 / 27.70
+vbn, power-down (mV)               41           39           79             23           47
+vbnc, power-down (mV)              66           63           125            38           75
+output, +0.3 V in, power-down (V)  -0.273       -0.273       -0.274         -0.272       -0.273
+vbn at 95% (us)                    0.70         0.83         0.88           0.62         0.67
+vbp at 95% (us)                    0.99         1.13         1.03           0.94         0.86
+vbic at 95% (us)                   1.33         1.51         1.45           1.22         1.16
+output within 0.1% (us)            1.30 / 1.26  1.45 / 1.42  1.38 / 1.34    1.23 / 1.19  1.13 / 1.10
+=================================  ===========  ===========  =============  ===========  =============
+
+- The vdd current in power-down is leakage, 0.15 nA (ss_cold) to 30.5 nA (ff_hot) against the
+  row's 5 uA, with g2 low as the row is judged. With g2 high the g2 inverter's input is high and
+  its off pfet_01v8 leaks. The op bench on the schematic at ff_hot reads 172 nA with g2 high
+  against 28 nA with g2 low, about 145 nA of it through that device.
+- iref keeps flowing in power-down. The pin sinks its 10 uA to vss through the reference's
+  resistor chain and diode, which holds vbn and vbnc a few tens of mV above vss against their
+  switches (the rows above). The benches feed iref from a quiet rail of its own, so that
+  current is not in the vdd figure.
+- The outputs are not high impedance in power-down, because the resistor network joins them to
+  the inputs, crossed as in operation. The CMFB sense resistors (80 kOhm across the outputs)
+  against the 4 kOhm of source and string on each side pass 0.91 of the input, so +0.3 V across
+  the sources reads -0.27 V across the outputs at every corner. This is the shutdown state of a
+  discrete fully differential amplifier.
+- On wake-up the lines come back in series. vbn charges behind its 50 kOhm filter and reaches
+  95 % at 0.62 us to 0.88 us, vbp slews down from vdd on its leg's current and reaches 95 % at
+  0.86 us to 1.13 us, and vbic follows at 1.16 us to 1.51 us. The differential output is within
+  0.1 % of its final value 1.13 us (ff_hot) to 1.45 us (ss_cold) after en rises, against the
+  row's 2 us. At four corners the output is settled before vbic reaches 95 %. The line times
+  are timed by ``hush.edges`` to 5 % of each line's step (wakeup bench, extracted run).
+
+The g2 threshold
+~~~~~~~~~~~~~~~~
+
+The g2sweep bench sweeps the g2 pin as a share of vdd at DC with +10 mV and then -10 mV across
+the sources, so the gain is read free of offset, in steps of 0.1 % of vdd over the middle third
+(``signoff sim signoff/libhush.toml g2sweep --corner ss_cold,ff_hot``, extracted core, into
+``build/g2sweep``). A tail line counts as conducting above half of vbn.
+
+=============================================  =================  ===============
+g2sweep, extracted core                        ss_cold (1.62 V)   ff_hot (1.98 V)
+=============================================  =================  ===============
+gain halfway between its ends (V)              0.804              0.989
+the same, as a share of vdd                    0.496              0.500
+gain change from 5 % to 95 % (mV of pin)       9                  41
+vbt1 falls below half of vbn (V)               0.762              0.996
+vbt2 rises above half of vbn (V)               0.807              0.942
+both tail lines above half of vbn (mV of pin)  none, a 46 mV gap  54
+output CM, largest distance from 0.9 V (mV)    242                269
+=============================================  =================  ===============
+
+The pin switches at about half of vdd. Around that threshold the gain passes through every
+value between its ends over a span of pin voltage, 9 mV at ss_cold and 41 mV at ff_hot, and the
+two tails are not exchanged cleanly. At ss_cold neither tail line is above half of vbn over 46 mV
+of pin voltage, and at ff_hot both are over 54 mV. The output CM then leaves 0.9 V by up to
+0.27 V (242 mV at ss_cold, 269 mV at ff_hot). The pin is meant to be static, at a rail, and a
+register output only crosses this range during an edge.
+
+Mode devices
+~~~~~~~~~~~~
+
+The switches' leakage and the clamps' junctions are device figures. A device probe voids a run on
+an extracted block, so the devices bench prints them on the schematic and no row judges them
+(``signoff sim signoff/libhush.toml devices --schematic --corner tt,ff_hot --at g2=0,1``, into
+``build/devices``). The CM and differential loop rows see the clamps' load in every run.
+
+==================================  ==========  ==========  ==============  ==============
+figure                              tt, gain 1  tt, gain 2  ff_hot, gain 1  ff_hot, gain 2
+==================================  ==========  ==========  ==============  ==============
+gates and wires on tap t1 (fF)      403         195         396             278
+gates and wires on tap t2 (fF)      196         403         279             397
+o1 clamp, drain junction (fF)       0.21        0.21        0.18            0.18
+o1 clamp, with drain overlap (fF)   0.32        0.32        0.29            0.29
+cmc clamp, drain junction (fF)      0.20        0.20        0.20            0.20
+cmc clamp, with drain overlap (fF)  0.23        0.23        0.23            0.23
+gate capacitance on cmc (fF)        1232        1232        1140            1140
+switch leakage on vbn (nA)          0.0007      0.0007      0.0223          0.0223
+switch leakage on vbnc (nA)         0.0010      0.0010      0.0236          0.0236
+switch leakage on vbic (nA)         0.0013      0.0013      0.0245          0.0245
+switch leakage on vbp (nA)          0.0012      0.0012      0.0085          0.0085
+switch leakage on vbpc (nA)         0.0010      0.0010      0.0082          0.0082
+switch leakage on vbt1 (nA)         0.0006      0.0019      0.0108          0.0642
+switch leakage on vbt2 (nA)         0.0019      0.0006      0.0639          0.0108
+switch leakage on vbtail (nA)       0.0025      0.0025      0.0994          0.0997
+==================================  ==========  ==========  ==============  ==============
+
+- The tap capacitance counts, on one side, the gates of the input pair and the gmf pair on the
+  tap, whether they conduct or not, and the wire loads, but not the resistors' own parasitics.
+  The summing tap carries about 400 fF at both gains, and the other tap 195 fF (tt) to 279 fF
+  (ff_hot).
+- Each clamp adds 0.3 fF or less with its drain overlap, against about 120 fF on o1 (PGB and
+  the plain Miller comparison, section The formula side) and 1.1 pF to 1.2 pF of gates on cmc.
+- Leakage is the channel and line-side junction current of every switch that is off while the
+  driver runs. It stays at 0.1 nA or less at ff_hot. vbn loses 0.022 nA, which moves it by about
+  1 uV through its 50 kOhm filter. The vbtail row counts its power-down switch and the tail-line
+  gate that is off in the mode, both drawn from the 40 uA diode of vbtail.
 
 Model
 -----
@@ -276,100 +602,166 @@ The model (``hush/model.py``) describes the driver's gain error, third harmonic,
 VDD-to-CM rejection in closed form, and carries the long records that CI cannot simulate. Its
 command bench (``benches/model.py``, bench ``model``) writes four block decks from
 ``benches/model/`` at each corner through signoff's header and netlist, runs them, and feeds
-the model. Every block run simulates the extracted core with the bias and the feedback
-network as schematics. The closed-loop deck also gives the transistors' VDD-to-CM transfer,
-which is the only figure that the model is judged against, and no term is fitted to it.
+the model. At a corner of gain 1 it runs the open-loop, closed-loop and transfer decks a second
+time with g2 high, side by side with the first set, and prints their figures with a ``g2_``
+prefix. Every block run
+simulates the extracted core with the bias and the feedback network as schematics. The
+closed-loop deck also gives the transistors' VDD-to-CM transfer, which is the only figure that
+the model is judged against, and no term is fitted to it.
 
-=================  ======================================================  ==========================================
-term               equation                                                block run
-=================  ======================================================  ==========================================
-gain               G = (Rf/(Rs + Rin)) / (1 + 1/(A0 β)),                   openloop: A(f) with the loop opened at
-                   β = (Rs + Rin)/(Rs + Rin + Rf), Rs = 1 kOhm fixed        the pair gates, A0 at 100 Hz; Rin and Rf
-                                                                           of the network alone at the corner
-HD3                h A2 / ((1 + A2) |1 + T(3f)|) + e |A(3f)| / |1 + T(3f)|  transfer: the closed-loop driver swept at
-                   over the tone, T = β A                                  DC, with vod, vo1 and vid fitted to
-                                                                           fifth order
-HD2                left out                                                none
-noise              input-referred density at 100 kHz, and the RMS of the   closedloop: .noise at the ports and on the
-                   density on the capacitors over 100 Hz to 10 GHz         capacitors, sources noiseless
-VDD to output CM   vcm/vdd = -i_r(f)/Gcm(f), read by ``hush.rejection``    rejection: outputs (and sense ports) and
-                                                                           o1 held for AC, 1 V on VDD gives i_r,
-                                                                           1 V on the outputs gives Gcm
-=================  ======================================================  ==========================================
+================  =========================================================  ==============================================
+term              equation                                                   block run
+================  =========================================================  ==============================================
+gain              G = (Rf/(Rs + Rin)) / (1 + 1/(A0 β)),                      openloop: A(f) with the loop opened at the
+                  β = (Rs + Rin)/(Rs + Rin + Rf), Rs = 1 kOhm fixed,         conducting pair's gates, A0 at 100 Hz; Ra, Rb
+                  Rin = Ra + Rb and Rf = Rf at gain 1,                       and Rf of the network alone at the corner
+                  Rin = Ra and Rf = Rb + Rf at gain 2
+HD3               h A2 / ((1 + A2) abs(1 + T(3f)))                           transfer: the closed-loop driver swept at DC,
+                  + e abs(A(3f)) / abs(1 + T(3f))                            with vod, vo1 and vid fitted to fifth order
+                  over the tone, T = β A
+HD2               left out                                                   none
+noise             input-referred density at 100 kHz, and the RMS of the      closedloop: .noise at the ports and on the
+                  density on the capacitors over 100 Hz to 10 GHz            capacitors, sources noiseless
+VDD to output CM  vcm/vdd = -(i_r - y_1 i_o / g_2) / (Gcm - y_1 y_o / g_2),  rejection: o1 and the outputs (joined to the
+                  read by ``hush.rejection``                                 sense ports) held for AC; 1 V on VDD gives i_r
+                                                                             and i_o, 1 V on the outputs Gcm and y_o, 1 V
+                                                                             on o1 y_1 and g_2
+================  =========================================================  ==============================================
 
-- The gain term explains the function figures over the corners. The source resistor is a
-  fixed 1 kOhm while Rin and Rf are res_high_po, so G follows Rf/(Rs + Rin) from 0.908 at
-  ff_cold (Rin 832 Ohm) to 1.091 at ss_hot (1201 Ohm). The loop's own error is 0.01 % at
-  every corner. The model gives the DC gain at the outputs, and the func bench the gain of
-  held samples, which the switch moves. The model reads 0.04 % to 0.14 % below the held
+- The gain term explains the function figures over the corners at both gains. The source
+  resistor is a fixed 1 kOhm while the string is res_high_po, so G follows Rf/(Rs + Rin). At
+  gain 1 it runs from 0.9117 at ff_cold (Rin 838 Ohm) to 1.0872 at ss_hot (1191 Ohm), and at
+  gain 2 from 1.7464 at ff_cold (Ra 279 Ohm) to 2.2737 at ss_hot (397 Ohm). The loop's own error
+  is 0.004 % to 0.012 %. The model gives the DC gain at the outputs, and the func bench the gain
+  of held samples, which the switch moves. The model reads 0.03 % to 0.14 % below the held
   samples.
-- HD3. The second stage's curvature (h at o1 for a sine at the output) is divided by its
-  own Miller loop (1 + A2, with A2 near 5.4 in the loop's loading) as well as by the outer
-  loop, because the tone and its harmonics lie far above the dominant pole. The first
-  stage's term (e at the gates) is more than 30 dB smaller at every corner. The switch is left out, so the
-  model's figure is the driver's at its ports, compared below with the thd bench's port
-  figure.
-- HD2 is left out. The driver is matched, so its DC transfer has no even curvature, and the
-  thd bench reads -119.9 dBc of HD2 at tt on the extracted core. Mismatch, which would set
-  HD2, is not in the model.
+- HD3. The second stage's curvature (h at o1 for a sine at the output) is divided by its own
+  Miller loop (1 + A2, in the loop's loading) as well as by the outer loop, because the tone and
+  its harmonics lie far above the dominant pole. The first stage's term (e at the gates) adds to
+  it. At gain 2 the input is half as large for the same output. The switch is left out, so the
+  model's figure is the driver's at its ports. It reads 1.3 dB to 5.9 dB below the thd bench's
+  port HD3 at gain 1, and from 1.0 dB below to 5.4 dB above it at gain 2 (tables below).
+- HD2 is left out. The driver is matched, so its DC transfer has no even curvature. The thd
+  bench reads -123.2 dBc of HD2 at tt at the ports on the extracted core, and -152 dBc or less
+  on the schematic. Mismatch, which would set HD2, is not in the model.
 - The noise of the clocked circuit is an estimate from ``.noise``, because ngspice has no
-  periodic noise analysis and its devices are silent in transient. The RMS on the capacitors
-  in track stands for the noise of each sample.
-- VDD to output CM follows the review's deck. The CM loop must draw from the first stage's
-  outputs the ripple current that VDD drives into them, so the output CM moves by
-  i_r(f)/Gcm(f). The deck holds the outputs, so it leaves out the ripple current that the
-  second stage's loads drive into them, which in the driver the second stage must cancel
-  through o1. That term grows with frequency, and the model departs from the transistors
-  above about 10 MHz (figure below).
+  periodic noise analysis and its devices are silent in transient. The RMS on the capacitors in
+  track stands for the noise of each sample.
+- VDD to output CM. VDD drives a CM ripple current into the first stage's outputs (i_r) and
+  another into the driver's outputs (i_o, through the second stage's loads). The rejection deck
+  holds both nodes for AC, with the CMFB sense ports joined to the outputs, so every CM loop is
+  broken, and runs three ``.ac`` sweeps with 1 V on VDD, on the outputs and on o1. Each sweep
+  reads the CM currents into the two held nodes, which gives i_r and i_o, the CM loop's
+  transconductance Gcm and the outputs' own admittance y_o, and o1's own admittance y_1 and its
+  transconductance to the outputs g_2. In the driver both nodes are free. The second stage holds
+  the outputs by moving o1 by -(i_o + y_o vcm)/g_2, and o1 then draws y_1 times that beside i_r,
+  which the CM loop must cancel. Solving the two nodes together gives the equation above. It is
+  the complete linear description of the driver at those two nodes, not an approximation, so the
+  model and the closed-loop transistors agree to about 1e-5 dB at 1 MHz at every corner and
+  gain. The model_psrr_cm row (at most 3 dB) therefore checks that the block decks and the
+  driver describe the same circuit. It no longer measures how good an approximation is.
+- The older form -i_r/Gcm takes o1 as still. The bench prints it beside the model
+  (``psrr_cm_held_db``). At 1 MHz it reads 0.0 dB to 0.24 dB from the transistors on the clean
+  design, where the output term y_1 i_o/g_2 is 0.14 uA to 0.30 uA against 3.1 uA to 3.5 uA of
+  i_r, and 0.4 dB to 0.6 dB from them under the model fault. Above 1 MHz the term grows, and
+  the older form departs from the transistors by 1.6 dB to 4.2 dB at 10 MHz and by up to 16 dB
+  near 100 MHz (model bench data of ``make datasheet``, gain 1).
 - Long records. The converter is an ideal 10-bit quantiser with a differential full scale of
-  1.4 Vpp (+-0.7 V), so the 1.2 Vppd tone sits 1.34 dB below full scale at gain 1 and stays
-  inside it up to a gain of 1.167. The record is 2^16 samples at 1.0001 MS/s holding 6553
-  periods of 100 kHz, with the model's gain, its HD3 and white Gaussian noise of the sampled
-  RMS (seed 1). SNDR is read from its FFT with DC left out. The dynamic range is a full-scale
-  sine over the quantisation noise and the sampled noise together.
+  1.4 Vpp (+-0.7 V), so the 1.2 Vppd tone sits 1.34 dB below full scale at the nominal gain. It
+  stays inside it up to a gain of 1.167 at gain 1 and, with the input halved, 2.333 at gain 2.
+  The record is 2^16 samples at 1.0001 MS/s holding 6553 periods of 100 kHz, with the model's
+  gain, its HD3 and white Gaussian noise of the sampled RMS (seed 1). SNDR is read from its FFT
+  with DC left out. The dynamic range is a full-scale sine over the quantisation noise and the
+  sampled noise together.
 
-Every figure below comes from the model bench in ``signoff run signoff/libhush.toml`` (model,
-extracted core), except the two columns marked func and thd, which are the transistors' own
-benches in the same run.
+Every figure in the two tables below comes from the model bench in ``signoff run
+signoff/libhush.toml`` (model, extracted core), except the rows marked func and thd, which are
+the transistors' own benches in the same run, and the gain-2 rejection, which is the model bench
+at ``g2 = 1`` in ``make datasheet`` on the same core.
 
-============================  =======  =======  =======  =======  =======
-figure                        tt       ss_cold  ss_hot   ff_cold  ff_hot
-============================  =======  =======  =======  =======  =======
-A0, open loop (dB)            86.2     86.1     82.9     86.4     84.9
-Rin (Ohm)                     1000     1105     1201     832      905
-gain, model                   0.9999   1.0498   1.0913   0.9084   0.9498
-gain, func (held samples)     1.0010   1.0505   1.0926   0.9097   0.9502
-HD3 at the ports, model       -100.6   -101.9   -95.1    -103.3   -97.1
-HD3 at the ports, thd         -99.3    -100.9   -93.9    -102.0   -95.5
-noise at 100 kHz (nV/rtHz)    16.6     14.0     20.3     14.3     20.8
-sampled noise, RMS (uV)       186      124      189      180      227
-VDD to CM, DC (dB)            50.0     46.0     47.3     50.6     52.8
-zero (kHz)                    583      793      646      650      425
-pole (MHz)                    6.99     7.37     6.10     8.13     5.27
-PGB, DC times zero (MHz)      185      158      149      219      185
-VDD to CM at 1 MHz, model     44.2     41.8     42.0     45.4     45.1
-VDD to CM at 1 MHz, circuit   44.3     41.9     42.2     45.5     45.4
-difference (dB)               0.16     0.11     0.20     0.10     0.20
-SNDR, 10 bits (dB)            59.8     60.7     60.5     59.1     59.0
-dynamic range (dB)            61.1     61.6     61.1     61.1     60.7
-============================  =======  =======  =======  =======  =======
+At gain 1 (g2 low):
 
-The model agrees with the transistors to 0.20 dB or better at 1 MHz at every corner, against
-the specification's 3 dB. It reproduces the fall from the DC value to 1 MHz (5.8 dB at tt)
-through the zero of i_r. The HD3 term reads 1.0 dB to 1.6 dB below the transient at the
-ports. The SNDR stays within 1.2 dB of an ideal 10-bit quantiser fed the same tone at the same
-gain (60.6 dB at gain 1), and the sampled noise makes up the difference.
+================================  =======  =======  =======  =======  =======
+figure                            tt       ss_cold  ss_hot   ff_cold  ff_hot
+================================  =======  =======  =======  =======  =======
+A0, open loop (dB)                92.9     93.3     88.5     93.7     90.2
+Rin = Ra + Rb (Ohm)               1000     1107     1191     838      901
+Rf (Ohm)                          2000     2214     2383     1676     1802
+feedback factor β                 0.500    0.488    0.479    0.523    0.513
+gain, model                       0.9999   1.0508   1.0872   0.9117   0.9479
+gain, func (held samples)         1.0010   1.0515   1.0886   0.9130   0.9484
+HD3 at the ports, model (dBc)     -101.2   -102.7   -94.7    -104.2   -95.8
+HD3 at the ports, thd (dBc)       -95.3    -99.3    -90.5    -99.5    -94.5
+noise at 100 kHz (nV/rtHz)        18.1     15.3     21.7     15.9     22.8
+sampled noise, RMS (uV)           204      131      200      200      243
+VDD to CM, DC (dB)                60.8     62.0     65.1     62.1     59.1
+zero (kHz)                        114      81       51       120      135
+pole (MHz)                        2.10     1.27     1.56     2.58     2.04
+PGB, DC times zero (MHz)          124      101      92       154      123
+i_r into o1 at 1 MHz (uA)         3.19     3.46     3.41     3.13     3.18
+y_1 i_o / g_2 at 1 MHz (uA)       0.197    0.257    0.297    0.144    0.188
+VDD to CM at 1 MHz, model (dB)    43.23    42.65    41.20    44.77    43.08
+VDD to CM at 1 MHz, circuit (dB)  43.23    42.65    41.20    44.77    43.08
+difference (dB)                   9.3e-06  1.2e-05  1.1e-05  7.9e-06  1.2e-05
+o1 held alone, -i_r/Gcm (dB)      43.41    42.64    41.44    44.91    43.23
+SNDR, 10 bits (dB)                59.7     60.5     60.3     58.8     58.7
+dynamic range (dB)                60.9     61.5     61.0     61.0     60.6
+================================  =======  =======  =======  =======  =======
+
+At gain 2 (g2 high):
+
+================================  =======  =======  =======  =======  =======
+figure                            tt       ss_cold  ss_hot   ff_cold  ff_hot
+================================  =======  =======  =======  =======  =======
+Rin = Ra (Ohm)                    333      369      397      279      300
+Rf = Rb + Rf (Ohm)                2666     2952     3177     2234     2403
+feedback factor β                 0.333    0.317    0.305    0.364    0.351
+gain, model                       1.9998   2.1564   2.2737   1.7464   1.8478
+gain, func (held samples)         2.0019   2.1578   2.2764   1.7487   1.8483
+HD3 at the ports, model (dBc)     -102.9   -103.3   -94.1    -107.8   -97.8
+HD3 at the ports, thd (dBc)       -101.9   -103.0   -93.1    -111.1   -103.1
+noise at 100 kHz (nV/rtHz)        12.7     10.6     15.2     11.3     16.3
+sampled noise, RMS (uV)           219      150      225      212      262
+SNDR, 10 bits (dB)                59.5     60.6     60.5     58.3     58.4
+dynamic range (dB)                60.8     61.4     60.7     60.9     60.4
+VDD to CM at 1 MHz, model (dB)    43.32    42.85    41.32    44.84    43.15
+VDD to CM at 1 MHz, circuit (dB)  43.32    42.85    41.32    44.84    43.15
+difference (dB)                   9.3e-06  7.7e-06  1.1e-05  7.7e-06  1.2e-05
+================================  =======  =======  =======  =======  =======
+
+The model agrees with the transistors to 1.2e-5 dB or better at 1 MHz at every corner and gain,
+against the specification's 3 dB. It reproduces the fall from the DC value to 1 MHz (17.5 dB at
+tt) through the zero and pole of the rejection. At 1 MHz the output term y_1 i_o/g_2 is 5 % to
+9 % of i_r. The SNDR lies 0.2 dB to 2.6 dB below the dynamic range, the most at the ff corners,
+where the gain is lowest and the tone lies furthest below full scale.
 
 .. image:: img/model.png
 
-The model fault ties the vbn line's decoupling capacitor to vdd in place of vss, a slip in
-hush_bias that both the block runs and the transistors see (``tests/faults/``). Its
-``[[fault]]`` is caught by the project's row on the model's own rejection at 1 MHz
-(model_psrr_pred): 29.6 dB at ss_hot. The transistors read 27.1 dB there. The model's error
-grows to 2.2 dB to 2.5 dB under the fault at the ss corners (the model bench with the fault's
-patch applied), most likely because vbn also
-biases the feedforward pair's tail, whose ripple current enters the outputs, the term that the
-deck leaves out.
+.. image:: img/model_g2.png
+
+The two pictures draw the closed-loop transistors' VDD-to-CM rejection as lines and the model as
+open markers, at every corner. Over the whole sweep, 10 Hz to 1 GHz, the two agree to 0.002 dB
+and 0.012 deg at both gains (model bench data of ``make datasheet``), so the markers sit on the
+lines through the shoulder near 10 MHz and the dips above 100 MHz.
+
+The model fault ties vbn's decoupling capacitor to vdd in place of vss in hush_bias, a slip
+that both the block runs and the transistors see (``tests/faults/``). Its ``[[fault]]`` is
+caught by the project's row on the model's own rejection at 1 MHz (model_psrr_pred, at least
+30 dB) at every corner, from the faults check of the same ``signoff run``:
+
+================================  =====  =======  ======  =======  ======
+model fault, extracted core       tt     ss_cold  ss_hot  ff_cold  ff_hot
+================================  =====  =======  ======  =======  ======
+VDD to CM at 1 MHz, model (dB)    16.98  11.78    14.20   19.54    18.75
+VDD to CM at 1 MHz, circuit (dB)  16.98  11.78    14.20   19.54    18.75
+o1 held alone, -i_r/Gcm (dB)      16.37  11.36    13.56   19.01    18.16
+================================  =====  =======  ======  =======  ======
+
+The model and the transistors agree to 3.3e-7 dB or better under the fault, so the catch follows
+from the transistors' own figure, not from an error of the model. It is far deeper than the
+27.1 dB (ss_hot) that the transistors read under the same fault in the earlier design, because
+the tails no longer load vbn. Their gates, about 2.3 pF, now hang on a line of their own, so
+they no longer divide the ripple that the capacitor couples onto vbn.
 
 PGB and the plain Miller comparison
 -----------------------------------
@@ -377,15 +769,36 @@ PGB and the plain Miller comparison
 The specification expects the PGB, the DC supply rejection times its zero, to follow
 gm1/(2π(C1+Cc)). On this driver it does not, at any corner. The reference's transfer is the
 open-loop differential gain over the supply gain. Here the supply gain to the output CM stays
-flat at -47 dB to -53 dB up to about 1 MHz, far from 1, so the zero of that ratio is the
-differential dominant pole and the PGB is the gain-bandwidth over the supply gain. The ``.ac`` sweep reads
-172 to 346 times the formula over the corners (schematic, ``make pgb``). The closed-loop
-VDD-to-CM rejection is set by the CM loop, not by gm1 and Cc.
+within 1 dB of its DC value, -59.0 dB to -63.0 dB, up to 45 kHz to 100 kHz, far from 1, so the
+zero of that ratio is the differential dominant pole (2.3 kHz to 2.9 kHz) and the PGB is the
+gain-bandwidth over the supply gain at DC. The ``.ac`` sweep reads 733 to 1209 times the
+formula over the corners at gain 1 (pgb bench, schematic, ``make pgb``). The closed-loop
+VDD-to-CM rejection is set by the CM loop, not by gm1 and Cc. Its PGB is 153.1 MHz at tt on the
+schematic (psrr bench in ``make pgb``) and 92 MHz to 154 MHz over the corners on the extracted
+core (section Curves).
 
-A plain Miller variant, with a PMOS common-source second stage at the same current and the
-same loop phase margin (Cc 3.53 pF), rejects VDD-to-CM ripple by 26.3 dB at 1 MHz at tt,
-against 47.1 dB for the design (schematic, ``make pgb``). Its rejection falls from a zero at
-16.5 kHz, while the design's holds to 981 kHz. The PGB page (``doc/pgb.rst``) gives the
-derivation, the table at every corner and the variant.
+A plain Miller variant keeps the first stage, the CMFB amplifier, the bias and the network, and
+replaces the second stage by a PMOS common-source stage at the same current, with Cc and the
+driver's Rz and no feedforward pair. It runs at gain 1 only, with Cc sized for the driver's
+loop phase margin in track at tt (miller bench, schematic, ``make pgb``):
+
+===========================================  ===========  ============
+at tt, schematic                             hush_driver  plain Miller
+===========================================  ===========  ============
+Cc per side                                  3.00 pF      3.41 pF
+loop phase margin (worse of track and hold)  75.79 deg    75.76 deg
+CM loop crossover, track                     20.9 MHz     18.4 MHz
+VDD to output CM at 1 MHz                    45.0 dB      26.1 dB
+VDD to output CM at DC                       60.2 dB      53.8 dB
+zero                                         149 kHz      40.6 kHz
+PGB of the closed-loop CM rejection          153.1 MHz    19.9 MHz
+===========================================  ===========  ============
+
+The design rejects VDD-to-CM ripple 18.9 dB better at 1 MHz and 6.4 dB better at DC, and its
+zero lies 3.7 times higher. The variant's PGB lands within 8 % of its CM crossover, as the
+reference's derivation predicts for a stage whose output follows VDD once Cc closes. The
+driver's column comes from the psrr, loop and cmloop benches on the schematic and the variant's
+from the miller bench. The note of the same title gives the derivation, the table at every
+corner and the variant.
 
 .. image:: img/rejection_miller.png

@@ -5,10 +5,11 @@ The plan was reviewed before design work by reviewers who had only the specifica
 plan. They worked concrete cases through it by hand and reported the faults below, D1 to D11.
 A second reading of the plan added case S1. Cases R1 to R3 were found by our own simulations of
 the first circuit and are kept here because they change the plan. A review of the layout and
-model stage, by reading, added L1 to L6. Figures for D1 to R3 come from the schematic with
-junction areas, in the run named there (``signoff sim signoff/libhush.toml BENCH --corner C
---schematic``, or ``signoff run``), at the five locked corners unless a corner is named.
-Figures for L1 to L6 say whether they come from the extracted core.
+model stage, by reading, added L1 to L6, and a review of the modes and the whole-driver plan
+added M1 to M4. Figures for D1 to R3 come from the schematic with junction areas, in the run
+named there (``signoff sim signoff/libhush.toml BENCH --corner C --schematic``, or ``signoff
+run``), at the five locked corners unless a corner is named, and are those of the circuit with
+both modes. Figures for L1 to M4 say whether they come from the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +25,7 @@ Figures for L1 to L6 say whether they come from the extracted core.
        the driver inverts and the signed fit reads -0.998.
      - blocks the design
      - Rf crossed inside hush_fbnet (vgp to outn, vgn to outp); the fit stays signed.
-     - func: gain +1.0126 at tt. A +10 mV DC step across the sources gives +9.999 mV across the
+     - func: gain +1.0017 at tt. A +10 mV DC step across the sources gives +9.999 mV across the
        outputs (``dc_step_out_mv``). The planted fault with the CMFB inputs swapped fails
        function_typ in ``signoff run`` (faults check).
    * - D2
@@ -33,31 +34,32 @@ Figures for L1 to L6 say whether they come from the extracted core.
      - misses dc_gain
      - A2 budgeted at 15 to 18 dB; ota1 of 55 dB or more from cascoded sinks, long tops and the
        pair cascode.
-     - openloop prints A1 and A2. A1 is 62.6 dB at ff_hot and up to 70.4 dB at ss_cold; A2 is
-       17.5 to 21.2 dB, above the estimate of 13.6 dB at ff_hot. Loaded gain 80.1 dB worst.
+     - openloop prints A1 and A2. A1 is 71.0 dB (ss_hot) to 74.0 dB (ff_cold); A2 is 17.5 to
+       21.2 dB, above the estimate of 13.6 dB at ff_hot. Loaded gain 89.6 dB worst (ss_hot).
    * - D3
      - VDD reaches o1 through the pair's gds when the folding nodes follow VDD; about 22 dB of
        CM rejection against 30 dB.
      - misses psrr_cm
      - lvt cascode on each pair drain, gate on the vss-referred line vbic.
-     - psrr: 44.4 dB worst at 1 MHz (ss_cold). The model's rejection deck, with o1 held for AC,
-       gives the ripple current into o1: 1.44 uA per volt of VDD at low frequency at tt
-       (extracted core, model bench).
+     - psrr: 42.7 dB worst at 1 MHz (ss_hot). The model's rejection deck, with o1 held for AC,
+       gives the ripple current into o1: 3.2 uA per volt of VDD at 1 MHz at tt (extracted core,
+       model bench).
    * - D4
      - Cc, UGF and PGB contradicted each other.
      - margin on loop_pm
      - Cc chosen from the loop (3 pF), crossover 40 to 70 MHz.
-     - loop prints the crossover: 36 MHz (ss_hot) to 69 MHz (ff_cold) in track, phase margin
-       69.9 deg worst (ff_hot, track). The estimate's lower end of 40 MHz was optimistic at ss_hot.
+     - loop prints the crossover: 38 MHz (ss_hot) to 73 MHz (ff_cold) in track at gain 1, phase
+       margin 66.9 deg worst (ff_hot, track), 63.1 deg on the extracted core. The estimate's lower
+       end of 40 MHz was optimistic at ss_hot.
    * - D5
      - Opening a loop at a low-impedance node reads the margin high.
      - misses cm_pm unseen
      - Tian's double injection with nothing opened, in both switch states. The CM probe sits at
        the core outputs, not at cmc (see R1).
-     - cmloop: 60.3 deg worst (ff_hot, track), CM crossover 15 to 25 MHz. The cross-check by a
+     - cmloop: 75.2 deg worst (ff_hot, track), CM crossover 16 to 28 MHz. The cross-check by a
        10 uA CM current step (cmstep, undershoot over overshoot of the output CM taken as a
-       second-order overshoot) reads 61.3 deg at ff_hot. On the extracted core cmloop reads
-       55.4 deg and cmstep 55.9 deg there (``signoff run``, project row cm_step).
+       second-order overshoot) reads 69.0 deg at ff_hot. On the extracted core cmloop reads
+       69.6 deg and cmstep 64.3 deg there (``signoff run``, project row cm_step).
    * - D6
      - From a cold ramp or an input CM dropout the outputs can latch at vss.
      - blocks the design
@@ -85,23 +87,27 @@ Figures for L1 to L6 say whether they come from the extracted core.
      - misses noise
      - lvt sinks at L = 2 um; the first cut still read 23.3 nV/rtHz at tt from thermal noise of
        the current sources, so the pair went to 130 uA per side and the sinks to 50 uA.
-     - devices (``--schematic``) prints the largest contributions, input-referred: the pair
-       leads (9.1 nV/rtHz at ff_hot). noise: 16.6 nV/rtHz at tt, 20.3 at ss_hot and 20.8 at
-       ff_hot, which is the worst corner, not ss_hot.
+     - devices (``--schematic``) prints the largest contributions, input-referred. noise:
+       18.1 nV/rtHz at tt, 21.7 at ss_hot and 22.8 at ff_hot, which is the worst corner, not
+       ss_hot. The CMFB share tops became pfet_01v8 at L = 0.5 um (see D11), which raised ff_hot
+       from 20.8 to 22.8 nV/rtHz.
    * - D10
      - A large pair puts a pole on the 1 kOhm summing node.
      - misses loop_pm if enlarged
      - Pair WL of 65 um2, Cin well under 0.75 pF.
-     - devices (``--schematic``) prints the pair's cgg: 280 to 308 fF. loop prints the core's
-       input capacitance from the probe current, pair and gmf gates together: 531 to 579 fF
-       on the extracted core.
+     - loop prints the core's input capacitance at the conducting tap from the probe current,
+       pair and gmf gates together: 529 to 579 fF on the extracted core at both gains, 483 to
+       529 fF on the schematic.
    * - D11
      - Long CMFB share devices put the cmc pole near 22 MHz.
      - misses cm_pm
-     - Share tops and CMFB diodes of pfet_01v8_lvt at L = 1 um, 1:1; degenerated CMFB pair.
-     - devices (``--schematic``) prints the cmc pole: 82 MHz (ff_hot) to 142 MHz (ss_cold),
-       4 times the CM crossover or more. cmc is inside the drawn core, so the judged cmloop
-       deck no longer reads it (L1).
+     - Share tops and CMFB diodes short and 1:1, at first pfet_01v8_lvt at L = 1 um, now
+       pfet_01v8 at L = 0.5 um, whose higher threshold keeps the sense diode's cascode
+       saturated at ff_hot (doc/failures.rst); degenerated CMFB pair.
+     - devices (``--schematic``) prints the cmc pole. cmloop: 75.2 deg worst at ff_hot on the
+       schematic, up from 60.3 deg with the lvt diodes, because the pfet_01v8 shares have half
+       the gate area. cmc is inside the drawn core, so the judged cmloop deck no longer reads it
+       (L1).
    * - S1
      - The CM loop cannot be probed once hush_core is drawn, because its injection point lies
        inside the core.
@@ -124,15 +130,16 @@ Figures for L1 to L6 say whether they come from the extracted core.
      - The bench's switch doubled (894 Ohm worst), with half-size dummy switches that take
        back its charge injection. The thd row reads the capacitors, and the ports are printed
        beside it.
-     - thd on the extracted core: -71.2 dBc worst on the capacitors (ss_cold), ports -93.7 dBc
-       or better. func: held-sample gain 1.001 at tt.
+     - thd on the extracted core: -70.5 dBc worst on the capacitors (ss_cold), ports -90.4 dBc
+       or better (ss_hot). func: held-sample gain 1.001 at tt.
    * - R3
      - The first circuit read 30.1 dB of DC rejection to the output CM, because the bias leg
        that feeds the PMOS diode was a plain NMOS whose gds made the fixed tops follow VDD by
        10 %/V, and that error enters where the CMFB injects, outside its loop gain.
      - misses psrr_cm
      - Cascoded bias legs, the NMOS cascode line taken from the reference alone.
-     - psrr: 51.3 dB at DC and 48.1 dB at 1 MHz at tt, 44.4 dB worst at 1 MHz.
+     - psrr: 45.0 dB at 1 MHz at tt and 42.7 dB worst (ss_hot). The model's deck reads 60.8 dB
+       at DC at tt on the extracted core.
    * - L1
      - loop, cmloop, openloop and noise probe devices by name. Extraction renumbers them, so
        these lines become ngspice errors that void every drawn row.
@@ -161,11 +168,13 @@ Figures for L1 to L6 say whether they come from the extracted core.
      - Terms made of a DC ripple, G_cm, C1 and Cc miss the rejection's fall to 1 MHz by about
        3.2 dB.
      - misses model_psrr_cm
-     - The model takes the ripple current and G_cm as complex .ac sweeps from the deck of L3.
-     - model bench in ``signoff run signoff/libhush.toml``: the model reads 50.0 dB at DC and
-       44.2 dB at 1 MHz at tt against 44.3 dB from the transistors, and agrees to 0.20 dB or
-       better at every corner. The deck holds the outputs as well as the sense ports, because
-       a first deck that let them move read 2.2 dB low at tt (doc/failures.rst).
+     - The model takes the ripple current and G_cm as complex .ac sweeps from the deck of L3,
+       and, since the output ripple term was added, the ripple into the held outputs and the
+       admittances of o1 and the outputs from the same deck, combined as a two-port.
+     - model bench in ``signoff run signoff/libhush.toml``: the model reads 60.8 dB at DC and
+       43.2 dB at 1 MHz at tt, equal to the transistors to about 1e-5 dB at every corner,
+       because the two-port is the complete linear description at the held nodes. The form
+       with o1 alone held reads 0.0 to 0.24 dB from the transistors (``psrr_cm_held_db``).
    * - L5
      - A slip in a netlist that both the model and the transistors use moves both sides of
        model_psrr_cm, so the model fault cannot trip it.
@@ -173,12 +182,76 @@ Figures for L1 to L6 say whether they come from the extracted core.
      - A project row on the model's predicted rejection at 1 MHz (30 dB or more), tripped by a
        slip in hush_bias.
      - faults check of ``signoff run signoff/libhush.toml``: the vbp leg's cascode left out
-       reaches only 37.5 dB, so the fault ties vbn's decoupling to vdd. The row
-       model_psrr_pred catches it at ss_hot (29.6 dB predicted, 27.1 dB on the transistors).
+       reached only 37.5 dB on the first circuit, so the fault ties vbn's decoupling to vdd. On
+       that circuit model_psrr_pred caught it at ss_hot by 0.44 dB (29.6 dB predicted, 27.1 dB
+       on the transistors), because the deck left out the ripple into the outputs. With the
+       output term and the tails moved off vbn the model predicts 11.8 dB (ss_cold) to 19.5 dB
+       (ff_cold), equal to the transistors, and the row catches it at every corner.
    * - L6
      - One cut removed from an array leaves the unit joined, so LVS passes.
      - faults check
      - The layout fault removes every via1 between the source strips of one inp unit of the
        pair and its source bus.
-     - faults check of ``signoff run signoff/hush_core.toml``: caught by lvs (19 nfet_01v8_lvt
-       in the layout against 16 in the schematic, xota1/dp unmatched).
+     - faults check of ``signoff run signoff/hush_core.toml``: caught by lvs, with both input
+       pairs drawn in one array and the cuts of the first pair-A unit dropped.
+   * - M1
+     - A transmission gate between a string tap and the pair gate costs 3.5 to 20 deg of loop
+       phase at any size, because its channel capacitance sits on the summing node and grows
+       as its on-resistance falls (the review's own run at the kit's ss and ff corners), so
+       63.4 deg at ff_hot would land at 44 to 58 deg.
+     - misses loop_pm at gain 1
+     - No switch in the signal path. Two equal input pairs and two feedforward pairs, one set on
+       each tap, share the cascodes, and g2 chooses which tails conduct through the tail lines
+       vbt1 and vbt2 from hush_bias.
+     - loop, track and hold, every corner, both gains, extracted core (``signoff run
+       signoff/libhush.toml``): 63.1 deg worst at gain 1 and 68.8 deg at gain 2, both ff_hot in
+       track. devices (``--schematic``, tt and ff_hot): 396 to 403 fF on the conducting tap and
+       196 to 279 fF on the other, which carries the off pair's gates. The review's estimate of
+       the off pair's pole at gain 2 (about 2 deg) was not run on its own.
+   * - M2
+     - A fault planted in a block's schematic changes nothing that is simulated once the block
+       is drawn, and fails LVS in the block's own configuration.
+     - faults check
+     - A fault in a drawn block patches the schematic and the layout script together, with
+       ``make layout`` as its build. hush_bias is not drawn yet, so its schematic is what every
+       bench simulates, and the model fault and the gain-select fault patch it alone. The
+       CMFB-swap fault patches ``cells/hush_cmfb.spice`` and ``layout/hush_core.py`` (L2).
+     - faults check of ``signoff run signoff/libhush.toml``: the gain-select slip fails
+       function_typ (2.003 at tt), the model fault fails model_psrr_pred at every corner, and the
+       CMFB swap fails function_typ (no gain is printed), its patched core matching in LVS.
+       Once hush_bias is drawn its two faults must patch its layout script too; that is not done.
+   * - M3
+     - Two power-down budgets, the lines' shift by switch leakage and the junctions added to o1
+       and cmc, need device probes, which void a run on an extracted block (L1).
+     - a check that can't run fails
+     - Printed by the devices bench on the schematic, not judged as rows; the loop rows see the
+       clamps' load on the extracted core.
+     - devices (``--schematic``) at ff_hot, both gains: the off switches draw at most 0.10 nA
+       from a line, from the diode of vbtail. vbn loses 0.022 nA, about 1 uV across its 50k
+       filter. Each o1 clamp adds 0.29 fF and the cmc clamp 0.23 fF, against 1140 fF on cmc. The
+       cmc pole is 228 MHz at ff_hot.
+   * - M4
+     - Wake-up is a chain of slow lines: vbn's 50k filter into 1 pF and about 5.2 pF of gates
+       (0.4 us, not the 3 MHz of the cell's comment), then vbp slewing from vdd, then vbic, about
+       1.5 us in all at ss_cold.
+     - margin on the 2 us wake-up row
+     - The row stays at 2 us and the filter's comment gives the corner with its gates. No bypass
+       of the filter resistors was needed. The tail lines now hang on a leg of their own, so vbn
+       carries about 2.8 pF of gates besides its 1 pF.
+     - wakeup, every corner, extracted core: 1.45 us worst (ss_cold), with vbn at 95% of its
+       final value after 0.83 us, vbp after 1.13 us and vbic after 1.51 us. The review's total
+       holds. Its time constant for vbn assumed the tails on vbn; without them vbn is at 95%
+       after 0.62 to 0.88 us over the corners.
+
+The review also checked the following by hand and found them closing. The runs agree except
+where said:
+
+- The gain and feedback factor of both gains, and gain 2 from about 1.72 to 2.28 over the
+  corners: func at g2 = 1 reads 1.749 (ff_cold) to 2.276 (ss_hot) on the extracted core.
+- Gain-2 settling near 73 ns at ss_hot: settle at g2 = 1 reads 51.4 ns there, so the estimate
+  was pessimistic. Gain-2 noise near 15 nV/rtHz at ss_hot: 15.2 nV/rtHz.
+- Power-down current near 0.2 to 0.5 uA at ff_hot: pdcurrent reads 0.031 uA there at gain 1, so
+  the estimate was high. With g2 high the op bench shows the g2 inverter's off PMOS leaking
+  about 0.15 uA at ff_hot.
+- The latch at vss recovering at gain 2, and g2's coupling into the summing nodes near -61 dB:
+  neither was run on its own. The startup and overload benches run at gain 1.

@@ -1,212 +1,317 @@
 # libhush
 
 libhush is a fully differential SAR-ADC input driver for a SKY130 microcontroller, designed at
-transistor level on the sky130A PDK. It runs at a differential gain of +1 from a 1 kOhm source
-and drives 2 pF per side through a transmission-gate sampling switch, at 0.9 V common mode on
-1.62 V to 1.98 V and -40 C to 125 C. Its point is supply rejection above the dominant pole: the
-second stage is an NMOS common-source stage with its sources on vss, compensated by Miller
-capacitors with series resistors and a feedforward transconductor (gmf), so VDD ripple does not
-reach the output through the compensation capacitor as it does in a plain PMOS-output Miller
-amplifier.
+transistor level on the sky130A PDK. It drives 2 pF per side through a transmission-gate
+sampling switch, at 0.9 V common mode on 1.62 V to 1.98 V and -40 C to 125 C, from a 1 kOhm
+source per side. A static pin (g2) sets a differential gain of +1 or +2, and another (en) powers
+the driver down. Its point is supply rejection above the dominant pole: the second stage is an
+NMOS common-source stage with its sources on vss, compensated by Miller capacitors with series
+resistors and a feedforward transconductor (gmf), so VDD ripple does not reach the output
+through the compensation capacitor as it does in a plain PMOS-output Miller amplifier.
+
+## Results
+
+Every locked row of the specification is judged at gain 1 with the driver on (en high, g2 low),
+which is how the locked corners set the mode pins. The project's own rows judge gain 2 with the
+same benches at `g2 = 1`, and the mode changes and power-down with benches of their own. All
+rows pass at the five locked corners (tt; ss at 1.62 V, -40 C and 125 C with high resistance
+and capacitance; ff at 1.98 V, -40 C and 125 C with low).
+
+The columns come from these runs:
+
+- Extracted: `signoff run signoff/libhush.toml`. hush_core is Magic's extraction of its layout
+  (capacitance only), and hush_bias and hush_fbnet are schematics with junction areas and
+  estimated wire loads. Because two blocks stay schematics, signoff labels every row "met on
+  the schematic".
+- Schematic: the same benches on the core's schematic, `signoff sim signoff/libhush.toml BENCH
+  --schematic` at the five corners (`build/schematic`), and the mismatch bench with 30 samples
+  (`build/schematic_mm`).
+- Shift: the extracted figure less the schematic one at the extracted worst corner.
+- Model: the Python model's prediction, from the `model` bench in the same `signoff run`, whose
+  block runs use the extracted core (see Model).
+
+Mismatch rows take 30 fixed-seed samples at tt. Extraction renumbers the devices, so a sample of
+the extracted core is another draw than the sample of the same number on the schematic, and the
+mismatch figures compare only as worst cases.
+
+| row | limit | gain 1, extracted | corner | gain 1, schematic | shift | gain 2, extracted | corner | model, gain 1 |
+|---|---|---|---|---|---|---|---|---|
+| function at typical, gain of the held samples | 0.98 to 1.02 V/V (gain 2: 1.96 to 2.04) | 1.0010 | tt | 1.0017 | -0.0007 | 2.0019 | tt | 0.9999 |
+| function at every corner | 0.85 to 1.15 V/V (gain 2: 1.6 to 2.4) | 1.0886 | ss_hot | 1.0895 | -0.0009 | 2.2764 | ss_hot | 1.0872 |
+| THD, 1.2 Vppd out at 100 kHz, on the sampling capacitors | at most -66 dBc | -70.5 | ss_cold | -70.5 | 0.0 | -70.4 | ss_cold | -94.7 at the ports (ss_hot) |
+| open-loop DC gain, loaded | at least 65 dB | 88.5 | ss_hot | 89.6 | -1.1 | | | |
+| open-loop unity-gain frequency | at least 30 MHz | 80.1 | ss_hot | 88.1 | -8.0 | | | |
+| loop phase margin, track and hold (extracted) | at least 55 deg | 63.1 | ff_hot | 66.9 | -3.8 | 68.8 | ff_hot | |
+| CM loop phase margin | at least 45 deg | 69.6 | ff_hot | 75.2 | -5.6 | | | |
+| settling of a 0.6 Vppd output step to 0.1% (extracted) | at most 150 ns | 62.4 | ss_hot | 57.8 | +4.6 | 51.4 | ss_hot | |
+| VDD to output CM at 1 MHz | at least 30 dB | 41.2 | ss_hot | 42.7 | -1.5 | 41.3 | ss_hot | 41.2 (ss_hot) |
+| VDD to differential output at 1 MHz, mismatch | at least 46 dB | 77.7 | tt, sample 19 | 77.2 | see above | | | |
+| input-referred noise at 100 kHz | at most 25 nV/rtHz | 22.8 | ff_hot | 22.8 | 0.0 | 16.3 | ff_hot | 22.8 (ff_hot) |
+| supply power at typical | at most 5 mW | 2.80 | tt | 2.80 | 0.00 | | | |
+| start-up from a supply ramp | at most 10 us | 6.00 | ff_hot | 5.99 | +0.01 | | | |
+| model against transistors, VDD to CM | at most 3 dB | 1.2e-5 | ss_cold | | | | | |
+| CMRR at 100 kHz, mismatch (stretch) | at least 45 dB | 48.7 | tt, sample 19 | 46.7 | see above | | | |
+| offset sigma, untrimmed (stretch) | at most 3 mV | 2.14 | tt, 30 samples | 2.92 | -0.78 | | | |
+| CM phase margin from a 10 uA CM step (own row) | at least 45 deg | 64.3 | ff_hot | 69.0 | -4.8 | | | |
+| model's VDD to output CM at 1 MHz (own row) | at least 30 dB | 41.2 | ss_hot | | | | | 41.2 (ss_hot) |
+
+An empty gain-2 cell is a row that is judged at gain 1 only. The gain-2 rows are the project's
+own (function_g2_typ, function_g2, thd_g2, loop_pm_g2, settling_g2, psrr_cm_g2, noise_g2), at
+every corner but the typical one, which is held at tt alone as at gain 1. At gain 2 THD is read
+with 0.6 Vppd at the input and settling with a 0.3 Vppd input step, so the output swing is the
+same as at gain 1.
+
+### Mode changes and power-down
+
+These rows are the project's own, from benches of their own, at every corner. The figures are
+from the extracted run above, with the schematic beside them.
+
+| row | limit | extracted, worst | corner | schematic, worst |
+|---|---|---|---|---|
+| output within 0.1% of its new value after g2 changes while running, worse edge | at most 1 us | 0.475 | ss_hot | 0.451 |
+| vdd current in power-down, settled (transient) | at most 5 uA | 0.031 | ff_hot | 0.028 |
+| wake-up from en rising to the differential output within 0.1% | at most 2 us | 1.45 | ss_cold | 1.42 |
+
+| printed with no row (extracted run) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| largest output-CM excursion while g2 changes (mV) | 80 | 100 | 120 | 142 | 88 |
+| wake-up: vbn at 95% of its final value (us) | 0.70 | 0.83 | 0.88 | 0.62 | 0.67 |
+| wake-up: vbp at 95% (us) | 0.99 | 1.13 | 1.03 | 0.94 | 0.86 |
+| wake-up: vbic at 95% (us) | 1.33 | 1.51 | 1.45 | 1.22 | 1.16 |
+| supply current with the driver on, before en falls (mA) | 1.56 | 1.54 | 1.51 | 1.59 | 1.55 |
+
+The power-down current is leakage: 0.15 nA at ss_cold to 31 nA at ff_hot at gain 1 (the row's
+mode). With g2 high the g2 inverter's off PMOS adds about 0.15 uA at ff_hot. iref keeps flowing
+in power-down and is sunk to vss through the reference diode and its resistor chain; the
+benches feed it from a quiet rail of its own, so it is not in the vdd figure. The outputs are
+not high impedance in power-down, because the resistor network joins them to the inputs, as in
+the shutdown state of a discrete fully differential amplifier.
+
+The g2 pin switches at about half the supply: the gain is halfway between its two values at
+g2 = 0.80 V at ss_cold and 0.99 V at ff_hot (g2sweep bench, extracted core). Over the 9 mV
+(ss_cold) to 41 mV (ff_hot) of pin voltage where the gain changes over, the tails share the
+current, and the output CM moves by up to 0.27 V. The pin is meant to be static, driven to a rail
+by the converter's registers.
 
 ## Block diagram
 
 ```
-            Rs 1k     Rin 1k                     Rf 2k, crossed
-  vinp o---/\/\---+---/\/\---+ vgp     +-----------/\/\/\-----------+  (vgp to voutn)
-                             |         |                              |
-                  +----------+---------+------------------------------+------+
-                  | hush_core          |                                     |
-                  |  hush_ota1 ---- o1p, o1n ----> hush_ota2 -- outp, outn --+---o voutp --[TG]--||-- 2 pF
-                  |  folded cascode,               NMOS CS, Cc + Rz, gmf     |---o voutn --[TG]--||-- 2 pF
-                  |  lvt pair + cascode                                      |
+            Rs 1k     Ra 333   t2   Rb 667   t1      Rf 2k, crossed
+  vinp o---/\/\---+---/\/\---+---/\/\---+------------/\/\/\------------+  (t1p to voutn)
+                             |          |                              |
+                  +----------+----------+------------------------------+------+
+                  | hush_core  inp2     inp1                                   |
+                  |  hush_ota1: pair B on t2, pair A on t1,                    |
+                  |             shared cascodes --> o1p, o1n --> hush_ota2 --+-+---o voutp --[TG]--||-- 2 pF
+                  |  hush_ota2: NMOS CS, Cc + Rz, gmf pairs A and B           | +---o voutn --[TG]--||-- 2 pF
                   |      ^ cmc                                               |
                   |  hush_cmfb <-- sensep, sensen (joined to outp, outn) ----+
-                  |      ^ vcm 0.9 V                                         |
-                  +----------+---------+------------------------------+------+
-                             |         |                              |
-  vinn o---/\/\---+---/\/\---+ vgn     +-----------/\/\/\-----------+  (vgn to voutp)
+                  |      ^ vcm 0.9 V          power-down clamps on o1, cmc   |
+                  +----------+----------+------------------------------+------+
+                             |          |                              |
+  vinn o---/\/\---+---/\/\---+---/\/\---+------------/\/\/\------------+  (t1n to voutp)
 
   iref 10 uA o--> hush_bias --> vbn vbnc vbic vbp vbpc --> every block
+  en o----------> hush_bias --> pd, every line to its off rail
+  g2 o----------> hush_bias --> vbt1 (pair A, gain 1) or vbt2 (pair B, gain 2), the other on vss
 ```
 
-Rf runs from vgp to voutn and from vgn to voutp, so voutp follows vinp. Inside hush_core the
-usual naming holds: o1p and outp rise with inp. The CMFB sense inputs are ports of hush_core
-of their own (sensep, sensen), joined to outp and outn in hush_driver, so a probe between them
-breaks every common-mode loop at once. o1p and o1n, the first-stage outputs, are ports of
-hush_core too and are joined to nothing in hush_driver, so that a block deck can reach them on
-the drawn core.
+Each side of hush_fbnet is one tapped string from the pad to the crossed output. Rf runs from t1p
+to voutn and from t1n to voutp, so voutp follows vinp. Inside hush_core the usual naming holds:
+o1p and outp rise with inp1 and inp2. The CMFB sense inputs are ports of hush_core of their own
+(sensep, sensen), joined to outp and outn in hush_driver, so a probe between them breaks every
+common-mode loop at once. o1p and o1n, the first-stage outputs, are ports of hush_core too and
+are joined to nothing in hush_driver, so that a block deck can reach them on the drawn core.
 
 | cell | ports | contents |
 |---|---|---|
-| hush_bias | iref vbn vbnc vbic vbp vbpc vdd vss | lvt reference diode, cascoded mirror legs, filtered and decoupled lines |
-| hush_ota1 | inp inn o1p o1n cmc vbn vbnc vbic vbp vbpc vdd vss | lvt pair with lvt cascodes, split PMOS tops (fixed share and CMFB share), folded cascode |
-| hush_ota2 | o1p o1n inp inn outp outn vbp vbn vdd vss | NMOS CS stage, PMOS loads, Cc with Rz, lvt feedforward pair |
-| hush_cmfb | outp outn vcm cmc vbn vbpc vdd vss | 40k res_high_po sense with MIM bypass, degenerated lvt pair, lvt PMOS diodes, the sense diode cascoded on vbpc |
-| hush_fbnet | inp_pad inn_pad vgp vgn outp outn vss | Rin and Rf from one res_high_po unit, Rf crossed |
-| hush_core | inp inn outp outn sensep sensen o1p o1n vcm vbn vbnc vbic vbp vbpc vdd vss | ota1, ota2, cmfb; the drawn level |
-| hush_driver | vinp vinn voutp voutn vcm iref vdd vss | bias, core, fbnet |
+| hush_bias | iref en g2 vbn vbnc vbic vbp vbpc vbt1 vbt2 pd vdd vss | lvt reference diode, cascoded mirror legs, filtered and decoupled lines; a 40 uA leg (vbtail) and two transmission gates that give the chosen tail line, long NMOS pull-downs for the other; the en and g2 inverters and the power-down switches |
+| hush_ota1 | inp1 inn1 inp2 inn2 o1p o1n cmc vbn vbnc vbic vbp vbpc vbt1 vbt2 vdd vss | two equal lvt pairs (A on inp1, B on inp2), each with its tail on its line, sharing lvt cascodes; split PMOS tops (fixed share and CMFB share); folded cascode |
+| hush_ota2 | o1p o1n inp1 inn1 inp2 inn2 outp outn vbp vbt1 vbt2 vdd vss | NMOS CS stage, PMOS loads, Cc with Rz, two lvt feedforward pairs on the tail lines |
+| hush_cmfb | outp outn vcm cmc vbn vbpc vdd vss | 40k res_high_po sense with MIM bypass, degenerated lvt pair, pfet_01v8 diodes, the sense diode cascoded on vbpc |
+| hush_fbnet | inp_pad inn_pad t1p t1n t2p t2n outp outn vss | per side Ra, Rb and Rf as 1, 2 and 6 units of one 333 Ohm res_high_po segment, taps t2 and t1, Rf crossed |
+| hush_core | inp1 inn1 inp2 inn2 outp outn sensep sensen o1p o1n vcm vbn vbnc vbic vbp vbpc vbt1 vbt2 en pd vdd vss | ota1, ota2, cmfb and the power-down clamps; the drawn level |
+| hush_driver | vinp vinn voutp voutn vcm iref en g2 vdd vss | bias, core, fbnet |
 
 Each block is a hand-written SPICE subcircuit in `cells/`, with the reason for each size beside
 the device. Sizes come from gm/ID tables swept out of ngspice (`make gmid`, `hush/gmid.py`);
-the headroom check made from them before sizing is in `doc/headroom.rst`. That check read the
-plan's first bias plan and found the PMOS diodes short of headroom at ss_cold. The circuit
-therefore uses pfet_01v8_lvt for the CMFB diodes, the CMFB share tops and the PMOS cascodes,
-lvt sinks, and cascoded bias legs on a cascode line of their own. The `op` bench prints VDS
-less VDSAT and the current of every device at each corner.
+the headroom check made from them before sizing is in `doc/headroom.rst`. The `op` bench prints
+VDS less VDSAT and the current of every device at each corner, judging each input pair and
+feedforward pair only in the gain in which it conducts, and lists the switches apart.
 
-The driver has no logic. The sampling clock and the switch belong to the converter, and the
-benches carry them only as a load, so no logic bench, reset test or digital flow is run.
+The driver has no logic. The mode pins drive two static CMOS inverters in hush_bias, and the
+sampling clock and the switch belong to the converter, which the benches carry only as a load,
+so no logic bench, reset test or digital flow is run.
+
+## Modes
+
+| pin | low | high |
+|---|---|---|
+| en | power-down | on (every locked row is judged here) |
+| g2 | gain 1 (every locked row is judged here) | gain 2 |
+
+The gain is chosen with no switch in the signal path. Pair A (gates on tap t1) and pair B (gates
+on tap t2) drive the same cascodes, and so do the two feedforward pairs, and g2 chooses which
+tails conduct. At gain 1 the network is Rin = Ra + Rb = 1 kOhm and Rf = 2 kOhm, the
+specification's, so every locked row keeps its meaning. At gain 2 Rin = Ra and Rf = Rb + Rf, and
+the feedback factor falls from 1/2 to 1/3. Both gains are unit counts of one resistor segment,
+so they hold at every corner up to the fixed 1 kOhm source, which spreads gain 2 from 1.75 to
+2.28 over the corners against 0.91 to 1.09 at gain 1.
+
+The tail lines vbt1 and vbt2 come from a leg of their own (vbtail, 40 uA), not from vbn, so a
+change of g2 recharges about 2.3 pF of tail gates in about 50 ns without pulling vbn. The line
+being turned off is pulled down by a long NMOS, so the old tails fade while the new ones come up.
+
+With en low, hush_bias puts vbn, vbnc, vbic and vbtail on vss and vbp and vbpc on vdd, so every
+current source is off and both tail lines follow. hush_core holds o1p and o1n at vss and cmc at
+vdd with small switches, so no gate floats. On wake-up the lines come back in series: vbn
+behind its 50k filter, then vbp slewing from vdd on its leg's current, then vbic.
 
 ## Layout
 
-hush_core (ota1, ota2 and the CMFB amplifier) is drawn. `make layout` runs Magic's sky130
-device generators headless (`layout/devices.tcl`) and places and wires their devices with a
-gdstk script (`layout/hush_core.py`), which joins them by net name from a device table. It
-writes `build/layout/hush_core.gds`, the LVS schematic `build/layout/hush_core.spice` (the four
-cells in one file) and the picture below. `layout/README.md` gives the floorplan and units.
+hush_core (ota1, ota2, the CMFB amplifier and the power-down clamps) is drawn. `make layout`
+runs Magic's sky130 device generators headless (`layout/devices.tcl`) and places and wires their
+devices with a gdstk script (`layout/hush_core.py`), which joins them by net name from a device
+table. It writes `build/layout/hush_core.gds`, the LVS schematic `build/layout/hush_core.spice`
+(the four cells in one file) and the picture below. `layout/README.md` gives the floorplan and
+units.
 
 ![hush_core layout, made by make layout](doc/img/hush_core.png)
 
-- The input pair is split ABBA with a dummy at each end, with its cascodes as a second ABBA row.
-- Every mirror is common-centroid and dummied. The CMFB sense diode and the two share tops
-  stand in one A B D D B A array.
+- The two input pairs share one array. Each of XM1P, XM1N, XM1BP and XM1BN is two units, one on
+  each side of the axis, so all four have their centroid on the axis and pair A is interleaved
+  with pair B, with a dummy at each end. The pair cascodes stand as their own ABBA group.
+- The two feedforward pairs are drawn the same way. The tails of the two gains stand as A B B A
+  about the axis with a dummy at each end, as do the feedforward tails.
+- Every mirror is common-centroid and dummied. The CMFB sense diode and the two share tops stand
+  in one A B D D B A array.
 - The 40k sense resistors are four segments a side, interleaved A B A B with a shorted dummy
   segment at each end.
 - Every row is mirrored about the core's vertical axis, and the Miller and bypass capacitors
-  stand in two mirrored columns.
+  stand in two mirrored columns. The o1 clamps are mirrored in the CS row, and the cmc clamp sits
+  on the axis.
 - Each row has its own tap ring, and vss is the only substrate net.
 
-Not drawn symmetric: the channel tracks of the nets that cross between halves (o1p to XM6N, inp
-to XM11P), and the tail and feedforward-tail units have no dummies.
+Not drawn symmetric: the channel tracks of the nets that cross between halves (o1p to XM6N, inp1
+and inp2 to the feedforward devices). The worst pair of mirrored couplings is o1p to outp,
+10.5 fF, against 3.5 fF for o1n to outn (Magic's extraction by `signoff extract
+signoff/hush_core.toml hush_core`).
 
-`signoff run signoff/hush_core.toml` passes: zero DRC errors in KLayout's and Magic's rules,
-an LVS match, capacitance-only extraction, and the loop phase margin of the extracted core at
-every corner (63.4 deg worst, ff_hot). The core is 162.8 um by 194.8 um, 31,698 um²
-(`hush_core.area_um2`) against a target of 40,000 um², and Magic extracts 2.64 pF of wiring
-capacitance in all (`hush_core.wiring_fF`).
+`signoff run signoff/hush_core.toml` passes: zero DRC errors in KLayout's and Magic's rules, an
+LVS match (59 devices, 22 ports), capacitance-only extraction, and the loop phase margin of the
+extracted core at every corner (63.1 deg worst, ff_hot). The core is 166.1 um by 214.2 um,
+35,568 um² (`hush_core.area_um2`) against a target of 40,000 um², and Magic extracts 2.87 pF of
+wiring capacitance in all (`hush_core.wiring_fF`).
 
-## Results
+## Notes on the results
 
-Every locked row is judged by `signoff run signoff/libhush.toml` at the five locked corners
-(tt; ss at 1.62 V, -40 C and 125 C with high resistance and capacitance; ff at 1.98 V, -40 C
-and 125 C with low). In that run hush_core is Magic's extraction of the layout (capacitance
-only), and hush_bias and hush_fbnet are schematics with junction areas and estimated wire
-loads. Because two blocks stay schematics, signoff labels every row "met on the schematic".
-The schematic column comes from the same benches with the core's schematic
-(`signoff sim signoff/libhush.toml BENCH --schematic` at the five corners). Mismatch rows take
-30 fixed-seed samples at tt. The shift is the extracted figure less the schematic one at the
-extracted worst corner. The model column is the Python model's prediction, from the `model`
-bench in the same `signoff run`, whose block runs use the extracted core (see Model below).
-
-| row | limit | extracted core, worst | corner | schematic, worst | shift | model, worst |
-|---|---|---|---|---|---|---|
-| function at typical, gain of the held samples | 0.98 to 1.02 V/V | 1.0010 | tt | 1.0017 | -0.0007 | 0.9999 (tt) |
-| function at every corner | 0.85 to 1.15 V/V | 1.0926 | ss_hot | 1.0936 | -0.0010 | 1.0913 (ss_hot) |
-| THD, 1.2 Vppd at 100 kHz, on the sampling capacitors | at most -66 dBc | -71.2 | ss_cold | -71.2 | 0.0 | -95.1 at the ports (ss_hot) |
-| open-loop DC gain, loaded | at least 65 dB | 82.9 | ss_hot | 83.6 | -0.8 | |
-| open-loop unity-gain frequency | at least 30 MHz | 67.6 | ss_hot | 72.9 | -5.2 | |
-| loop phase margin (extracted) | at least 55 deg | 63.4 | ff_hot | 67.2 | -3.7 | |
-| CM loop phase margin | at least 45 deg | 55.4 | ff_hot | 60.3 | -4.8 | |
-| settling of a 0.6 Vppd step to 0.1% (extracted) | at most 150 ns | 48.6 | ss_hot | 45.6 | +3.0 | |
-| VDD to output CM at 1 MHz | at least 30 dB | 41.9 | ss_cold | 44.0 | -2.1 | 41.8 (ss_cold) |
-| VDD to differential output at 1 MHz, mismatch | at least 46 dB | 82.7 | tt, sample 15 | 85.8 | see below | |
-| input-referred noise at 100 kHz | at most 25 nV/rtHz | 20.8 | ff_hot | 20.8 | 0.0 | 20.8 (ff_hot) |
-| supply power at typical | at most 5 mW | 2.75 | tt | 2.76 | -0.01 | |
-| start-up from a supply ramp | at most 10 us | 6.00 | ff_hot | 5.99 | +0.01 | |
-| model against transistors, VDD to CM | at most 3 dB | 0.20 | ff_hot | | | |
-| CMRR at 100 kHz, mismatch (stretch) | at least 45 dB | 51.0 | tt, sample 21 | 50.4 | see below | |
-| offset sigma, untrimmed (stretch) | at most 3 mV | 2.61 | tt, 30 samples | 2.45 | +0.16 | |
-| CM phase margin from a 10 uA CM step (own row) | at least 45 deg | 55.9 | ff_hot | 61.3 | -5.4 | |
-| model's VDD to output CM at 1 MHz (own row) | at least 30 dB | 41.8 | ss_cold | | | 41.8 (ss_cold) |
-
-Notes on the figures:
-
-- Every row that the specification wants extracted (loop phase margin, settling) is met with
-  the core extracted. The extracted wiring costs the loops 4 to 5 deg and the VDD-to-CM
-  rejection 2 to 3 dB, mostly at o1, cmc and vs.
-- Extraction renumbers the devices, so a mismatch sample of the extracted core is another draw
-  than the sample of the same number on the schematic. The mismatch figures compare only as
-  worst cases.
+- Every row that the specification wants extracted (loop phase margin, settling) is met with the
+  core extracted, at both gains. The extracted wiring costs the differential loop 3.8 to
+  4.6 deg, mostly at the folding nodes fp and fn, the CM loop 4.9 to 5.7 deg, and the VDD-to-CM
+  rejection 1.5 to 1.9 dB.
 - THD is read on the sampling capacitors, which is what the converter samples, with the switch
-  in track. The driver's output ports read -93.9 dBc or better (`port_thd_dbc`, ss_hot).
+  in track. At ss_cold the switch's on-resistance sets it at both gains; the driver's output
+  ports read -90.4 dBc or better at every corner and gain (`port_thd_dbc`, ss_hot at gain 1).
 - The bench's switch is n 14/0.15 and p 32/0.35 in lvt, four fingers, with half-size dummy
-  switches on the capacitor side clocked in antiphase. It costs 0.09 % to 0.22 % of gain error
-  over the corners: a +10 mV DC step across the sources gives +9.999 mV across the outputs at
-  tt (`dc_step_out_mv`), against a held-sample gain of 1.0017 on the schematic.
+  switches on the capacitor side clocked in antiphase. A +10 mV DC step across the sources gives
+  +9.999 mV across the outputs at tt (`dc_step_out_mv`, func).
 - Noise comes from `.noise` with the sampler in track. ngspice has no periodic noise analysis,
   so the noise of the clocked circuit is an estimate from `.noise`. The bench sources are
-  noiseless and the on-chip resistors are not.
+  noiseless and the on-chip resistors are not. At gain 2 the resistors' share is smaller and the
+  amplifier's is referred through a feedback factor of 1/3, so the input noise is lower.
 - Start-up is the worst of three starts. The row's figure (`t_us`) is timed from the start of
-  the VDD ramp and is set by the start whose vcm and inputs arrive 5 us after VDD. Timed from
-  the moment its last supply or reference reaches its final value (`t_a_ready_us` and so on),
-  every start settles within 1.0 us.
+  the VDD ramp and is set by the start whose vcm and inputs arrive 5 us after VDD.
 - The references vcm and iref sit on a quiet rail of their own in every bench, so they carry
-  none of the VDD ripple.
+  none of the VDD ripple. The mode pins follow the supply, as a register output would.
+- The offset sigma is larger on the schematic (2.92 mV) than on the extracted core (2.14 mV).
+  They are different draws of 30 samples, and both are under the stretch row's 3 mV. The CMFB
+  share tops became pfet_01v8 of 85 um² each (from lvt devices of 170 um²), which raised the
+  schematic's sigma from 2.45 mV.
 
-Beyond the locked corners, every bench runs once at six crossings of the specification's
-ranges (`make crossings`, `doc/crossings.rst`): ss at -40 C and 1.98 V, ff at 125 C and 1.62 V,
-and ss with low passives and ff with high passives at both temperature ends. Every locked row
-holds there with the core extracted. The crossings are the worst case for the open-loop gain
-(80.8 dB), the noise (21.0 nV/rtHz) and the loop phase margin (63.1 deg), all at ss with low
-passives and 125 C.
+The mismatch bench also runs at ss_cold and ff_hot (`make mismatch`, extracted core, gain 1):
 
-The mismatch bench also runs at ss_cold and ff_hot (`make mismatch`, extracted core):
-
-| corner | psrr_dm, worst of 30 | CMRR, worst of 30 | offset sigma |
+| corner | VDD to differential output at 1 MHz, worst of 30 | CMRR at 100 kHz, worst of 30 | offset sigma |
 |---|---|---|---|
-| tt | 82.7 dB | 51.0 dB | 2.61 mV |
-| ss_cold | 82.2 dB | 51.0 dB | 2.60 mV |
-| ff_hot | 77.6 dB | 50.8 dB | 2.70 mV |
+| tt | 77.7 dB | 48.7 dB | 2.14 mV |
+| ss_cold | 79.7 dB | 48.7 dB | 2.12 mV |
+| ff_hot | 72.4 dB | 48.6 dB | 2.24 mV |
 
-Every saturated device keeps 50 mV of VDS over VDSAT at every corner and crossing on the
-schematic (`op` bench), except XM16S, the cascode over the CMFB sense diode, at ff and 125 C.
-There the sense diode's VSG is smaller than the two devices' VDSAT together, so the cascode
-runs in triode. That costs a share excess of 2.7 % and a CM offset of -6.3 mV at ff_hot
-(`doc/headroom.rst`, section Margins on the schematic).
+Each gain has its own offset, from its own pair. The mismatch rows are judged at gain 1.
 
-Benches with no locked row, from `signoff sim signoff/libhush.toml BENCH --corner C` on the
-extracted core:
+Beyond the locked corners, every bench runs once at six crossings of the specification's ranges
+(`make crossings`, `doc/crossings.rst`): ss at -40 C and 1.98 V, ff at 125 C and 1.62 V, and ss
+with low passives and ff with high passives at both temperature ends. Every row holds there at
+both gains with the core extracted. The crossings are the worst case, with margin, for the
+open-loop gain (86.4 dB), the loop phase margin (63.0 deg at gain 1, 68.3 deg at gain 2) and the
+CM loop (68.3 deg), all at ss with low passives and 125 C, and for the noise (22.9 nV/rtHz) and
+the power-down current (0.038 uA) at ff, 125 C and 1.62 V.
+
+Every saturated device keeps 57 mV or more of VDS over VDSAT at every locked corner and crossing
+at both gains on the schematic (`op` bench in `make crossings`, `doc/headroom.rst`, section
+Margins on the schematic); each pair counts only in the gain in which it conducts. XM16S, the
+cascode over the CMFB sense diode, keeps 336 mV or more since its diode and the share tops
+became pfet_01v8 (`doc/failures.rst`).
+
+Benches with no row, from `signoff sim signoff/libhush.toml BENCH --corner C` on the extracted
+core at gain 1 (the CM step's figures are from the extracted run above, where cm_step is a row):
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|---|
+|---|---|---|---|---|---|
 | switch on-resistance, worst over 0.6 V to 1.2 V (Ohm) | 245 | 894 | 396 | 135 | 145 |
 | switch hold-state load (fF) | 14.9 | 16.0 | 16.5 | 13.4 | 13.8 |
-| CM step, implied phase margin (deg) | 65.3 | 67.3 | 66.0 | 63.6 | 55.9 |
-| cmloop phase margin, for comparison (deg) | 67.7 | 75.6 | 69.2 | 64.9 | 55.4 |
-| overload, inputs at 0 V for 2 us, return to within 1 mV (ns) | 135 | 286 | 350 | 93 | 554 |
+| CM step, implied phase margin (deg) | 66.4 | 66.8 | 66.8 | 65.1 | 64.3 |
+| cmloop phase margin, for comparison (deg) | 75.3 | 81.0 | 76.8 | 73.1 | 69.6 |
+| overload, inputs at 0 V for 2 us, return to within 1 mV (ns) | 369 | 570 | 559 | 218 | 113 |
 
-The thdsweep, pgb and miller benches feed the datasheet's curves and the PGB page, and no row
-reads them.
-
-The CM step bench steps 10 uA into both outputs and takes the undershoot over the overshoot
-of the output CM as the overshoot of a second-order loop, from which it derives the phase
-margin. Its figure is the project's own row cm_step. The second-order estimate flattens above
-about 70 deg, so it reads low where cmloop reads high.
+The thdsweep, g2sweep, pgb and miller benches feed the datasheet's curves, the pin threshold
+and the PGB page, and no row reads them. The CM step bench steps 10 uA into both outputs and
+takes the undershoot over the overshoot of the output CM as the overshoot of a second-order
+loop, from which it derives the phase margin. The second-order estimate flattens above about
+70 deg, so it reads low where cmloop reads high.
 
 ## Model
 
 `hush/model.py` gives the driver's gain error, third harmonic, noise and VDD-to-output-CM
-rejection from block runs that the `model` bench (`benches/model.py`, decks in `benches/model/`)
-makes at each corner on the extracted core. The rejection is the ripple current that VDD drives
-into the first stage's outputs over the CM loop's transconductance, both complex `.ac` sweeps
-from one deck that holds o1 and the outputs for AC. A closed-loop run in the same bench gives
-the transistors' figure. The model agrees with it to 0.20 dB or better at 1 MHz at every
-corner (model_psrr_cm, at most 3 dB), and predicts 41.8 dB at worst (ss_cold), which the
-project's own row model_psrr_pred holds to 30 dB or more. The model fault, vbn's decoupling
-capacitor tied to vdd in hush_bias (`tests/faults/bias_vbn_decoupled_to_vdd.patch`), drops
-that prediction to 29.6 dB at ss_hot and is caught there.
+rejection at both gains from block runs that the `model` bench (`benches/model.py`, decks in
+`benches/model/`) makes at each corner on the extracted core. The gain-2 runs drive the g2 pin
+from the supply in decks of their own, and the corner's own figures stay at gain 1.
 
-The model also carries the long record: a coherent 1.2 Vppd, 100 kHz tone of 2^16 samples
-through an ideal 10-bit quantiser with a differential full scale of 1.4 Vpp gives an SNDR of
-59.0 dB (ff_hot) to 60.7 dB (ss_cold), and the dynamic range against that converter is 60.7 dB
-to 61.6 dB. HD2 is left out, because the driver is matched. The noise of the clocked circuit is
-an estimate from `.noise`. `doc/datasheet.rst` gives every term, the figures at each corner and
-the PGB check, which `doc/pgb.rst` details with the plain Miller comparison.
+The rejection comes from one deck that holds o1 and the outputs for AC and drives 1 V in turn
+on VDD, on the outputs and on o1. The CM currents into the two held nodes give the ripple
+currents i_r (into o1) and i_o (into the outputs), the CM loop's transconductance Gcm, the
+outputs' own admittance y_o, and o1's admittance y_1 and its pull on the outputs g_2. With both
+nodes free, vcm/vdd = -(i_r - y_1 i_o/g_2)/(Gcm - y_1 y_o/g_2). This is the complete linear
+description of the driver at those two nodes, so the model agrees with the closed-loop
+transistors to about 1e-5 dB at every corner (model_psrr_cm, at most 3 dB): the row now checks
+that the block decks and the driver agree, not an approximation. The form with o1 alone held,
+-i_r/Gcm, is printed beside it (`psrr_cm_held_db`) and reads 0.0 to 0.24 dB from the
+transistors. At 1 MHz o1 takes 3.1 to 3.5 uA of ripple current per volt of VDD and the outputs
+0.14 to 0.30 uA. The model predicts 41.2 dB at worst (ss_hot), which the project's own row
+model_psrr_pred holds to 30 dB or more.
 
-Device-level figures (VDS less VDSAT, cmc pole, pair cgg, noise by device) come from the `op`
-and `devices` benches, which probe devices by name and so run on the schematic
-(`signoff sim signoff/libhush.toml op --schematic`).
+The model fault, vbn's decoupling capacitor tied to vdd in hush_bias
+(`tests/faults/bias_vbn_decoupled_to_vdd.patch`), drops that prediction to 11.8 dB (ss_cold) to
+19.5 dB (ff_cold), equal to the transistors' own figures, and is caught at every corner (faults
+check of `signoff run signoff/libhush.toml`). The held form reads 0.4 to 0.6 dB lower there. The
+fault bites harder than on the earlier circuit, because the tails now hang on a line of their
+own and no longer hold vbn down with their 2.3 pF of gates.
+
+The gain term is Rf/(Rs+Rin) with the fixed 1 kOhm source and the measured segments, reduced by
+the loop gain: at gain 1 Rin = Ra + Rb and Rf is Rf, at gain 2 Rin = Ra and Rf = Rb + Rf. The
+model gives 0.9117 (ff_cold) to 1.0872 (ss_hot) at gain 1 and 1.7464 to 2.2737 at gain 2,
+within 0.2 % of the held samples.
+
+The model also carries the long record: a coherent 1.2 Vppd output tone at 100 kHz, 2^16
+samples, through an ideal 10-bit quantiser with a differential full scale of 1.4 Vpp. At gain 1
+the SNDR is 58.7 dB (ff_hot) to 60.5 dB (ss_cold) and the dynamic range 60.6 dB to 61.5 dB; at
+gain 2, with 0.6 Vppd at the input, 58.3 dB (ff_cold) to 60.6 dB (ss_cold) and 60.4 dB to
+61.4 dB. HD2 is left out, because the driver is matched. The noise of the clocked circuit is an
+estimate from `.noise`. `doc/datasheet.rst` gives every term, the figures at each corner and the
+PGB check, which `doc/pgb.rst` details with the plain Miller comparison.
+
+Device-level figures (VDS less VDSAT, the switches' states and leakage, the clamps' junctions,
+the taps' capacitance) come from the `op` and `devices` benches, which probe devices by name and
+so run on the schematic (`signoff sim signoff/libhush.toml op --schematic`).
 
 ## Use
 
@@ -224,18 +329,20 @@ list of open items in `signoff/pending`.
 | `make check` | runs pytest and `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
 | `make setup` | installs the Python packages (the commands above call it first) |
 | `make gmid` | sweeps the gm/ID tables into `build/gmid` and rewrites `doc/headroom.rst` |
-| `make crossings` | every bench once at the six range crossings, outside CI; rewrites the margins in `doc/headroom.rst` |
+| `make crossings` | every bench once at the six range crossings, outside CI, with the gain-2 rows at g2 = 1; then the op bench at both gains at the crossings and the locked corners, which rewrites the margins in `doc/headroom.rst` |
 | `make mismatch` | the 30-sample mismatch bench at tt, ss_cold and ff_hot, outside CI |
-| `make datasheet` | runs the AC benches and the model at the five corners and the transient benches at tt, and redraws the datasheet's curves in `doc/img` |
+| `make datasheet` | runs the AC benches and the model at the five corners and the transient benches at tt, each at both gains, and redraws the datasheet's curves in `doc/img` |
 | `make pgb` | the PGB check at the five corners and the plain Miller comparison at tt, on the schematic; redraws `doc/img/rejection_miller.png` |
-| `signoff sim signoff/libhush.toml BENCH --corner C` | one bench at one corner |
+| `signoff sim signoff/libhush.toml BENCH --corner C` | one bench at one corner, at gain 1 and, where a row of it is judged there, at gain 2 |
+| `signoff sim signoff/libhush.toml BENCH --corner C --at g2=1` | one bench at gain 2 only |
+| `signoff sim signoff/libhush.toml g2sweep --corner ss_cold,ff_hot` | the g2 pin's threshold, from a DC sweep of the pin |
 
 CI runs `.ci/run`, which installs what the project uses and runs `make check`. A whole run took
 about 4.2 minutes (249 s) on an 8-core machine, from a fresh clone with an empty HOME.
 
-`signoff sim` given several corners judges the rows held at tt alone (function_typ, power) at
-every one of them, and prints them as missed at the others. `signoff run` keeps those rows to
-tt, as the limits file says.
+`signoff sim` given several corners judges the rows held at tt alone (function_typ,
+function_g2_typ, power) at every one of them, and prints them as missed at the others.
+`signoff run` keeps those rows to tt, as the limits file says.
 
 ## Layout of the repository
 
@@ -243,8 +350,8 @@ tt, as the limits file says.
 |---|---|
 | `cells/` | the driver's subcircuits |
 | `layout/` | the device generator script, the gdstk script that draws hush_core, and its picture script |
-| `benches/` | plain ngspice decks, one a bench (`op.sp` is typed out by `make_op.py`); `benches/lib/` holds the bench side (sampler, clock, references, the driver with its loop joints open, and the plain Miller variant that only the comparison uses); `benches/model.py` is the model's command bench and `benches/model/` its block decks |
-| `hush/` | the model, the measurements (THD, rejection, held-sample fit, Tian loop gain, settling, CM-step ringing, PGB), the datasheet's curves, the gm/ID sweep, the headroom table and the crossings configuration |
+| `benches/` | plain ngspice decks, one a bench (`op.sp` is typed out by `make_op.py`); `benches/lib/` holds the bench side (sampler, clock, references, the driver with its loop joints open at both taps, and the plain Miller variant that only the comparison uses); `benches/model.py` is the model's command bench and `benches/model/` its block decks |
+| `hush/` | the model, the measurements (THD, rejection, held-sample fit, Tian loop gain, settling, settling after several edges, CM-step ringing, PGB), the datasheet's curves, the gm/ID sweep, the headroom table and the crossings configuration |
 | `tests/` | pytest cases of known answer; `tests/cases/` holds their inputs, `tests/faults/` the planted faults |
 | `signoff/` | the sign-off configurations, the locked limits and the open items |
 | `doc/` | the datasheet, the PGB check, design review, design failures, headroom, range crossings, and the pictures |

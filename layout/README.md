@@ -115,15 +115,16 @@ which passed DRC in both KLayout's and Magic's decks, LVS and the layout fault.
 
 | corner | loop phase margin, extracted (deg) | on the schematic (deg) |
 |---|---|---|
-| tt | 65.3 | 69.2 |
-| ss_cold | 77.9 | 81.9 |
-| ss_hot | 70.1 | 73.6 |
-| ff_cold | 59.9 | 63.9 |
-| ff_hot | 57.7 | 61.4 |
+| tt | 71.6 | 75.8 |
+| ss_cold | 85.0 | 89.6 |
+| ss_hot | 76.7 | 80.5 |
+| ff_cold | 65.7 | 70.0 |
+| ff_hot | 63.1 | 66.9 |
 
-The schematic column is `signoff sim signoff/hush_core.toml loop --schematic` at the same
-corners, so the drawn wiring costs 3.5 to 4 deg. Of that, fp and fn cost the most: their
-wiring (104 fF a side) is worth 2.4 deg at ff_hot.
+The schematic column is `signoff sim signoff/libhush.toml loop --schematic` at the same corners,
+so the drawn wiring costs 3.8 to 4.6 deg. Of that, fp and fn cost the most. Rz went from about
+600 to 760 Ohm once the CMFB shares became pfet_01v8, which moved ff_hot from 57.7 to 63.1 deg
+on the extracted core.
 
 ## Faults
 
