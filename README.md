@@ -338,7 +338,7 @@ list of open items in `signoff/pending`.
 | `signoff sim signoff/libhush.toml g2sweep --corner ss_cold,ff_hot` | the g2 pin's threshold, from a DC sweep of the pin |
 
 CI runs `.ci/run`, which installs what the project uses and runs `make check`. A whole run took
-about 4.2 minutes (249 s) on an 8-core machine, from a fresh clone with an empty HOME.
+about 8.7 minutes (522 s) on an 8-core machine, from a fresh clone with an empty HOME.
 
 `signoff sim` given several corners judges the rows held at tt alone (function_typ,
 function_g2_typ, power) at every one of them, and prints them as missed at the others.
