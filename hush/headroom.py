@@ -264,29 +264,6 @@ def op_runs(folders):
     return dict(sorted(runs.items(), key=lambda item: (order.get(item[0], len(LOCKED)), item[0])))
 
 
-def sense_stack_note(runs, devices, short):
-    corners = [corner for corner, figures in runs.items() if figures["margin_m16s_mv"] < MARGIN_FLOOR]
-    worst = min(corners, key=lambda corner: runs[corner]["sense_stack_room_mv"])
-    figures = runs[worst]
-    excess = (figures["id_m4p_ua"] / figures["id_m15s_ua"] - 1) * 100
-    others = [1e3 * (runs[corner]["op_cm_v"] - 0.9) for corner in runs if corner not in corners]
-    return paragraph(f"""
-        XM16S of hush_cmfb, the cascode over the sense diode XM15S, falls out of saturation at
-        {", ".join(corners)}. The gate of XM15S is the drain of XM16S, so their two VSD add up to
-        the VSG of XM15S, and there that VSG is smaller than the two VDSAT together
-        ({figures["sense_stack_room_mv"]:+.0f} mV of room at {worst}). No bias line can give both
-        devices 50 mV there, and a lower vbpc only moves the shortfall from one to the other. The
-        bias keeps XM15S saturated, because it is the diode that sets cmc, and leaves XM16S in
-        triode. XM16S then no longer holds the diode's VSD at that of the CMFB share tops, so at
-        {worst} each share carries {excess:.1f} % more than the diode and the output CM sits
-        {1e3 * (figures["op_cm_v"] - 0.9):+.1f} mV from vcm, against {min(others):+.1f} to
-        {max(others):+.1f} mV at the other corners. Holding XM16S saturated would take a change in hush_cmfb, such as a sense diode and share
-        tops with more threshold than pfet_01v8_lvt at L=1.""")
-
-
-NOTES = {"m16s": sense_stack_note}
-
-
 def measured_section(folders, deck_path=OP_DECK):
     devices = op_devices(deck_path)
     runs = op_runs(folders)
@@ -326,11 +303,8 @@ def measured_section(folders, deck_path=OP_DECK):
     lines += table(header, rows) + [""]
 
     for name in short:
-        if name not in NOTES:
-            cell, instance = devices[name]
-            lines += paragraph(f"{instance} of {cell} is short and has no explanation here yet.")
-            continue
-        lines += NOTES[name](runs, devices, short)
+        cell, instance = devices[name]
+        lines += paragraph(f"{instance} of {cell} is short and has no explanation here yet.")
     if not short:
         lines += paragraph(f"No device is under {MARGIN_FLOOR} mV in these runs.")
     return lines, short
