@@ -281,3 +281,14 @@ own at 40 uA (vbtail), which recharges a line in about 50 ns, and vbn dips by 6 
 then settled in 0.09 us, but the hard pull-down of the old line left the loop with no tail for
 about 50 ns and the output CM still moved by 270 mV. The pull-down became an NMOS of L = 8 um,
 so the old tail fades while the new one comes up: 0.25 us and 80 mV at tt.
+
+Loop phase margin after the CMFB share change
+---------------------------------------------
+
+With the CMFB diodes and share tops moved to pfet_01v8, the loop bench read 61.4 deg at ff_hot
+on the schematic against 64.0 deg with the lvt shares, and the redrawn core read 57.7 deg
+there, 2.7 deg over the specification's 55 deg. The crossover had risen from 43.7 to 45.9 MHz.
+A larger Cc (3.15 pF and 3.3 pF) gave back 1.8 and 3.5 deg at ff_hot, and a larger Rz gave more:
+about 760 Ohm (w=1.41 l=2.1) read 66.9 deg, about 1 kOhm 73.1 deg (loop, ff_hot, schematic).
+Rz went to 760 Ohm, which keeps settling at 57.8 ns worst (ss_hot) against 54.4 ns at 600 Ohm.
+The extracted core then read 63.1 deg at ff_hot.
