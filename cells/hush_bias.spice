@@ -21,7 +21,7 @@ XRBN ndiode vbn vss sky130_fd_pr__res_high_po w=0.69 l=105  $ 50k, filter with X
 XRBNC iref vbnc vss sky130_fd_pr__res_high_po w=0.69 l=105  $ 50k, filter with XCBNC
 
 * PMOS LINE
-* 20 uA into a pfet_01v8 L=3 diode at 0.38 uA/um, the density of the fixed tops. The cascode
+* 100 uA into a pfet_01v8 L=3 diode at 0.38 uA/um, the density of the fixed tops. The cascode
 * keeps the current flat against VDD: without it the tops follow the supply by 10 %/V, and
 * that error enters at the CMFB's injection point, outside its loop gain.
 * The cascode runs in weak inversion on the lowest line, so its VGS falls with temperature
@@ -29,9 +29,14 @@ XRBNC iref vbnc vss sky130_fd_pr__res_high_po w=0.69 l=105  $ 50k, filter with X
 * largest, and lowers it at ss_cold, where vbp sits near 0.3 V and the cascode needs the room.
 * L=0.5 keeps the capacitance of its source node small: at L=1 and the same W/L the cascode
 * lost its impedance near 1 MHz and psrr fell by 2 dB.
-XMB2C vbp ncas_vbp mb2_drain vss sky130_fd_pr__nfet_01v8_lvt w=72 l=0.5 nf=6 ad=10.44 as=13.92 pd=1.74 ps=26.32  $ 0.28 uA/um at L=0.5
-XMB2 mb2_drain vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=2 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16  $ 2 units, 20 uA
-XMB3 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=52 l=3 nf=4 ad=7.54 as=11.31 pd=1.16 ps=27.74  $ density of the fixed tops
+* The leg runs at five times the 20 uA it needs. At 20 uA the output CM took 43 dB of VDD
+* ripple at 1 MHz (tt, schematic), most of it through the tails; at 100 uA the reference line
+* vbn carries ripple of the same size and phase as the tail line, so the tail current and the
+* CMFB share it feeds move together at the fold. The balance is a matter of parasitics and
+* moves with them: 50.6 dB worst on the schematic, 53.0 dB with the core extracted.
+XMB2C vbp ncas_vbp mb2_drain vss sky130_fd_pr__nfet_01v8_lvt w=360 l=0.5 nf=30 ad=52.2 as=55.68 pd=8.7 ps=33.28  $ 0.28 uA/um at L=0.5
+XMB2 mb2_drain vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=2 nf=10 ad=8.7 as=10.44 pd=2.9 ps=15.48  $ 10 units, 100 uA
+XMB3 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=260 l=3 nf=20 ad=37.7 as=41.47 pd=5.8 ps=32.38  $ density of the fixed tops
 
 * PAIR CASCODE LINE
 * Diode plus 65k at 10 uA. The pair needs vbic above about 1.05 V at every corner, and its
@@ -69,7 +74,10 @@ XIG2_P g2b g2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.
 * The tails of one gain take about 2.3 pF of gates. Charged from vbn through its 50k filter, they pulled vbn
 * down by 0.16 V at every change of g2, and the output took 0.8 us to settle. A leg of their
 * own at 40 uA, vbn's density, charges the chosen line in about 50 ns and leaves vbn alone.
-XMBT vbtail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=104 l=3 nf=8 ad=15.08 as=17.4 pd=2.32 ps=30.48  $ twice XMB3, 40 uA
+* The cascode holds XMBT's VSD as the fold holds the tops', so the tail line takes no VDD ripple
+* through XMBT's output conductance (3 dB of the psrr figure at 1 MHz, schematic).
+XMBT bt_c vbp vdd vdd sky130_fd_pr__pfet_01v8 w=104 l=3 nf=8 ad=15.08 as=17.4 pd=2.32 ps=30.48  $ 40 uA at the density of XMB3
+XMBTC vbtail vbpc bt_c vdd sky130_fd_pr__pfet_01v8_lvt w=44 l=1 nf=4 ad=6.38 as=8.7 pd=1.16 ps=24.3  $ 40 uA at the vbpc density
 XMBTD vbtail vbtail vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=2 nf=4 ad=3.48 as=4.64 pd=1.16 ps=13.16  $ 4 units at vbn's density
 
 * TAIL LINES
@@ -103,6 +111,7 @@ CWIC vbic vss 5f
 CWP vbp vss 5f
 CWPC vbpc vss 5f
 CWBT vbtail vss 3f
+CWBC bt_c vss 2f
 CWT1 vbt1 vss 5f
 CWT2 vbt2 vss 5f
 CWPD pd vss 2f
