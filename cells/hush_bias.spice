@@ -30,10 +30,11 @@ XRBNC iref vbnc vss sky130_fd_pr__res_high_po w=0.69 l=105  $ 50k, filter with X
 * L=0.5 keeps the capacitance of its source node small: at L=1 and the same W/L the cascode
 * lost its impedance near 1 MHz and psrr fell by 2 dB.
 * The leg runs at five times the 20 uA it needs. At 20 uA the output CM took 43 dB of VDD
-* ripple at 1 MHz (tt, schematic), most of it through the tails; at 100 uA the reference line
-* vbn carries ripple of the same size and phase as the tail line, so the tail current and the
-* CMFB share it feeds move together at the fold. The balance is a matter of parasitics and
-* moves with them: 50.6 dB worst on the schematic, 53.0 dB with the core extracted.
+* ripple at 1 MHz (tt, schematic), most of it through the tails. At 100 uA the larger XMB2 and
+* XMB2C couple more ripple into the reference line vbn, so the CMFB tails on vbn move with the
+* pair's tail and the CMFB share cancels the tail current at the fold. The balance rests on
+* parasitics and moves with them: 50.9 dB worst on the schematic, 53.0 dB with the core
+* extracted (psrr, ss_hot and ss_cold).
 XMB2C vbp ncas_vbp mb2_drain vss sky130_fd_pr__nfet_01v8_lvt w=360 l=0.5 nf=30 ad=52.2 as=55.68 pd=8.7 ps=33.28  $ 0.28 uA/um at L=0.5
 XMB2 mb2_drain vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=2 nf=10 ad=8.7 as=10.44 pd=2.9 ps=15.48  $ 10 units, 100 uA
 XMB3 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=260 l=3 nf=20 ad=37.7 as=41.47 pd=5.8 ps=32.38  $ density of the fixed tops

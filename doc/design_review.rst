@@ -6,10 +6,10 @@ plan. They worked concrete cases through it by hand and reported the faults belo
 A second reading of the plan added case S1. Cases R1 to R3 were found by our own simulations of
 the first circuit and are kept here because they change the plan. A review of the layout and
 model stage, by reading, added L1 to L6, and a review of the modes and the whole-driver plan
-added M1 to M4. Figures for D1 to R3 come from the schematic with junction areas, in the run
+added M1 to M4. A review of the landed modes added N2, the supply rejection at 1 MHz. Figures for D1 to R3 come from the schematic with junction areas, in the run
 named there (``signoff sim signoff/libhush.toml BENCH --corner C --schematic``, or ``signoff
 run``), at the five locked corners unless a corner is named, and are those of the circuit with
-both modes. Figures for L1 to M4 say whether they come from the extracted core.
+both modes. Figures for L1 to N2 say whether they come from the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -242,6 +242,21 @@ both modes. Figures for L1 to M4 say whether they come from the extracted core.
        final value after 0.83 us, vbp after 1.13 us and vbic after 1.51 us. The review's total
        holds. Its time constant for vbn assumed the tails on vbn; without them vbn is at 95%
        after 0.62 to 0.88 us over the corners.
+   * - N2
+     - The vbp line's impedance sets VDD to output CM at 1 MHz: the fixed tops and the second
+       stage's loads hold their current against VDD only as far as vbp, held by its 20 uA diode,
+       follows VDD. 41.2 dB at ss_hot, extracted core, against an aim of 50 dB.
+     - margin on psrr_cm, misses the project's 50 dB row
+     - The runs place the ripple in the tail current instead, through the tail leg XMBT on vbp,
+       partly cancelled by the CMFB share. XMBT gained a cascode on vbpc and the vbp leg runs
+       at 100 uA, so the reference line vbn carries ripple of the tail line's size and phase and
+       the two currents move together at the fold. The design failures page gives the three
+       attempts.
+     - Mechanism: ripple (``--schematic``) at d620390, the shares of the output CM at 1 MHz at
+       tt, tail -37.3 dB, CMFB shares -43.4 dB in opposite phase, fixed tops -51.3 dB, loads
+       -69.2 dB. After the fix the tail's and the CMFB shares' are -36.9 and -37.4 dB and cancel
+       (ripple, tt). Fix: psrr on the extracted core, 52.96 dB worst (ss_cold) at gain 1 and
+       53.07 dB at gain 2, rows psrr_cm_50 and psrr_cm_50_g2.
 
 The review also checked the following by hand and found them closing. The runs agree except
 where said:

@@ -292,3 +292,54 @@ A larger Cc (3.15 pF and 3.3 pF) gave back 1.8 and 3.5 deg at ff_hot, and a larg
 about 760 Ohm (w=1.41 l=2.1) read 66.9 deg, about 1 kOhm 73.1 deg (loop, ff_hot, schematic).
 Rz went to 760 Ohm, which keeps settling at 57.8 ns worst (ss_hot) against 54.4 ns at 600 Ohm.
 The extracted core then read 63.1 deg at ff_hot.
+
+Supply rejection at 1 MHz carried by the tail line
+--------------------------------------------------
+
+VDD to the output CM read 43.2 dB at 1 MHz at tt and 41.2 dB at ss_hot with the core extracted
+(psrr). We had put this down to the vbp line, which feeds the fixed tops and the second stage's
+loads and is held to VDD only by its diode. The ripple bench splits the closed-loop figure into
+the shares of the current sources, with o1 and the outputs held (schematic), and shows
+otherwise (ripple bench at d620390). At tt the tail current, which reaches the fold through the pair cascodes, carries
+-37.3 dB of output CM per volt of VDD. The CMFB share tops carry -43.4 dB in opposite phase,
+the fixed tops -51.3 dB and the second stage's loads -69.2 dB. The tails hang on vbtail, the
+diode of XMBT, which was a plain PMOS on vbp. vbp's tracking error and XMBT's output conductance
+both reached the tail line (vbt1 at -47 dB of VDD at tt). vbp's own error at 1 MHz comes
+mostly from the current of its leg's sink through XMB2C (0.5 uA/V at tt, 1.0 uA/V at ss_cold,
+where XMB2C has 0.11 V of VDS), more than from the loads' Cgd (0.24 uA/V).
+
+The attempts were edits of a copy of hush_bias, run with the psrr bench at the five locked
+corners at gain 1 (tt, ss_cold, ss_hot, ff_cold, ff_hot).
+
+- Attempt 1, the vbp leg (XMB2, XMB2C, XMB3) at five and ten times its 20 uA, same densities:
+  49.4, 49.1, 47.2, 51.5, 49.5 dB and 49.3, 48.7, 47.5, 51.4, 49.4 dB on the schematic. vbp did
+  not follow VDD any better (-45.8 and -42.6 dB of error at tt, against -47.7 dB). The gain came
+  from the reference line vbn, which took more ripple through the larger XMB2 and XMB2C and
+  moved closer to the tail line.
+- Attempt 2, one line for every current source of the core: the vbn port driven by the diode of
+  the XMBT leg with XMBT cascoded, and the filtered reference kept for the bias legs. Every
+  current at the fold is then a copy of the same PMOS current as the fixed tops, and the runs
+  show each branch moving by the same fraction (-23.3 dB of its current per volt at ss_cold).
+  Schematic 54.6, 47.1, 52.8, 55.9, 56.7 dB; extracted core 50.8, 45.4, 49.6, 51.9, 52.1 dB, and
+  the rejection at DC fell to 46 dB at ss_cold. The CMFB share alone moved 1.9 dB more than its
+  tail, because the sense gate XM13S couples its drain cmc, which follows VDD, into the 20 kOhm
+  sense node vs through its Cgd (vs at -53 dB and 85 deg at ss_cold), while the reference gate
+  sits on the low-impedance vcm. A 20 kOhm resistor from vcm to the reference gate, matching
+  the sense node, gave back 2.3 dB at ss_cold on the schematic (49.4 dB). Both the residue and
+  its remedy are in the drawn CMFB, and the attempt was not kept.
+- Attempt 3 (kept), the vbp leg at five times its current and XMBT cascoded on vbpc: schematic
+  53.5, 53.1, 50.9, 55.7, 53.6 dB; extracted core 58.5, 53.0, 55.0, 61.4, 57.8 dB (psrr at gain
+  1, ``signoff sim signoff/libhush.toml psrr --corner ...``), and 53.1 dB worst at gain 2. The
+  larger XMB2 and XMB2C couple more ripple into the reference line vbn, and the CMFB tails' current
+  now moves by -28.0 dB per volt at tt against -36.0 dB before, close to the pair's tail
+  (-25.5 dB). The ripple bench then shows the tail's share (-36.9 dB at tt) and the CMFB
+  shares' (-37.4 dB) equal in size and opposite in phase, so they cancel at the fold. What is
+  left is the rest of that cancellation and the fixed tops (-49.4 dB) against the sinks
+  (-47.9 dB). The cascode removes the ripple that XMBT's output conductance put on the tail
+  line (3 dB). Seven times the current read 52.2 dB worst with the core extracted.
+
+The kept design rests on a balance of couplings, not on isolating the lines. It reads up to
+5 dB better with the core extracted than on the schematic (tt), and it must be run again when
+hush_bias is drawn. The ripple bench (``signoff sim signoff/libhush.toml ripple --schematic
+--corner C``) gives the shares at any corner. The leg costs 80 uA more, and the power at tt rose
+from 2.80 to 2.93 mW (func).
