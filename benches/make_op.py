@@ -9,6 +9,7 @@ DEVICES = [   # path, model, mode
     ("xbias.xmb2c", "nfet_01v8_lvt", None), ("xbias.xmb2", "nfet_01v8_lvt", None),
     ("xbias.xmb6", "pfet_01v8", None), ("xbias.xmb9c", "nfet_01v8_lvt", None),
     ("xbias.xmb9", "nfet_01v8_lvt", None), ("xbias.xmbt", "pfet_01v8", None),
+    ("xbias.xmbtc", "pfet_01v8_lvt", None),
     ("xcore.xota1.xm0", "nfet_01v8_lvt", 1), ("xcore.xota1.xm1p", "nfet_01v8_lvt", 1),
     ("xcore.xota1.xm0b", "nfet_01v8_lvt", 2), ("xcore.xota1.xm1bp", "nfet_01v8_lvt", 2),
     ("xcore.xota1.xm2p", "nfet_01v8_lvt", None), ("xcore.xota1.xm3p", "pfet_01v8", None),

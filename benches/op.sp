@@ -28,7 +28,7 @@ xsampler outp outn capp capn vdd 0 vdd 0 hush_sampler
 
 .control
 set num_threads=1
-save all @m.xdut.xbias.xmb2c.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xbias.xmb2c.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xbias.xmb2c.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xbias.xmb2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xbias.xmb2.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xbias.xmb2.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xbias.xmb6.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xmb6.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xbias.xmb6.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmb9c.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xbias.xmb9c.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xbias.xmb9c.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xbias.xmb9.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xbias.xmb9.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xbias.xmb9.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xbias.xmbt.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xmbt.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xbias.xmbt.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xota1.xm0.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xota1.xm0.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xota1.xm0.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xota1.xm1p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xota1.xm1p.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xota1.xm1p.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xota1.xm0b.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xota1.xm0b.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xota1.xm0b.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xota1.xm1bp.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xota1.xm1bp.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xota1.xm1bp.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xota1.xm2p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xota1.xm2p.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xota1.xm2p.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xota1.xm3p.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xota1.xm3p.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xota1.xm3p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xota1.xm4p.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xota1.xm4p.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xota1.xm4p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xota1.xm5p.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xota1.xm5p.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xcore.xota1.xm5p.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xota1.xm8p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xota1.xm8p.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xota1.xm8p.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xota1.xm9p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xota1.xm9p.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xota1.xm9p.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xota2.xm6p.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xota2.xm6p.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xota2.xm6p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xota2.xm10p.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xota2.xm10p.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xota2.xm10p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xota2.xm11p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xota2.xm11p.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xota2.xm11p.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xota2.xm12.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xota2.xm12.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xota2.xm12.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xota2.xm11bp.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xota2.xm11bp.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xota2.xm11bp.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xota2.xm12b.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xota2.xm12b.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xota2.xm12b.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xcmfb.xm13s.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xcmfb.xm13s.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xcmfb.xm13s.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xcmfb.xm13r.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xcmfb.xm13r.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xcmfb.xm13r.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xcmfb.xm14s.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xcmfb.xm14s.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xcmfb.xm14s.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xcmfb.xm14r.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xcmfb.xm14r.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xcmfb.xm14r.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xcmfb.xm15s.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xcmfb.xm15s.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xcmfb.xm15s.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xcmfb.xm16s.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xcmfb.xm16s.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xcore.xcmfb.xm16s.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xcmfb.xm15s.msky130_fd_pr__pfet_01v8[vgs] @m.xdut.xbias.xien_n.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xien_p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xig2_n.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xig2_p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xst1_n.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xst1_p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xst1_g.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xst2_n.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xst2_p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xst2_g.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xsn.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xsnc.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xsic.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xsbt.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xsp.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xspc.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xmqp.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xmqn.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xmqc.msky130_fd_pr__pfet_01v8[id]
+save all @m.xdut.xbias.xmb2c.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xbias.xmb2c.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xbias.xmb2c.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xbias.xmb2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xbias.xmb2.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xbias.xmb2.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xbias.xmb6.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xmb6.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xbias.xmb6.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmb9c.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xbias.xmb9c.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xbias.xmb9c.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xbias.xmb9.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xbias.xmb9.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xbias.xmb9.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xbias.xmbt.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xmbt.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xbias.xmbt.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmbtc.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xbias.xmbtc.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xbias.xmbtc.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xota1.xm0.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xota1.xm0.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xota1.xm0.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xota1.xm1p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xota1.xm1p.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xota1.xm1p.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xota1.xm0b.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xota1.xm0b.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xota1.xm0b.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xota1.xm1bp.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xota1.xm1bp.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xota1.xm1bp.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xota1.xm2p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xota1.xm2p.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xota1.xm2p.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xota1.xm3p.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xota1.xm3p.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xota1.xm3p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xota1.xm4p.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xota1.xm4p.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xota1.xm4p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xota1.xm5p.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xota1.xm5p.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xcore.xota1.xm5p.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xota1.xm8p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xota1.xm8p.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xota1.xm8p.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xota1.xm9p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xota1.xm9p.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xota1.xm9p.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xota2.xm6p.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xota2.xm6p.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xota2.xm6p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xota2.xm10p.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xota2.xm10p.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xota2.xm10p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xota2.xm11p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xota2.xm11p.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xota2.xm11p.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xota2.xm12.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xota2.xm12.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xota2.xm12.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xota2.xm11bp.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xota2.xm11bp.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xota2.xm11bp.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xota2.xm12b.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xota2.xm12b.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xota2.xm12b.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xcmfb.xm13s.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xcmfb.xm13s.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xcmfb.xm13s.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xcmfb.xm13r.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xcmfb.xm13r.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xcmfb.xm13r.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xcmfb.xm14s.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xcmfb.xm14s.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xcmfb.xm14s.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xcmfb.xm14r.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xcmfb.xm14r.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xcmfb.xm14r.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xcmfb.xm15s.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xcmfb.xm15s.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xcmfb.xm15s.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xcmfb.xm16s.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xcmfb.xm16s.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xcore.xcmfb.xm16s.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xcmfb.xm15s.msky130_fd_pr__pfet_01v8[vgs] @m.xdut.xbias.xien_n.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xien_p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xig2_n.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xig2_p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xst1_n.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xst1_p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xst1_g.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xst2_n.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xst2_p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xst2_g.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xsn.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xsnc.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xsic.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xsbt.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xsp.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xspc.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xmqp.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xmqn.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xmqc.msky130_fd_pr__pfet_01v8[id]
 op
 
 * OUTPUT CM AND SUPPLY CURRENT
@@ -112,6 +112,14 @@ echo "id_mbt_ua = $&id_mbt_ua"
 if margin_mbt_mv < worst_margin_mv
   let worst_margin_mv = margin_mbt_mv
   set worst_device = mbt
+end
+let margin_mbtc_mv = (abs(@m.xdut.xbias.xmbtc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xbias.xmbtc.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1e3
+echo "margin_mbtc_mv = $&margin_mbtc_mv"
+let id_mbtc_ua = abs(@m.xdut.xbias.xmbtc.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e6
+echo "id_mbtc_ua = $&id_mbtc_ua"
+if margin_mbtc_mv < worst_margin_mv
+  let worst_margin_mv = margin_mbtc_mv
+  set worst_device = mbtc
 end
 if gain2 = 0
   let margin_m0_mv = (abs(@m.xdut.xcore.xota1.xm0.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xota1.xm0.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1e3

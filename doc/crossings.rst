@@ -51,7 +51,8 @@ cmloop     hush_cmfb and the CM loop (row cm_pm)
 cmstep     the CM loop's step response (project row cm_step)
 func       the whole driver with its sampler (rows function, function_typ, power, and at
            gain 2 function_g2, function_g2_typ)
-psrr       the supply path to the output CM (rows psrr_cm, psrr_cm_g2)
+psrr       the supply path to the output CM (rows psrr_cm, psrr_cm_g2, and project rows
+           psrr_cm_50, psrr_cm_50_g2)
 thd        the driver at 1.2 Vppd out (rows thd, thd_g2)
 settle     the driver with its switch (rows settling, settling_g2)
 noise      every block's noise (rows noise, noise_g2)
@@ -79,64 +80,90 @@ the run below, with "crossings: failed in func".
 Results
 -------
 
+The figures below are from one run of ``make crossings`` on the present hush_bias, with the vbp
+leg at 100 uA and the tail leg XMBT under its cascode XMBTC (``build/crossings``, one folder per
+bench). The rows of gain 2 run at g2 = 1 in the same target, because ``signoff sim`` runs every
+bench of such a row at its mode too.
+
 The last column is the worst of the five locked corners from ``signoff run
 signoff/libhush.toml``, on the same extracted core, except overload, which no row reads and
-which comes from ``signoff sim signoff/libhush.toml overload`` at the five corners. The rows of
-gain 2 run at g2 = 1 in the same target, because ``signoff sim`` runs every bench of such a row
-at its mode too.
+which comes from ``signoff sim signoff/libhush.toml overload`` at the five corners. Those runs
+were made on the earlier bias (vbp leg at 20 uA, XMBT with no cascode) and were not repeated
+with these crossings, so the column does not describe the present bias. Its psrr figures in
+particular are out of date: on the present bias the locked five read 53.0 dB worst (ss_cold)
+at gain 1 and 53.1 dB at gain 2 (Design failures, section Supply rejection at 1 MHz carried by
+the tail line).
 
 =====================  ======  ======  ======  ======  ======  ======  ===============
 figure                 ss      ff      ss      ss      ff      ff      locked five,
-                       cold    hot     rclow   rclow   rchigh  rchigh  worst
-                       198     162     cold    hot     cold    hot
+                       cold    hot     rclow   rclow   rchigh  rchigh  worst, earlier
+                       198     162     cold    hot     cold    hot     bias
 =====================  ======  ======  ======  ======  ======  ======  ===============
-func.gain (V/V)        1.0516  0.9502  0.9104  0.9473  1.0540  1.0897  1.0886 ss_hot
-func.p_mw              3.08    2.49    2.47    2.43    3.17    3.10    2.80 tt
-thd.thd_dbc            -89.4   -101.1  -73.1   -90.0   -93.8   -89.5   -70.5 ss_cold
-thd.port_thd_dbc       -100.3  -93.9   -97.8   -92.3   -99.3   -91.4   -90.4 ss_hot
-openloop.gain_db       95.2    86.6    91.5    86.4    95.5    92.5    88.5 ss_hot
-openloop.ugf_mhz       173.1   79.6    127.4   75.8    187.8   93.9    80.1 ss_hot
-loop.pm_deg            80.0    63.3    69.8    63.0    79.7    77.0    63.1 ff_hot
-cmloop.pm_deg          81.3    69.5    72.8    68.3    82.9    78.6    69.6 ff_hot
-cmstep.pm_deg          69.0    63.8    63.8    63.0    69.8    68.6    64.3 ff_hot
-settle.t_ns            52.8    42.1    35.0    43.9    49.9    58.9    62.4 ss_hot
-psrr.cm_db             44.1    42.3    43.4    42.5    44.1    42.4    41.2 ss_hot
-noise.vn_nv            15.26   22.88   15.92   22.83   15.24   21.65   22.79 ff_hot
-startup.t_us           5.99    6.00    5.99    6.00    5.99    5.99    6.00 ff_hot
+func.gain (V/V)        1.0516  0.9501  0.9104  0.9473  1.0540  1.0897  1.0886 ss_hot
+func.p_mw              3.22    2.60    2.59    2.55    3.30    3.24    2.80 tt
+thd.thd_dbc            -89.4   -100.4  -73.0   -90.2   -93.8   -89.5   -70.5 ss_cold
+thd.port_thd_dbc       -100.2  -93.9   -97.8   -92.3   -99.1   -91.3   -90.4 ss_hot
+openloop.gain_db       95.3    86.6    91.5    86.4    95.5    92.5    88.5 ss_hot
+openloop.ugf_mhz       171.0   78.9    126.0   75.3    184.7   92.5    80.1 ss_hot
+loop.pm_deg            80.3    63.5    70.0    63.2    80.1    77.2    63.1 ff_hot
+cmloop.pm_deg          82.0    69.4    72.1    67.9    83.6    79.1    69.6 ff_hot
+cmstep.pm_deg          70.7    64.7    64.0    63.4    71.2    69.9    64.3 ff_hot
+settle.t_ns            52.2    42.4    34.5    44.1    49.8    58.8    62.4 ss_hot
+psrr.cm_db             58.8    56.5    50.7    55.5    62.2    59.4    41.2 ss_hot
+noise.vn_nv            15.33   22.98   15.99   22.91   15.33   21.76   22.79 ff_hot
+startup.t_us           6.00    5.99    5.99    6.00    6.00    5.99    6.00 ff_hot
 sampler.ron_max_ohm    244     252     894     396     135     145     894 ss_cold
-overload.t_ns          427     261     427     401     350     411     570 ss_cold
-g2toggle.t_us          0.170   0.365   0.201   0.432   0.148   0.338   0.475 ss_hot
-pdcurrent.idd_ua       0.0003  0.0380  0.0002  0.0260  0.0003  0.0298  0.0305 ff_hot
-wakeup.t_us            1.450   1.132   1.241   1.140   1.447   1.379   1.453 ss_cold
+overload.t_ns          52      99      273     164     52      87      570 ss_cold
+g2toggle.t_us          0.170   0.366   0.202   0.433   0.147   0.339   0.475 ss_hot
+pdcurrent.idd_ua       0.0002  0.0456  0.0002  0.0311  0.0002  0.0355  0.0305 ff_hot
+wakeup.t_us            1.236   0.971   1.019   0.971   1.245   1.232   1.453 ss_cold
 =====================  ======  ======  ======  ======  ======  ======  ===============
 
 At gain 2 (g2 = 1):
 
 =====================  ======  ======  ======  ======  ======  ======  ===============
 figure                 ss      ff      ss      ss      ff      ff      locked five,
-                       cold    hot     rclow   rclow   rchigh  rchigh  worst
-                       198     162     cold    hot     cold    hot
+                       cold    hot     rclow   rclow   rchigh  rchigh  worst, earlier
+                       198     162     cold    hot     cold    hot     bias
 =====================  ======  ======  ======  ======  ======  ======  ===============
-func.gain (V/V)        2.1580  1.8520  1.7423  1.8447  2.1653  2.2812  2.2764 ss_hot
-thd.thd_dbc            -90.3   -105.1  -73.0   -87.8   -95.8   -91.9   -70.4 ss_cold
-loop.pm_deg            85.3    68.8    72.6    68.3    85.8    81.4    68.8 ff_hot
-settle.t_ns            47.5    43.5    42.0    46.7    43.9    50.0    51.4 ss_hot
-psrr.cm_db             44.2    42.4    43.5    42.6    44.2    42.5    41.3 ss_hot
-noise.vn_nv            10.57   16.33   11.29   16.30   10.55   15.12   16.26 ff_hot
+func.gain (V/V)        2.1580  1.8518  1.7422  1.8447  2.1653  2.2812  2.2764 ss_hot
+thd.thd_dbc            -90.2   -106.4  -72.8   -88.0   -95.9   -91.8   -70.4 ss_cold
+loop.pm_deg            85.5    69.0    72.8    68.5    85.9    81.5    68.8 ff_hot
+settle.t_ns            48.6    43.9    42.1    47.3    44.5    50.3    51.4 ss_hot
+psrr.cm_db             59.1    56.7    50.7    55.7    62.6    59.8    41.3 ss_hot
+noise.vn_nv            10.63   16.41   11.34   16.36   10.63   15.21   16.26 ff_hot
 =====================  ======  ======  ======  ======  ======  ======  ===============
 
-Every row holds at every crossing, at both gains. The crossings are the worst case, each with
-margin, for the open-loop gain (86.4 dB) and unity-gain frequency (75.8 MHz), the loop phase
-margin (63.0 deg at gain 1 and 68.3 deg at gain 2, 0.1 deg and 0.5 deg under ff_hot), the CM
-loop (68.3 deg) and the CM step (63.0 deg), all at ss_rclow_hot, and for the noise (22.88
-nV/rtHz at ff_hot_162 at gain 1, 16.33 at gain 2) and the power-down current (0.038 uA at
-ff_hot_162). The sampled THD on the capacitors stays worst at the locked ss_cold (-70.5 dBc),
-where the switch reaches 894 Ohm, and reads -73.1 dBc at ss_rclow_cold with the same switch.
+Every row holds at every crossing, at both gains, apart from function_typ and function_g2_typ,
+which apply at tt alone and read missed here (see Running). The closest is the project's own 50
+dB aim on VDD to output CM at 1 MHz: psrr_cm_50 reads 50.66 dB and psrr_cm_50_g2 50.70 dB, both
+at ss_rclow_cold, which leaves 0.7 dB. That is 2.3 dB (gain 1) and 2.4 dB (gain 2) under the
+worst locked corner of the present bias, so the crossings set the worst case of those two rows,
+and ss_rclow_cold is the corner to watch when the bias or its parasitics change.
 
-The op bench runs at both gains at the crossings and the locked corners, and every saturated
-device keeps 57 mV or more over VDSAT there (headroom page, section Margins on the schematic).
-XM16S of hush_cmfb, the cascode over the CMFB sense diode, which ran in triode at ff and 125 C
-before its diode and the share tops became pfet_01v8, now keeps 336 mV or more.
+ss_rclow_hot is the worst crossing for the open-loop gain (86.4 dB) and unity-gain frequency
+(75.3 MHz), the loop phase margin (63.2 deg at gain 1, 68.5 deg at gain 2), the CM loop
+(67.9 deg), the CM step (63.4 deg) and the re-settling after g2 changes (0.433 us). ff_hot_162
+has the most noise (22.98 nV/rtHz at gain 1, 16.41 at gain 2) and power-down current
+(0.046 uA). The sampled THD is worst at ss_rclow_cold (-73.0 dBc at gain 1, -72.8 dBc at
+gain 2), where the switch reaches 894 Ohm as at the locked ss_cold. The power row, also judged
+at every crossing here, reads 3.30 mW at most (ff_rchigh_cold).
+
+Against the crossings run on the earlier bias, the VDD to output CM rejection rose by 7.2 to
+18.4 dB, from 42.3 dB at worst to 50.7 dB, and the power by 0.11 to 0.14 mW. vbp now comes up on five times
+the current, at or before vbn at every crossing (t_vbp_us of the wakeup bench), and the worst
+wake-up fell from 1.450 to 1.245 us. The worst overload recovery fell from 427 to 273 ns. The
+power-down current rose at the hot crossings (0.038 to 0.046 uA at ff_hot_162). Every other
+figure moved by 2.5 % or less.
+
+The op bench runs at both gains at the crossings and the locked corners, and every device that
+it probes keeps 57 mV or more over VDSAT there (headroom page, section Margins on the
+schematic). The least are XMB9 (57.1 mV) and XMB2 (58.7 mV) of hush_bias at ss_rclow_hot, and
+at the locked corners XMB2C (68.0 mV, ss_cold). XMBT now has its drain on the cascode and keeps
+94.2 mV (ss_rclow_cold), against 833 mV when it fed the vbtail diode directly. The op bench
+does not probe XMBTC, so the cascode's own margin is in none of these runs. XM16S of hush_cmfb,
+the cascode over the CMFB sense diode, which ran in triode at ff and 125 C before its diode and
+the share tops became pfet_01v8, keeps 335 mV or more.
 
 What the crossings changed
 --------------------------
@@ -154,23 +181,35 @@ Mismatch at the process extremes
 --------------------------------
 
 The lock runs the 30-sample mismatch bench (mm) at tt alone. ``make mismatch`` runs it at tt,
-ss_cold and ff_hot with the same fixed seeds, on the extracted core:
+ss_cold and ff_hot with the same fixed seeds, on the extracted core, and the same bench runs at
+gain 2 at tt:
 
 .. code-block:: sh
 
    signoff sim signoff/libhush.toml mm --corner tt,ss_cold,ff_hot --samples 30 -j 2 --out build/mismatch
+   signoff sim signoff/libhush.toml mm --corner tt --samples 30 --at g2=1 -j 2 --out build/mismatch_g2
 
-=======  ==================================  ==============================  =================
-corner   psrr_dm_db, worst of 30 (limit 46)  cmrr_db, worst of 30 (goal 45)  vos_mv sigma (3)
-=======  ==================================  ==============================  =================
-tt       77.7 (sample 19)                    48.7 (sample 19)                2.14
-ss_cold  79.7 (sample 3)                     48.7 (sample 19)                2.12
-ff_hot   72.4 (sample 20)                    48.6 (sample 20)                2.24
-=======  ==================================  ==============================  =================
+The figures are from those two runs on the present bias:
 
-Every sample had its output CM within 0.05 V of vcm (0.878 V to 0.906 V over the 90 runs), so
-every sample printed its figures. The worst samples are not one draw at all three corners (19
-at tt, 3 and 19 at ss_cold, 20 at ff_hot), so the corner moves which draw is worst. The samples
-of the extracted core are other draws than those of the schematic, because extraction renumbers
-the devices, so a sample number here names no sample of a schematic run. The mismatch rows are
-judged at gain 1, and each gain has its own offset from its own pair.
+===========  ==================================  ==============================  =================
+corner       psrr_dm_db, worst of 30 (limit 46)  cmrr_db, worst of 30 (goal 45)  vos_mv sigma (3)
+===========  ==================================  ==============================  =================
+tt           78.4 (sample 23)                    44.4 (sample 13)                1.70
+ss_cold      79.3 (sample 22)                    44.6 (sample 13)                1.68
+ff_hot       76.6 (sample 22)                    44.0 (sample 13)                1.77
+tt, gain 2   75.0 (sample 23)                    52.5 (sample 15)                1.76
+===========  ==================================  ==============================  =================
+
+The CMRR goal of 45 dB is missed at gain 1 at all three corners, by sample 13: 44.4 dB at tt,
+44.6 dB at ss_cold and 44.0 dB at ff_hot. Every other sample reads 46.9 dB or more. The cmrr
+row is a stretch row, which gates nothing, so both runs end without a failure, but the goal is
+not met. At gain 2 the worst sample reads 52.5 dB.
+
+Every sample had its output CM within 0.05 V of vcm (0.879 V to 0.896 V over the 120 runs), so
+every sample printed its figures. The core has not changed since the earlier runs of this
+table, yet the offset sigma at tt fell from 2.14 to 1.70 mV. The bias now holds one device more,
+ahead of the core in the netlist, so the fixed seeds most likely give the core other draws than
+before, and the two runs compare only as worst cases. The samples of the extracted core are
+also other draws than those of the schematic, because extraction renumbers the devices, so a
+sample number here names no sample of a schematic run. The mismatch rows are judged at gain 1,
+and each gain has its own offset from its own pair.
