@@ -41,15 +41,15 @@ both modes. Figures for L1 to N2 say whether they come from the extracted core.
        CM rejection against 30 dB.
      - misses psrr_cm
      - lvt cascode on each pair drain, gate on the vss-referred line vbic.
-     - psrr: 42.7 dB worst at 1 MHz (ss_hot). The model's rejection deck, with o1 held for AC,
-       gives the ripple current into o1: 3.2 uA per volt of VDD at 1 MHz at tt (extracted core,
-       model bench).
+     - psrr: 50.9 dB worst at 1 MHz (ss_hot), since the bias change of N2. The model's rejection
+       deck, with o1 held for AC, gives the ripple current into o1: 0.40 uA per volt of VDD at
+       1 MHz at tt (extracted core, model bench), against 3.2 uA before N2.
    * - D4
      - Cc, UGF and PGB contradicted each other.
      - margin on loop_pm
      - Cc chosen from the loop (3 pF), crossover 40 to 70 MHz.
-     - loop prints the crossover: 38 MHz (ss_hot) to 73 MHz (ff_cold) in track at gain 1, phase
-       margin 66.9 deg worst (ff_hot, track), 63.1 deg on the extracted core. The estimate's lower
+     - loop prints the crossover: 38 MHz (ss_hot) to 72 MHz (ff_cold) in track at gain 1, phase
+       margin 67.2 deg worst (ff_hot, track), 63.4 deg on the extracted core. The estimate's lower
        end of 40 MHz was optimistic at ss_hot.
    * - D5
      - Opening a loop at a low-impedance node reads the margin high.
@@ -58,16 +58,18 @@ both modes. Figures for L1 to N2 say whether they come from the extracted core.
        the core outputs, not at cmc (see R1).
      - cmloop: 75.2 deg worst (ff_hot, track), CM crossover 16 to 28 MHz. The cross-check by a
        10 uA CM current step (cmstep, undershoot over overshoot of the output CM taken as a
-       second-order overshoot) reads 69.0 deg at ff_hot. On the extracted core cmloop reads
-       69.6 deg and cmstep 64.3 deg there (``signoff run``, project row cm_step).
+       second-order overshoot) reads 70.1 deg at ff_hot. On the extracted core cmloop reads
+       69.6 deg and cmstep 65.3 deg there (``signoff run``, project row cm_step).
    * - D6
      - From a cold ramp or an input CM dropout the outputs can latch at vss.
      - blocks the design
      - Authority rule: fixed tops near 30 uA against 50 uA sinks (0.6), CMFB share of 150 uA
        against a pair current of 130 uA. Every AC, noise and mismatch bench prints no
        figure off 0.9 V +- 50 mV.
-     - startup, three starts: 6.0 us worst (limit 10 us). overload: back within 1 mV after 85 to
-       491 ns. The CM offset of the operating point is 2 to 7 mV.
+     - startup, three starts: 6.0 us worst (limit 10 us). overload: back within 1 mV after 46 to
+       327 ns. The CM offset of the operating point is 8 to 14 mV (psrr), up from 2 to 7 mV,
+       because XMBT under its new cascode (N2) passes 1.7 % less current to the tails (242.8
+       against 247.0 uA at tt) and the CMFB share gives up the difference.
    * - D7
      - The switch is near cut-off at mid-scale at ss_cold.
      - blocks function and settling there
@@ -75,7 +77,7 @@ both modes. Figures for L1 to N2 say whether they come from the extracted core.
        hold-state capacitance is part of the bench's load.
      - sampler: 894 Ohm worst at ss_cold, 13.4 to 16.5 fF held load, after the switch was
        doubled for the sampled THD (R2). func at ss_cold: gain 1.051; settle at ss_cold:
-       37.7 ns.
+       48.0 ns.
    * - D8
      - An nfet_01v8 gmf pair binds at ss_cold and gmf falls.
      - margin on loop_pm
@@ -88,9 +90,9 @@ both modes. Figures for L1 to N2 say whether they come from the extracted core.
      - lvt sinks at L = 2 um; the first cut still read 23.3 nV/rtHz at tt from thermal noise of
        the current sources, so the pair went to 130 uA per side and the sinks to 50 uA.
      - devices (``--schematic``) prints the largest contributions, input-referred. noise:
-       18.1 nV/rtHz at tt, 21.7 at ss_hot and 22.8 at ff_hot, which is the worst corner, not
+       18.2 nV/rtHz at tt, 21.8 at ss_hot and 22.9 at ff_hot, which is the worst corner, not
        ss_hot. The CMFB share tops became pfet_01v8 at L = 0.5 um (see D11), which raised ff_hot
-       from 20.8 to 22.8 nV/rtHz.
+       from 20.8 to 22.8 nV/rtHz, and the vbp leg at 100 uA (N2) added 0.1 nV/rtHz.
    * - D10
      - A large pair puts a pole on the 1 kOhm summing node.
      - misses loop_pm if enlarged
@@ -130,7 +132,7 @@ both modes. Figures for L1 to N2 say whether they come from the extracted core.
      - The bench's switch doubled (894 Ohm worst), with half-size dummy switches that take
        back its charge injection. The thd row reads the capacitors, and the ports are printed
        beside it.
-     - thd on the extracted core: -70.5 dBc worst on the capacitors (ss_cold), ports -90.4 dBc
+     - thd on the extracted core: -70.4 dBc worst on the capacitors (ss_cold), ports -90.4 dBc
        or better (ss_hot). func: held-sample gain 1.001 at tt.
    * - R3
      - The first circuit read 30.1 dB of DC rejection to the output CM, because the bias leg
@@ -138,8 +140,9 @@ both modes. Figures for L1 to N2 say whether they come from the extracted core.
        10 %/V, and that error enters where the CMFB injects, outside its loop gain.
      - misses psrr_cm
      - Cascoded bias legs, the NMOS cascode line taken from the reference alone.
-     - psrr: 45.0 dB at 1 MHz at tt and 42.7 dB worst (ss_hot). The model's deck reads 60.8 dB
-       at DC at tt on the extracted core.
+     - psrr, before the change of N2: 45.0 dB at 1 MHz at tt and 42.7 dB worst (ss_hot), and the
+       model's deck read 60.8 dB at DC at tt on the extracted core. Since N2: 53.5 dB at tt and
+       50.9 dB worst (ss_hot), and 65.5 dB at DC at tt on the extracted core.
    * - L1
      - loop, cmloop, openloop and noise probe devices by name. Extraction renumbers them, so
        these lines become ngspice errors that void every drawn row.
@@ -171,10 +174,12 @@ both modes. Figures for L1 to N2 say whether they come from the extracted core.
      - The model takes the ripple current and G_cm as complex .ac sweeps from the deck of L3,
        and, since the output ripple term was added, the ripple into the held outputs and the
        admittances of o1 and the outputs from the same deck, combined as a two-port.
-     - model bench in ``signoff run signoff/libhush.toml``: the model reads 60.8 dB at DC and
-       43.2 dB at 1 MHz at tt, equal to the transistors to about 1e-5 dB at every corner,
+     - model bench in ``signoff run signoff/libhush.toml``: the model reads 65.5 dB at DC and
+       58.5 dB at 1 MHz at tt, equal to the transistors to 2.3e-5 dB or better at every corner,
        because the two-port is the complete linear description at the held nodes. The form
-       with o1 alone held reads 0.0 to 0.24 dB from the transistors (``psrr_cm_held_db``).
+       with o1 alone held reads 1.5 dB below to 4.1 dB above the transistors
+       (``psrr_cm_held_db``), since N2 made the ripple into the outputs as large as a third of
+       that into o1.
    * - L5
      - A slip in a netlist that both the model and the transistors use moves both sides of
        model_psrr_cm, so the model fault cannot trip it.
@@ -185,8 +190,9 @@ both modes. Figures for L1 to N2 say whether they come from the extracted core.
        reached only 37.5 dB on the first circuit, so the fault ties vbn's decoupling to vdd. On
        that circuit model_psrr_pred caught it at ss_hot by 0.44 dB (29.6 dB predicted, 27.1 dB
        on the transistors), because the deck left out the ripple into the outputs. With the
-       output term and the tails moved off vbn the model predicts 11.8 dB (ss_cold) to 19.5 dB
-       (ff_cold), equal to the transistors, and the row catches it at every corner.
+       output term and the tails moved off vbn the model predicted 11.8 dB (ss_cold) to 19.5 dB
+       (ff_cold), and since the bias change of N2 16.7 dB (ss_cold) to 28.0 dB (ff_cold), equal to
+       the transistors, and the row catches it at every corner.
    * - L6
      - One cut removed from an array leaves the unit joined, so LVS passes.
      - faults check
@@ -204,7 +210,7 @@ both modes. Figures for L1 to N2 say whether they come from the extracted core.
        each tap, share the cascodes, and g2 chooses which tails conduct through the tail lines
        vbt1 and vbt2 from hush_bias.
      - loop, track and hold, every corner, both gains, extracted core (``signoff run
-       signoff/libhush.toml``): 63.1 deg worst at gain 1 and 68.8 deg at gain 2, both ff_hot in
+       signoff/libhush.toml``): 63.4 deg worst at gain 1 and 69.0 deg at gain 2, both ff_hot in
        track. devices (``--schematic``, tt and ff_hot): 396 to 403 fF on the conducting tap and
        196 to 279 fF on the other, which carries the off pair's gates. The review's estimate of
        the off pair's pole at gain 2 (about 2 deg) was not run on its own.
@@ -220,6 +226,7 @@ both modes. Figures for L1 to N2 say whether they come from the extracted core.
        function_typ (2.003 at tt), the model fault fails model_psrr_pred at every corner, and the
        CMFB swap fails function_typ (no gain is printed), its patched core matching in LVS.
        Once hush_bias is drawn its two faults must patch its layout script too; that is not done.
+       Both bias patches were regenerated against the cell of N2 and still apply exactly.
    * - M3
      - Two power-down budgets, the lines' shift by switch leakage and the junctions added to o1
        and cmc, need device probes, which void a run on an extracted block (L1).
@@ -238,9 +245,10 @@ both modes. Figures for L1 to N2 say whether they come from the extracted core.
      - The row stays at 2 us and the filter's comment gives the corner with its gates. No bypass
        of the filter resistors was needed. The tail lines now hang on a leg of their own, so vbn
        carries about 2.8 pF of gates besides its 1 pF.
-     - wakeup, every corner, extracted core: 1.45 us worst (ss_cold), with vbn at 95% of its
-       final value after 0.83 us, vbp after 1.13 us and vbic after 1.51 us. The review's total
-       holds. Its time constant for vbn assumed the tails on vbn; without them vbn is at 95%
+     - wakeup, every corner, extracted core: 1.24 us worst (ss_cold), with vbn at 95% of its
+       final value after 0.91 us, vbp after 0.85 us and vbic after 1.44 us. The review's total
+       holds. Before N2 it read 1.45 us; vbp now slews on the 100 uA of its leg, and vbn wakes
+       later behind the larger XMB2's gates. Its time constant for vbn assumed the tails on vbn; without them vbn is at 95%
        after 0.62 to 0.88 us over the corners.
    * - N2
      - The vbp line's impedance sets VDD to output CM at 1 MHz: the fixed tops and the second
@@ -263,9 +271,9 @@ where said:
 
 - The gain and feedback factor of both gains, and gain 2 from about 1.72 to 2.28 over the
   corners: func at g2 = 1 reads 1.749 (ff_cold) to 2.276 (ss_hot) on the extracted core.
-- Gain-2 settling near 73 ns at ss_hot: settle at g2 = 1 reads 51.4 ns there, so the estimate
-  was pessimistic. Gain-2 noise near 15 nV/rtHz at ss_hot: 15.2 nV/rtHz.
-- Power-down current near 0.2 to 0.5 uA at ff_hot: pdcurrent reads 0.031 uA there at gain 1, so
+- Gain-2 settling near 73 ns at ss_hot: settle at g2 = 1 reads 51.9 ns there, so the estimate
+  was pessimistic. Gain-2 noise near 15 nV/rtHz at ss_hot: 15.3 nV/rtHz.
+- Power-down current near 0.2 to 0.5 uA at ff_hot: pdcurrent reads 0.036 uA there at gain 1, so
   the estimate was high. With g2 high the op bench shows the g2 inverter's off PMOS leaking
   about 0.15 uA at ff_hot.
 - The latch at vss recovering at gain 2, and g2's coupling into the summing nodes near -61 dB:

@@ -15,7 +15,8 @@ Every locked row of the specification is judged at gain 1 with the driver on (en
 which is how the locked corners set the mode pins. The project's own rows judge gain 2 with the
 same benches at `g2 = 1`, and the mode changes and power-down with benches of their own. All
 rows pass at the five locked corners (tt; ss at 1.62 V, -40 C and 125 C with high resistance
-and capacitance; ff at 1.98 V, -40 C and 125 C with low).
+and capacitance; ff at 1.98 V, -40 C and 125 C with low), except the stretch CMRR row, which
+gates nothing and reads 44.4 dB at one of its 30 samples (see Notes on the results).
 
 The columns come from these runs:
 
@@ -37,27 +38,28 @@ mismatch figures compare only as worst cases.
 | row | limit | gain 1, extracted | corner | gain 1, schematic | shift | gain 2, extracted | corner | model, gain 1 |
 |---|---|---|---|---|---|---|---|---|
 | function at typical, gain of the held samples | 0.98 to 1.02 V/V (gain 2: 1.96 to 2.04) | 1.0010 | tt | 1.0017 | -0.0007 | 2.0019 | tt | 0.9999 |
-| function at every corner | 0.85 to 1.15 V/V (gain 2: 1.6 to 2.4) | 1.0886 | ss_hot | 1.0895 | -0.0009 | 2.2764 | ss_hot | 1.0872 |
-| THD, 1.2 Vppd out at 100 kHz, on the sampling capacitors | at most -66 dBc | -70.5 | ss_cold | -70.5 | 0.0 | -70.4 | ss_cold | -94.7 at the ports (ss_hot) |
+| function at every corner | 0.85 to 1.15 V/V (gain 2: 1.6 to 2.4) | 1.0885 | ss_hot | 1.0894 | -0.0009 | 2.2763 | ss_hot | 1.0872 |
+| THD, 1.2 Vppd out at 100 kHz, on the sampling capacitors | at most -66 dBc | -70.4 | ss_cold | -70.4 | 0.0 | -70.2 | ss_cold | -94.7 at the ports (ss_hot) |
 | open-loop DC gain, loaded | at least 65 dB | 88.5 | ss_hot | 89.6 | -1.1 | | | |
-| open-loop unity-gain frequency | at least 30 MHz | 80.1 | ss_hot | 88.1 | -8.0 | | | |
-| loop phase margin, track and hold (extracted) | at least 55 deg | 63.1 | ff_hot | 66.9 | -3.8 | 68.8 | ff_hot | |
+| open-loop unity-gain frequency | at least 30 MHz | 79.4 | ss_hot | 87.3 | -7.9 | | | |
+| loop phase margin, track and hold (extracted) | at least 55 deg | 63.4 | ff_hot | 67.2 | -3.8 | 69.0 | ff_hot | |
 | CM loop phase margin | at least 45 deg | 69.6 | ff_hot | 75.2 | -5.6 | | | |
-| settling of a 0.6 Vppd output step to 0.1% (extracted) | at most 150 ns | 62.4 | ss_hot | 57.8 | +4.6 | 51.4 | ss_hot | |
-| VDD to output CM at 1 MHz | at least 30 dB | 41.2 | ss_hot | 42.7 | -1.5 | 41.3 | ss_hot | 41.2 (ss_hot) |
-| VDD to differential output at 1 MHz, mismatch | at least 46 dB | 77.7 | tt, sample 19 | 77.2 | see above | | | |
-| input-referred noise at 100 kHz | at most 25 nV/rtHz | 22.8 | ff_hot | 22.8 | 0.0 | 16.3 | ff_hot | 22.8 (ff_hot) |
-| supply power at typical | at most 5 mW | 2.80 | tt | 2.80 | 0.00 | | | |
-| start-up from a supply ramp | at most 10 us | 6.00 | ff_hot | 5.99 | +0.01 | | | |
-| model against transistors, VDD to CM | at most 3 dB | 1.2e-5 | ss_cold | | | | | |
-| CMRR at 100 kHz, mismatch (stretch) | at least 45 dB | 48.7 | tt, sample 19 | 46.7 | see above | | | |
-| offset sigma, untrimmed (stretch) | at most 3 mV | 2.14 | tt, 30 samples | 2.92 | -0.78 | | | |
-| CM phase margin from a 10 uA CM step (own row) | at least 45 deg | 64.3 | ff_hot | 69.0 | -4.8 | | | |
-| model's VDD to output CM at 1 MHz (own row) | at least 30 dB | 41.2 | ss_hot | | | | | 41.2 (ss_hot) |
+| settling of a 0.6 Vppd output step to 0.1% (extracted) | at most 150 ns | 62.1 | ss_hot | 58.0 | +4.1 | 51.9 | ss_hot | |
+| VDD to output CM at 1 MHz | at least 30 dB | 53.0 | ss_cold | 53.1 | -0.2 | 53.1 | ss_cold | 53.0 (ss_cold) |
+| VDD to differential output at 1 MHz, mismatch | at least 46 dB | 78.4 | tt, sample 23 | 79.3 | see above | | | |
+| input-referred noise at 100 kHz | at most 25 nV/rtHz | 22.9 | ff_hot | 22.9 | 0.0 | 16.3 | ff_hot | 22.9 (ff_hot) |
+| supply power at typical | at most 5 mW | 2.93 | tt | 2.93 | 0.00 | | | |
+| start-up from a supply ramp | at most 10 us | 6.00 | ff_cold | 6.00 | 0.00 | | | |
+| model against transistors, VDD to CM | at most 3 dB | 2.3e-5 | ss_cold | | | | | |
+| CMRR at 100 kHz, mismatch (stretch) | at least 45 dB | 44.4, missed | tt, sample 13 | 45.4 | see above | | | |
+| offset sigma, untrimmed (stretch) | at most 3 mV | 1.70 | tt, 30 samples | 2.22 | -0.52 | | | |
+| CM phase margin from a 10 uA CM step (own row) | at least 45 deg | 65.3 | ff_hot | 70.1 | -4.8 | | | |
+| model's VDD to output CM at 1 MHz (own row) | at least 30 dB | 53.0 | ss_cold | | | | | 53.0 (ss_cold) |
+| VDD to output CM at 1 MHz, 50 dB aim (own row) | at least 50 dB | 53.0 | ss_cold | 53.1 | -0.2 | 53.1 | ss_cold | |
 
 An empty gain-2 cell is a row that is judged at gain 1 only. The gain-2 rows are the project's
-own (function_g2_typ, function_g2, thd_g2, loop_pm_g2, settling_g2, psrr_cm_g2, noise_g2), at
-every corner but the typical one, which is held at tt alone as at gain 1. At gain 2 THD is read
+own (function_g2_typ, function_g2, thd_g2, loop_pm_g2, settling_g2, psrr_cm_g2, psrr_cm_50_g2,
+noise_g2), at every corner but the typical one, which is held at tt alone as at gain 1. At gain 2 THD is read
 with 0.6 Vppd at the input and settling with a 0.3 Vppd input step, so the output swing is the
 same as at gain 1.
 
@@ -68,19 +70,19 @@ from the extracted run above, with the schematic beside them.
 
 | row | limit | extracted, worst | corner | schematic, worst |
 |---|---|---|---|---|
-| output within 0.1% of its new value after g2 changes while running, worse edge | at most 1 us | 0.475 | ss_hot | 0.451 |
-| vdd current in power-down, settled (transient) | at most 5 uA | 0.031 | ff_hot | 0.028 |
-| wake-up from en rising to the differential output within 0.1% | at most 2 us | 1.45 | ss_cold | 1.42 |
+| output within 0.1% of its new value after g2 changes while running, worse edge | at most 1 us | 0.476 | ss_hot | 0.451 |
+| vdd current in power-down, settled (transient) | at most 5 uA | 0.036 | ff_hot | 0.034 |
+| wake-up from en rising to the differential output within 0.1% | at most 2 us | 1.24 | ss_cold | 1.21 |
 
 | printed with no row (extracted run) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| largest output-CM excursion while g2 changes (mV) | 80 | 100 | 120 | 142 | 88 |
-| wake-up: vbn at 95% of its final value (us) | 0.70 | 0.83 | 0.88 | 0.62 | 0.67 |
-| wake-up: vbp at 95% (us) | 0.99 | 1.13 | 1.03 | 0.94 | 0.86 |
-| wake-up: vbic at 95% (us) | 1.33 | 1.51 | 1.45 | 1.22 | 1.16 |
-| supply current with the driver on, before en falls (mA) | 1.56 | 1.54 | 1.51 | 1.59 | 1.55 |
+| largest output-CM excursion while g2 changes (mV) | 81 | 101 | 118 | 143 | 85 |
+| wake-up: vbn at 95% of its final value (us) | 0.78 | 0.91 | 0.99 | 0.69 | 0.77 |
+| wake-up: vbp at 95% (us) | 0.74 | 0.85 | 0.79 | 0.69 | 0.63 |
+| wake-up: vbic at 95% (us) | 1.29 | 1.44 | 1.50 | 1.10 | 1.16 |
+| supply current with the driver on, before en falls (mA) | 1.63 | 1.61 | 1.59 | 1.66 | 1.62 |
 
-The power-down current is leakage: 0.15 nA at ss_cold to 31 nA at ff_hot at gain 1 (the row's
+The power-down current is leakage: 0.18 nA at ss_cold to 36 nA at ff_hot at gain 1 (the row's
 mode). With g2 high the g2 inverter's off PMOS adds about 0.15 uA at ff_hot. iref keeps flowing
 in power-down and is sunk to vss through the reference diode and its resistor chain; the
 benches feed it from a quiet rail of its own, so it is not in the vdd figure. The outputs are
@@ -199,7 +201,7 @@ signoff/hush_core.toml hush_core`).
 
 `signoff run signoff/hush_core.toml` passes: zero DRC errors in KLayout's and Magic's rules, an
 LVS match (59 devices, 22 ports), capacitance-only extraction, and the loop phase margin of the
-extracted core at every corner (63.1 deg worst, ff_hot). The core is 166.1 um by 214.2 um,
+extracted core at every corner (63.4 deg worst, ff_hot). The core is 166.1 um by 214.2 um,
 35,568 um² (`hush_core.area_um2`) against a target of 40,000 um², and Magic extracts 2.87 pF of
 wiring capacitance in all (`hush_core.wiring_fF`).
 
@@ -207,8 +209,20 @@ wiring capacitance in all (`hush_core.wiring_fF`).
 
 - Every row that the specification wants extracted (loop phase margin, settling) is met with the
   core extracted, at both gains. The extracted wiring costs the differential loop 3.8 to
-  4.6 deg, mostly at the folding nodes fp and fn, the CM loop 4.9 to 5.7 deg, and the VDD-to-CM
-  rejection 1.5 to 1.9 dB.
+  4.6 deg, mostly at the folding nodes fp and fn, and the CM loop 4.8 to 5.6 deg. It moves the
+  VDD-to-CM rejection by -0.2 dB (ss_cold) to +5.7 dB (ff_cold), because that figure is a
+  balance (next note).
+- VDD to the output CM at 1 MHz reads 53.0 dB worst with the core extracted (ss_cold), 50.9 dB
+  on the schematic (ss_hot) and 50.7 dB at the range crossing ss_rclow_cold. It was 41.2 dB
+  (ss_hot) before the vbp leg went from 20 to 100 uA and the tail leg XMBT gained a cascode on
+  vbpc. The ripple bench shows that the ripple is carried by the pair's tail current and the
+  CMFB share, not by the PMOS loads. Each carries about -37 dB of output CM per volt of VDD at
+  tt, in opposite phase, and they now cancel at the folding node because the larger leg couples
+  enough ripple into vbn for the CMFB tails to follow the tail line. The cancellation moves
+  with the parasitics by up to 5.7 dB between the schematic and the extracted core, and it must
+  be run again once hush_bias is drawn. `doc/failures.rst` (section Supply rejection at 1 MHz
+  carried by the tail line) gives the mechanism and the three attempts. The leg costs 80 uA,
+  and the power at tt is 2.93 mW against 2.80 mW before.
 - THD is read on the sampling capacitors, which is what the converter samples, with the switch
   in track. At ss_cold the switch's on-resistance sets it at both gains; the driver's output
   ports read -90.4 dBc or better at every corner and gain (`port_thd_dbc`, ss_hot at gain 1).
@@ -223,48 +237,66 @@ wiring capacitance in all (`hush_core.wiring_fF`).
   the VDD ramp and is set by the start whose vcm and inputs arrive 5 us after VDD.
 - The references vcm and iref sit on a quiet rail of their own in every bench, so they carry
   none of the VDD ripple. The mode pins follow the supply, as a register output would.
-- The offset sigma is larger on the schematic (2.92 mV) than on the extracted core (2.14 mV).
-  They are different draws of 30 samples, and both are under the stretch row's 3 mV. The CMFB
-  share tops became pfet_01v8 of 85 um² each (from lvt devices of 170 um²), which raised the
-  schematic's sigma from 2.45 mV.
+- The offset sigma is larger on the schematic (2.22 mV) than on the extracted core (1.70 mV).
+  They are different draws of 30 samples, and both are under the stretch row's 3 mV.
+- The stretch CMRR row (45 dB at 100 kHz) is missed on the extracted core at one sample of 30:
+  44.4 dB at sample 13, with every other sample at 46.9 dB or more. It gates nothing. The
+  tail leg's new cascode XMBTC is a device ahead of the core in the netlist, so it shifts every
+  fixed-seed mismatch draw, and the 30 samples are new draws. The bias before the change, with
+  an idle device in XMBTC's place so that the draws are the same, reads 44.4 dB at the same
+  sample and 1.69 mV of offset sigma (mm bench, tt, extracted core), so the miss belongs to the
+  draw and not to the bias change. The offset sigma moved from 2.14 to 1.70 mV for the same
+  reason.
 
-The mismatch bench also runs at ss_cold and ff_hot (`make mismatch`, extracted core, gain 1):
+The mismatch bench also runs at ss_cold and ff_hot (`make mismatch`, extracted core, gain 1),
+and at tt at gain 2 (`signoff sim signoff/libhush.toml mm --corner tt --samples 30 --at g2=1`):
 
-| corner | VDD to differential output at 1 MHz, worst of 30 | CMRR at 100 kHz, worst of 30 | offset sigma |
-|---|---|---|---|
-| tt | 77.7 dB | 48.7 dB | 2.14 mV |
-| ss_cold | 79.7 dB | 48.7 dB | 2.12 mV |
-| ff_hot | 72.4 dB | 48.6 dB | 2.24 mV |
+| corner | gain | VDD to differential output at 1 MHz, worst of 30 | CMRR at 100 kHz, worst of 30 | offset sigma |
+|---|---|---|---|---|
+| tt | 1 | 78.4 dB | 44.4 dB | 1.70 mV |
+| tt | 2 | 75.0 dB | 52.5 dB | 1.76 mV |
+| ss_cold | 1 | 79.3 dB | 44.6 dB | 1.68 mV |
+| ff_hot | 1 | 76.6 dB | 44.0 dB | 1.77 mV |
 
-Each gain has its own offset, from its own pair. The mismatch rows are judged at gain 1.
+Each gain has its own offset, from its own pair. The mismatch rows are judged at gain 1. At the
+two process corners sample 13 is again the only one under 45 dB of CMRR.
 
 Beyond the locked corners, every bench runs once at six crossings of the specification's ranges
 (`make crossings`, `doc/crossings.rst`): ss at -40 C and 1.98 V, ff at 125 C and 1.62 V, and ss
 with low passives and ff with high passives at both temperature ends. Every row holds there at
 both gains with the core extracted. The crossings are the worst case, with margin, for the
-open-loop gain (86.4 dB), the loop phase margin (63.0 deg at gain 1, 68.3 deg at gain 2) and the
-CM loop (68.3 deg), all at ss with low passives and 125 C, and for the noise (22.9 nV/rtHz) and
-the power-down current (0.038 uA) at ff, 125 C and 1.62 V.
+open-loop gain (86.4 dB), the loop phase margin (63.2 deg at gain 1, 68.5 deg at gain 2) and the
+CM loop (67.9 deg), all at ss with low passives and 125 C, for the noise (23.0 nV/rtHz) and the
+power-down current (0.046 uA) at ff, 125 C and 1.62 V, and for VDD to the output CM at 1 MHz
+(50.7 dB at both gains, ss with low passives and -40 C), which leaves the project's 50 dB row
+0.7 dB.
 
 Every saturated device keeps 57 mV or more of VDS over VDSAT at every locked corner and crossing
 at both gains on the schematic (`op` bench in `make crossings`, `doc/headroom.rst`, section
-Margins on the schematic); each pair counts only in the gain in which it conducts. XM16S, the
+Margins on the schematic); each pair counts only in the gain in which it conducts. The vbp leg's
+cascode XMB2C keeps 68 mV at ss_cold, and the tail leg's new cascode XMBTC 504 mV or more. XM16S, the
 cascode over the CMFB sense diode, keeps 336 mV or more since its diode and the share tops
 became pfet_01v8 (`doc/failures.rst`).
 
 Benches with no row, from `signoff sim signoff/libhush.toml BENCH --corner C` on the extracted
-core at gain 1 (the CM step's figures are from the extracted run above, where cm_step is a row):
+core at gain 1 (the CM step's and cmloop's figures are from the extracted run above, where
+cm_step and cm_pm are rows). The sampler bench holds the switch alone, so its figures did not
+change with the bias; overload was run again on the present bias and returns sooner than
+before (570 ns at ss_cold with the 20 uA vbp leg):
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | switch on-resistance, worst over 0.6 V to 1.2 V (Ohm) | 245 | 894 | 396 | 135 | 145 |
 | switch hold-state load (fF) | 14.9 | 16.0 | 16.5 | 13.4 | 13.8 |
-| CM step, implied phase margin (deg) | 66.4 | 66.8 | 66.8 | 65.1 | 64.3 |
-| cmloop phase margin, for comparison (deg) | 75.3 | 81.0 | 76.8 | 73.1 | 69.6 |
-| overload, inputs at 0 V for 2 us, return to within 1 mV (ns) | 369 | 570 | 559 | 218 | 113 |
+| CM step, implied phase margin (deg) | 67.7 | 67.8 | 68.0 | 66.5 | 65.3 |
+| cmloop phase margin, for comparison (deg) | 75.6 | 80.7 | 76.8 | 73.4 | 69.6 |
+| overload, inputs at 0 V for 2 us, return to within 1 mV (ns) | 71 | 361 | 255 | 56 | 68 |
 
 The thdsweep, g2sweep, pgb and miller benches feed the datasheet's curves, the pin threshold
-and the PGB page, and no row reads them. The CM step bench steps 10 uA into both outputs and
+and the PGB page, and no row reads them. The ripple bench (`signoff sim signoff/libhush.toml
+ripple --schematic --corner C`) splits VDD to output CM at 1 MHz into the share of each group
+of current sources, from the model's held deck with a probe in each device's drain, and no row
+reads it either. The CM step bench steps 10 uA into both outputs and
 takes the undershoot over the overshoot of the output CM as the overshoot of a second-order
 loop, from which it derives the phase margin. The second-order estimate flattens above about
 70 deg, so it reads low where cmloop reads high.
@@ -284,17 +316,18 @@ nodes free, vcm/vdd = -(i_r - y_1 i_o/g_2)/(Gcm - y_1 y_o/g_2). This is the comp
 description of the driver at those two nodes, so the model agrees with the closed-loop
 transistors to about 1e-5 dB at every corner (model_psrr_cm, at most 3 dB): the row now checks
 that the block decks and the driver agree, not an approximation. The form with o1 alone held,
--i_r/Gcm, is printed beside it (`psrr_cm_held_db`) and reads 0.0 to 0.24 dB from the
-transistors. At 1 MHz o1 takes 3.1 to 3.5 uA of ripple current per volt of VDD and the outputs
-0.14 to 0.30 uA. The model predicts 41.2 dB at worst (ss_hot), which the project's own row
+-i_r/Gcm, is printed beside it (`psrr_cm_held_db`) and reads 1.5 dB below (ss_cold) to 4.1 dB
+above (ss_hot) the transistors at gain 1. At 1 MHz o1 takes 0.34 to 1.25 uA of ripple current
+per volt of VDD and the outputs 0.16 to 0.31 uA, so the output term is no longer small beside
+o1's. The model predicts 53.0 dB at worst (ss_cold), which the project's own row
 model_psrr_pred holds to 30 dB or more.
 
 The model fault, vbn's decoupling capacitor tied to vdd in hush_bias
-(`tests/faults/bias_vbn_decoupled_to_vdd.patch`), drops that prediction to 11.8 dB (ss_cold) to
-19.5 dB (ff_cold), equal to the transistors' own figures, and is caught at every corner (faults
-check of `signoff run signoff/libhush.toml`). The held form reads 0.4 to 0.6 dB lower there. The
-fault bites harder than on the earlier circuit, because the tails now hang on a line of their
-own and no longer hold vbn down with their 2.3 pF of gates.
+(`tests/faults/bias_vbn_decoupled_to_vdd.patch`), drops that prediction to 16.7 dB (ss_cold) to
+28.0 dB (ff_cold), equal to the transistors' own figures, and is caught at every corner (faults
+check of `signoff run signoff/libhush.toml`). The held form reads 0.7 to 1.4 dB lower there.
+The capacitor puts VDD on vbn, and the CMFB tails and sinks on vbn then carry far more ripple
+than the tail line, which undoes the balance that sets the clean figure.
 
 The gain term is Rf/(Rs+Rin) with the fixed 1 kOhm source and the measured segments, reduced by
 the loop gain: at gain 1 Rin = Ra + Rb and Rf is Rf, at gain 2 Rin = Ra and Rf = Rb + Rf. The
@@ -336,9 +369,10 @@ list of open items in `signoff/pending`.
 | `signoff sim signoff/libhush.toml BENCH --corner C` | one bench at one corner, at gain 1 and, where a row of it is judged there, at gain 2 |
 | `signoff sim signoff/libhush.toml BENCH --corner C --at g2=1` | one bench at gain 2 only |
 | `signoff sim signoff/libhush.toml g2sweep --corner ss_cold,ff_hot` | the g2 pin's threshold, from a DC sweep of the pin |
+| `signoff sim signoff/libhush.toml ripple --schematic --corner C` | where VDD ripple enters the output CM at 1 MHz, device group by device group |
 
 CI runs `.ci/run`, which installs what the project uses and runs `make check`. A whole run took
-about 8.7 minutes (522 s) on an 8-core machine, from a fresh clone with an empty HOME.
+about 6.2 minutes (371 s) on an 8-core machine, from a fresh clone with an empty HOME.
 
 `signoff sim` given several corners judges the rows held at tt alone (function_typ,
 function_g2_typ, power) at every one of them, and prints them as missed at the others.
@@ -350,8 +384,8 @@ function_g2_typ, power) at every one of them, and prints them as missed at the o
 |---|---|
 | `cells/` | the driver's subcircuits |
 | `layout/` | the device generator script, the gdstk script that draws hush_core, and its picture script |
-| `benches/` | plain ngspice decks, one a bench (`op.sp` is typed out by `make_op.py`); `benches/lib/` holds the bench side (sampler, clock, references, the driver with its loop joints open at both taps, and the plain Miller variant that only the comparison uses); `benches/model.py` is the model's command bench and `benches/model/` its block decks |
-| `hush/` | the model, the measurements (THD, rejection, held-sample fit, Tian loop gain, settling, settling after several edges, CM-step ringing, PGB), the datasheet's curves, the gm/ID sweep, the headroom table and the crossings configuration |
+| `benches/` | plain ngspice decks, one a bench (`op.sp` is typed out by `make_op.py`); `benches/lib/` holds the bench side (sampler, clock, references, the driver with its loop joints open at both taps, and the plain Miller variant that only the comparison uses); `benches/model.py` is the model's command bench and `benches/model/` its block decks, and `benches/ripple.py` with `benches/ripple/` the ripple split |
+| `hush/` | the model, the measurements (THD, rejection, held-sample fit, Tian loop gain, settling, settling after several edges, CM-step ringing, PGB, ripple shares), the datasheet's curves, the gm/ID sweep, the headroom table and the crossings configuration |
 | `tests/` | pytest cases of known answer; `tests/cases/` holds their inputs, `tests/faults/` the planted faults |
 | `signoff/` | the sign-off configurations, the locked limits and the open items |
 | `doc/` | the datasheet, the PGB check, design review, design failures, headroom, range crossings, and the pictures |

@@ -115,16 +115,17 @@ which passed DRC in both KLayout's and Magic's decks, LVS and the layout fault.
 
 | corner | loop phase margin, extracted (deg) | on the schematic (deg) |
 |---|---|---|
-| tt | 71.6 | 75.8 |
-| ss_cold | 85.0 | 89.6 |
-| ss_hot | 76.7 | 80.5 |
-| ff_cold | 65.7 | 70.0 |
-| ff_hot | 63.1 | 66.9 |
+| tt | 71.8 | 76.0 |
+| ss_cold | 85.3 | 89.8 |
+| ss_hot | 76.8 | 80.6 |
+| ff_cold | 66.0 | 70.3 |
+| ff_hot | 63.4 | 67.2 |
 
 The schematic column is `signoff sim signoff/libhush.toml loop --schematic` at the same corners,
 so the drawn wiring costs 3.8 to 4.6 deg. Of that, fp and fn cost the most. Rz went from about
 600 to 760 Ohm once the CMFB shares became pfet_01v8, which moved ff_hot from 57.7 to 63.1 deg
-on the extracted core.
+on the extracted core. The vbp leg's move to 100 uA in hush_bias added about 0.2 deg at every
+corner, and the table is from the run after it.
 
 ## Faults
 
