@@ -85,53 +85,50 @@ leg at 100 uA and the tail leg XMBT under its cascode XMBTC (``build/crossings``
 bench). The rows of gain 2 run at g2 = 1 in the same target, because ``signoff sim`` runs every
 bench of such a row at its mode too.
 
-The last column is the worst of the five locked corners from ``signoff run
-signoff/libhush.toml``, on the same extracted core, except overload, which no row reads and
-which comes from ``signoff sim signoff/libhush.toml overload`` at the five corners. Those runs
-were made on the earlier bias (vbp leg at 20 uA, XMBT with no cascode) and were not repeated
-with these crossings, so the column does not describe the present bias. Its psrr figures in
-particular are out of date: on the present bias the locked five read 53.0 dB worst (ss_cold)
-at gain 1 and 53.1 dB at gain 2 (Design failures, section Supply rejection at 1 MHz carried by
-the tail line).
+The last column is the worst of the five locked corners, on the same extracted core and the
+same bias, from ``signoff run signoff/libhush.toml``. The overload and sampler figures, which no
+row reads, come from ``signoff sim signoff/libhush.toml overload`` and ``signoff sim
+signoff/libhush.toml sampler`` at the five corners. The func.p_mw figure is the worst of the
+five, at ff_cold, while the power row itself is judged at tt alone, where it reads 2.93 mW.
 
 =====================  ======  ======  ======  ======  ======  ======  ===============
 figure                 ss      ff      ss      ss      ff      ff      locked five,
-                       cold    hot     rclow   rclow   rchigh  rchigh  worst, earlier
-                       198     162     cold    hot     cold    hot     bias
+                       cold    hot     rclow   rclow   rchigh  rchigh  worst
+                       198     162     cold    hot     cold    hot
 =====================  ======  ======  ======  ======  ======  ======  ===============
-func.gain (V/V)        1.0516  0.9501  0.9104  0.9473  1.0540  1.0897  1.0886 ss_hot
-func.p_mw              3.22    2.60    2.59    2.55    3.30    3.24    2.80 tt
-thd.thd_dbc            -89.4   -100.4  -73.0   -90.2   -93.8   -89.5   -70.5 ss_cold
+func.gain (V/V)        1.0516  0.9501  0.9104  0.9473  1.0540  1.0897  1.0885 ss_hot
+func.p_mw              3.22    2.60    2.59    2.55    3.30    3.24    3.28 ff_cold
+thd.thd_dbc            -89.4   -100.4  -73.0   -90.2   -93.8   -89.5   -70.4 ss_cold
 thd.port_thd_dbc       -100.2  -93.9   -97.8   -92.3   -99.1   -91.3   -90.4 ss_hot
 openloop.gain_db       95.3    86.6    91.5    86.4    95.5    92.5    88.5 ss_hot
-openloop.ugf_mhz       171.0   78.9    126.0   75.3    184.7   92.5    80.1 ss_hot
-loop.pm_deg            80.3    63.5    70.0    63.2    80.1    77.2    63.1 ff_hot
+openloop.ugf_mhz       171.0   78.9    126.0   75.3    184.7   92.5    79.4 ss_hot
+loop.pm_deg            80.3    63.5    70.0    63.2    80.1    77.2    63.4 ff_hot
 cmloop.pm_deg          82.0    69.4    72.1    67.9    83.6    79.1    69.6 ff_hot
-cmstep.pm_deg          70.7    64.7    64.0    63.4    71.2    69.9    64.3 ff_hot
-settle.t_ns            52.2    42.4    34.5    44.1    49.8    58.8    62.4 ss_hot
-psrr.cm_db             58.8    56.5    50.7    55.5    62.2    59.4    41.2 ss_hot
-noise.vn_nv            15.33   22.98   15.99   22.91   15.33   21.76   22.79 ff_hot
-startup.t_us           6.00    5.99    5.99    6.00    6.00    5.99    6.00 ff_hot
+cmstep.pm_deg          70.7    64.7    64.0    63.4    71.2    69.9    65.3 ff_hot
+settle.t_ns            52.2    42.4    34.5    44.1    49.8    58.8    62.1 ss_hot
+psrr.cm_db             58.8    56.5    50.7    55.5    62.2    59.4    53.0 ss_cold
+noise.vn_nv            15.33   22.98   15.99   22.91   15.33   21.76   22.90 ff_hot
+startup.t_us           6.00    5.99    5.99    6.00    6.00    5.99    6.00 ff_cold
 sampler.ron_max_ohm    244     252     894     396     135     145     894 ss_cold
-overload.t_ns          52      99      273     164     52      87      570 ss_cold
-g2toggle.t_us          0.170   0.366   0.202   0.433   0.147   0.339   0.475 ss_hot
-pdcurrent.idd_ua       0.0002  0.0456  0.0002  0.0311  0.0002  0.0355  0.0305 ff_hot
-wakeup.t_us            1.236   0.971   1.019   0.971   1.245   1.232   1.453 ss_cold
+overload.t_ns          52      99      273     164     52      87      361 ss_cold
+g2toggle.t_us          0.170   0.366   0.202   0.433   0.147   0.339   0.476 ss_hot
+pdcurrent.idd_ua       0.0002  0.0456  0.0002  0.0311  0.0002  0.0355  0.0363 ff_hot
+wakeup.t_us            1.236   0.971   1.019   0.971   1.245   1.232   1.239 ss_cold
 =====================  ======  ======  ======  ======  ======  ======  ===============
 
 At gain 2 (g2 = 1):
 
 =====================  ======  ======  ======  ======  ======  ======  ===============
 figure                 ss      ff      ss      ss      ff      ff      locked five,
-                       cold    hot     rclow   rclow   rchigh  rchigh  worst, earlier
-                       198     162     cold    hot     cold    hot     bias
+                       cold    hot     rclow   rclow   rchigh  rchigh  worst
+                       198     162     cold    hot     cold    hot
 =====================  ======  ======  ======  ======  ======  ======  ===============
-func.gain (V/V)        2.1580  1.8518  1.7422  1.8447  2.1653  2.2812  2.2764 ss_hot
-thd.thd_dbc            -90.2   -106.4  -72.8   -88.0   -95.9   -91.8   -70.4 ss_cold
-loop.pm_deg            85.5    69.0    72.8    68.5    85.9    81.5    68.8 ff_hot
-settle.t_ns            48.6    43.9    42.1    47.3    44.5    50.3    51.4 ss_hot
-psrr.cm_db             59.1    56.7    50.7    55.7    62.6    59.8    41.3 ss_hot
-noise.vn_nv            10.63   16.41   11.34   16.36   10.63   15.21   16.26 ff_hot
+func.gain (V/V)        2.1580  1.8518  1.7422  1.8447  2.1653  2.2812  2.2763 ss_hot
+thd.thd_dbc            -90.2   -106.4  -72.8   -88.0   -95.9   -91.8   -70.2 ss_cold
+loop.pm_deg            85.5    69.0    72.8    68.5    85.9    81.5    69.0 ff_hot
+settle.t_ns            48.6    43.9    42.1    47.3    44.5    50.3    51.9 ss_hot
+psrr.cm_db             59.1    56.7    50.7    55.7    62.6    59.8    53.1 ss_cold
+noise.vn_nv            10.63   16.41   11.34   16.36   10.63   15.21   16.35 ff_hot
 =====================  ======  ======  ======  ======  ======  ======  ===============
 
 Every row holds at every crossing, at both gains, apart from function_typ and function_g2_typ,
@@ -160,8 +157,8 @@ The op bench runs at both gains at the crossings and the locked corners, and eve
 it probes keeps 57 mV or more over VDSAT there (headroom page, section Margins on the
 schematic). The least are XMB9 (57.1 mV) and XMB2 (58.7 mV) of hush_bias at ss_rclow_hot, and
 at the locked corners XMB2C (68.0 mV, ss_cold). XMBT now has its drain on the cascode and keeps
-94.2 mV (ss_rclow_cold), against 833 mV when it fed the vbtail diode directly. The op bench
-does not probe XMBTC, so the cascode's own margin is in none of these runs. XM16S of hush_cmfb,
+94.2 mV (ss_rclow_cold), against 833 mV when it fed the vbtail diode directly, and its cascode
+XMBTC keeps 503.9 mV or more (ss_hot). XM16S of hush_cmfb,
 the cascode over the CMFB sense diode, which ran in triode at ff and 125 C before its diode and
 the share tops became pfet_01v8, keeps 335 mV or more.
 
@@ -208,8 +205,10 @@ not met. At gain 2 the worst sample reads 52.5 dB.
 Every sample had its output CM within 0.05 V of vcm (0.879 V to 0.896 V over the 120 runs), so
 every sample printed its figures. The core has not changed since the earlier runs of this
 table, yet the offset sigma at tt fell from 2.14 to 1.70 mV. The bias now holds one device more,
-ahead of the core in the netlist, so the fixed seeds most likely give the core other draws than
-before, and the two runs compare only as worst cases. The samples of the extracted core are
+ahead of the core in the netlist, so the fixed seeds give the core other draws than before. The
+earlier bias with an idle device in XMBTC's place, so that its draws are the new ones, reads
+44.4 dB of CMRR at the same sample 13 and 1.69 mV of offset sigma at tt (mm bench, extracted
+core), so the CMRR miss comes with the draws and not with the bias change. The samples of the extracted core are
 also other draws than those of the schematic, because extraction renumbers the devices, so a
 sample number here names no sample of a schematic run. The mismatch rows are judged at gain 1,
 and each gain has its own offset from its own pair.

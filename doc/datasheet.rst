@@ -31,11 +31,12 @@ at vdd.
 ===========  =============================  ==========================================================  =========================
 cell         ports                          contents                                                    view in the figures
 ===========  =============================  ==========================================================  =========================
-hush_bias    iref en g2 vbn vbnc vbic       reference diode, cascoded mirror legs and five filtered,    schematic
-             vbp vbpc vbt1 vbt2 pd          decoupled lines; a 40 uA leg (vbtail) that feeds the
-             vdd vss                        chosen tail line through a transmission gate while a long
-                                            NMOS holds the other at vss; the en and g2 inverters; the
-                                            power-down switches at the far end of every line
+hush_bias    iref en g2 vbn vbnc vbic       reference diode, cascoded mirror legs (the vbp leg at       schematic
+             vbp vbpc vbt1 vbt2 pd          100 uA) and five filtered, decoupled lines; a cascoded
+             vdd vss                        40 uA leg (vbtail) that feeds the chosen tail line
+                                            through a transmission gate while a long NMOS holds the
+                                            other at vss; the en and g2 inverters; the power-down
+                                            switches at the far end of every line
 hush_core    inp1 inn1 inp2 inn2 outp outn  first stage with pairs A (inp1, inn1) and B (inp2, inn2)    extracted layout (C only)
              sensep sensen o1p o1n vcm      on shared cascodes, second stage with gmf pairs A and B,
              vbn vbnc vbic vbp vbpc vbt1    CMFB amplifier, power-down clamps on o1p, o1n and cmc
@@ -135,10 +136,12 @@ Results
 
 Each row is given below with its worst figure over the five corners and the corner where it
 falls. The gain-1 columns are the locked rows, judged with en high and g2 low, and the
-project's rows cm_step and model_psrr_pred, judged in the same mode. The gain-2 columns are the
-project's seven gain-2 rows (function_g2_typ, function_g2, thd_g2, loop_pm_g2, settling_g2,
-noise_g2, psrr_cm_g2), which run the same benches with g2 high (``at = {g2 = 1}``) and en high.
-The three mode rows follow in a table of their own. The columns come from these runs:
+project's rows cm_step, model_psrr_pred and psrr_cm_50, judged in the same mode. The gain-2
+columns are the project's eight gain-2 rows (function_g2_typ, function_g2, thd_g2, loop_pm_g2,
+settling_g2, noise_g2, psrr_cm_g2, psrr_cm_50_g2), which run the same benches with g2 high
+(``at = {g2 = 1}``) and en high. The three mode rows follow in a table of their own. Every run
+below is of the present hush_bias, with the vbp leg at 100 uA and the tail leg XMBT under its
+cascode XMBTC. The columns come from these runs:
 
 - Extracted core: ``signoff run signoff/libhush.toml``. hush_core is the extracted layout,
   hush_bias and hush_fbnet are schematics, so signoff labels each row "met on the schematic".
@@ -163,43 +166,63 @@ row                                             limit                 gain 1,   
 ==============================================  ====================  =================  =================  =================  ===============  ===============  ================
 function at typical, gain of the held samples   0.98 to 1.02 V/V      1.0017 (tt)        1.0010 (tt)        0.9999 (tt)        2.0032 (tt)      2.0019 (tt)      1.9998 (tt)
                                                 gain 2: 1.96 to 2.04
-function at every corner                        0.85 to 1.15 V/V      1.0895 (ss_hot)    1.0886 (ss_hot)    1.0872 (ss_hot)    2.2783 (ss_hot)  2.2764 (ss_hot)  2.2737 (ss_hot)
+function at every corner                        0.85 to 1.15 V/V      1.0894 (ss_hot)    1.0885 (ss_hot)    1.0872 (ss_hot)    2.2782 (ss_hot)  2.2763 (ss_hot)  2.2737 (ss_hot)
                                                 gain 2: 1.6 to 2.4
-THD, 1.2 Vppd out at 100 kHz, switch in track   at most -66 dBc       -70.5 (ss_cold)    -70.5 (ss_cold)    ports only,        -70.4 (ss_cold)  -70.4 (ss_cold)  ports only,
+THD, 1.2 Vppd out at 100 kHz, switch in track   at most -66 dBc       -70.4 (ss_cold)    -70.4 (ss_cold)    ports only,        -70.2 (ss_cold)  -70.2 (ss_cold)  ports only,
                                                                                                             -94.7 (ss_hot)                                       -94.1 (ss_hot)
 open-loop differential DC gain, loaded          at least 65 dB        89.6 (ss_hot)      88.5 (ss_hot)      not modelled       no row           no row
-open-loop unity-gain frequency                  at least 30 MHz       88.1 (ss_hot)      80.1 (ss_hot)      not modelled       no row           no row
-differential loop phase margin, track and hold  at least 55 deg       66.9 (ff_hot)      63.1 (ff_hot)      not modelled       71.7 (ff_hot)    68.8 (ff_hot)    not modelled
+open-loop unity-gain frequency                  at least 30 MHz       87.3 (ss_hot)      79.4 (ss_hot)      not modelled       no row           no row
+differential loop phase margin, track and hold  at least 55 deg       67.2 (ff_hot)      63.4 (ff_hot)      not modelled       71.9 (ff_hot)    69.0 (ff_hot)    not modelled
 CM loop phase margin                            at least 45 deg       75.2 (ff_hot)      69.6 (ff_hot)      not modelled       no row           no row
-settling of a 0.6 Vppd output step to 0.1%      at most 150 ns        57.8 (ss_hot)      62.4 (ss_hot)      not modelled       43.5 (ss_hot)    51.4 (ss_hot)    not modelled
-VDD to output CM at 1 MHz                       at least 30 dB        42.7 (ss_hot)      41.2 (ss_hot)      41.2 (ss_hot)      42.8 (ss_hot)    41.3 (ss_hot)    41.3 (ss_hot)
-VDD to differential output at 1 MHz, mismatch   at least 46 dB        77.2 (sample 15)   77.7 (sample 19)   not modelled       no row           no row
-input-referred noise at 100 kHz                 at most 25 nV/rtHz    22.8 (ff_hot)      22.8 (ff_hot)      22.8 (ff_hot)      16.3 (ff_hot)    16.3 (ff_hot)    16.3 (ff_hot)
-supply power at typical                         at most 5 mW          2.80 (tt)          2.80 (tt)          not modelled       no row           no row
-start-up from a supply ramp                     at most 10 us         6.00 (tt)          6.00 (ff_hot)      not modelled       no row           no row
-model against transistors, VDD to CM            at most 3 dB          not run            1.2e-05 (ss_cold)  1.2e-05 (ss_cold)  not run          no row           1.2e-05 (ff_hot)
-CMRR at 100 kHz, mismatch (stretch)             at least 45 dB        46.7 (sample 12)   48.7 (sample 19)   not modelled       no row           no row
-offset sigma, untrimmed (stretch)               at most 3 mV          2.92 (30 samples)  2.14 (30 samples)  not modelled       no row           no row
-CM phase margin from a 10 uA CM step            at least 45 deg       69.0 (ff_hot)      64.3 (ff_hot)      not modelled       no row           no row
-model's VDD to output CM at 1 MHz               at least 30 dB        not run            41.2 (ss_hot)      41.2 (ss_hot)      not run          no row           41.3 (ss_hot)
+settling of a 0.6 Vppd output step to 0.1%      at most 150 ns        58.0 (ss_hot)      62.1 (ss_hot)      not modelled       43.8 (ss_hot)    51.9 (ss_hot)    not modelled
+VDD to output CM at 1 MHz                       at least 30 dB        50.9 (ss_hot)      53.0 (ss_cold)     53.0 (ss_cold)     51.0 (ss_hot)    53.1 (ss_cold)   53.1 (ss_cold)
+VDD to differential output at 1 MHz, mismatch   at least 46 dB        79.3 (sample 12)   78.4 (sample 23)   not modelled       no row           no row
+input-referred noise at 100 kHz                 at most 25 nV/rtHz    22.9 (ff_hot)      22.9 (ff_hot)      22.9 (ff_hot)      16.4 (ff_hot)    16.3 (ff_hot)    16.3 (ff_hot)
+supply power at typical                         at most 5 mW          2.93 (tt)          2.93 (tt)          not modelled       no row           no row
+start-up from a supply ramp                     at most 10 us         6.00 (ff_cold)     6.00 (ff_cold)     not modelled       no row           no row
+model against transistors, VDD to CM            at most 3 dB          not run            2.3e-05 (ss_cold)  2.3e-05 (ss_cold)  not run          no row           1.9e-05 (ss_hot)
+CMRR at 100 kHz, mismatch (stretch)             at least 45 dB        45.4 (sample 17)   44.4 (sample 13),  not modelled       no row           no row
+                                                                                         missed
+offset sigma, untrimmed (stretch)               at most 3 mV          2.22 (30 samples)  1.70 (30 samples)  not modelled       no row           no row
+CM phase margin from a 10 uA CM step            at least 45 deg       70.1 (ff_hot)      65.3 (ff_hot)      not modelled       no row           no row
+model's VDD to output CM at 1 MHz               at least 30 dB        not run            53.0 (ss_cold)     53.0 (ss_cold)     not run          no row           53.1 (ss_cold)
+VDD to output CM at 1 MHz, the driver's aim     at least 50 dB        50.9 (ss_hot)      53.0 (ss_cold)     53.0 (ss_cold)     51.0 (ss_hot)    53.1 (ss_cold)   53.1 (ss_cold)
 ==============================================  ====================  =================  =================  =================  ===============  ===============  ================
 
-"no row" marks a row that is judged at gain 1 only. cm_step (the CM step) and model_psrr_pred
-(the model's own VDD-to-CM figure) are the project's own rows. The two model rows come from the
-model bench alone, which simulates the extracted core, so they have no schematic figure. The
-model's figure for the THD rows is its HD3 at the driver's ports, because the model leaves the
-switch out, and the switch sets the rows' figures.
+"no row" marks a row that is judged at gain 1 only. cm_step (the CM step), model_psrr_pred
+(the model's own VDD-to-CM figure) and psrr_cm_50 with its twin psrr_cm_50_g2 (the driver's
+own aim of 50 dB on VDD to output CM at 1 MHz) are the project's own rows. The two model rows
+come from the model bench alone, which simulates the extracted core, so they have no schematic
+figure. The model's figure for the THD rows is its HD3 at the driver's ports, because the model
+leaves the switch out, and the switch sets the rows' figures.
+
+psrr_cm_50 and psrr_cm_50_g2 read the psrr bench's figure, as psrr_cm and psrr_cm_g2 do. On the
+extracted core they hold 52.96 dB (ss_cold) at gain 1 and 53.07 dB (ss_cold) at gain 2, and on
+the schematic 50.92 dB and 50.98 dB (ss_hot). With the vbp leg at 20 uA and XMBT without its
+cascode the extracted core read 41.2 dB at worst (ss_hot). The design failures note (section
+Supply rejection at 1 MHz carried by the tail line) gives the change and the attempts before it.
+
+The CMRR stretch row (at least 45 dB) is missed on the extracted core. Sample 13 reads 44.42 dB
+at tt, and every other sample reads 46.9 dB or more. The row gates nothing, so ``signoff run``
+passes, but the goal is not met. XMBTC is instantiated in hush_bias, ahead of the core in the
+netlist, so it shifts every fixed-seed mismatch draw, and these 30 samples are other draws than
+those of the earlier runs. The earlier bias, run with one idle device in XMBTC's place so that
+the draws come in the same order, reads 44.42 dB at the same sample 13 and an offset sigma of
+1.69 mV (mm bench at tt, extracted core). The miss therefore belongs to the new set of draws,
+not to the bias change. Sample 13 is also the worst at ss_cold and ff_hot (range crossings
+note, section Mismatch at the process extremes). The schematic's draws meet the goal, at
+45.4 dB (sample 17).
 
 The mode rows, from the same two runs:
 
 ================================================  ============  ============================  ===============  ===============
 row                                               limit         mode                          schematic        extracted
 ================================================  ============  ============================  ===============  ===============
-re-settling to 0.1% after g2 changes, worse edge  at most 1 us  g2 up at 2 us, down at 7 us,  0.451 (ss_hot)   0.475 (ss_hot)
+re-settling to 0.1% after g2 changes, worse edge  at most 1 us  g2 up at 2 us, down at 7 us,  0.451 (ss_hot)   0.476 (ss_hot)
                                                                 en high
-vdd current in power-down, settled                at most 5 uA  en falls at 2 us,             0.0277 (ff_hot)  0.0305 (ff_hot)
+vdd current in power-down, settled                at most 5 uA  en falls at 2 us,             0.0335 (ff_hot)  0.0363 (ff_hot)
                                                                 g2 low
-wake-up to the output within 0.1%                 at most 2 us  en rises at 5 us,             1.42 (ss_cold)   1.45 (ss_cold)
+wake-up to the output within 0.1%                 at most 2 us  en rises at 5 us,             1.21 (ss_cold)   1.24 (ss_cold)
                                                                 g2 low
 ================================================  ============  ============================  ===============  ===============
 
@@ -212,30 +235,30 @@ gain 2 (g2 high):
 ====================================  ====  =======  =======  =======  =======  =======
 row                                   gain  tt       ss_cold  ss_hot   ff_cold  ff_hot
 ====================================  ====  =======  =======  =======  =======  =======
-gain of the held samples (V/V)        1     1.0010   1.0515   1.0886   0.9130   0.9484
-                                      2     2.0019   2.1578   2.2764   1.7487   1.8483
-THD on the capacitors (dBc)           1     -92.7    -70.5    -86.3    -95.9    -92.9
-                                      2     -96.4    -70.4    -84.9    -102.2   -99.6
-THD at the ports (dBc)                1     -95.2    -99.2    -90.4    -99.5    -94.4
-                                      2     -101.9   -102.8   -93.0    -110.8   -103.0
-open-loop DC gain (dB)                1     92.9     93.3     88.5     93.7     90.2
-open-loop unity-gain frequency (MHz)  1     113.8    181.2    80.1     145.6    83.0
-loop phase margin (deg)               1     71.6     85.0     76.7     65.7     63.1
-                                      2     76.5     86.7     80.5     70.8     68.8
-loop crossover, track (MHz)           1     51.6     56.2     36.2     67.6     44.1
-                                      2     35.0     35.5     23.5     48.4     31.7
-CM loop phase margin (deg)            1     75.3     81.0     76.8     73.1     69.6
-settling to 0.1% (ns)                 1     50.5     50.1     62.4     37.1     41.7
-                                      2     40.2     44.5     51.4     28.1     44.3
-VDD to output CM at 1 MHz (dB)        1     43.2     42.6     41.2     44.8     43.1
-                                      2     43.3     42.8     41.3     44.8     43.1
-noise at 100 kHz (nV/rtHz)            1     18.1     15.3     21.7     15.9     22.8
-                                      2     12.7     10.6     15.2     11.3     16.3
-supply power (mW)                     1     2.80     2.49     2.45     3.15     3.08
-start-up (us)                         1     5.99     6.00     5.99     5.99     6.00
-CM step phase margin (deg)            1     66.4     66.8     66.8     65.1     64.3
-model against transistors (dB)        1     9.3e-06  1.2e-05  1.1e-05  7.9e-06  1.2e-05
-model's VDD to CM at 1 MHz (dB)       1     43.2     42.6     41.2     44.8     43.1
+gain of the held samples (V/V)        1     1.0010   1.0514   1.0885   0.9130   0.9484
+                                      2     2.0019   2.1577   2.2763   1.7488   1.8483
+THD on the capacitors (dBc)           1     -92.3    -70.4    -86.5    -95.9    -92.8
+                                      2     -95.8    -70.2    -85.0    -102.3   -99.5
+THD at the ports (dBc)                1     -95.1    -99.2    -90.4    -99.4    -94.3
+                                      2     -101.8   -102.8   -93.0    -110.6   -102.7
+open-loop DC gain (dB)                1     92.9     93.4     88.5     93.7     90.2
+open-loop unity-gain frequency (MHz)  1     112.4    178.9    79.4     143.1    82.1
+loop phase margin (deg)               1     71.8     85.3     76.8     66.0     63.4
+                                      2     76.7     86.8     80.6     71.1     69.0
+loop crossover, track (MHz)           1     51.0     55.4     35.9     66.6     43.6
+                                      2     34.5     35.0     23.3     47.6     31.3
+CM loop phase margin (deg)            1     75.6     80.7     76.8     73.4     69.6
+settling to 0.1% (ns)                 1     49.8     51.4     62.1     36.9     42.2
+                                      2     40.7     45.3     51.9     28.7     44.8
+VDD to output CM at 1 MHz (dB)        1     58.5     53.0     55.0     61.4     57.8
+                                      2     58.8     53.1     55.5     61.6     58.0
+noise at 100 kHz (nV/rtHz)            1     18.2     15.3     21.8     16.0     22.9
+                                      2     12.8     10.6     15.3     11.3     16.3
+supply power (mW)                     1     2.93     2.61     2.57     3.28     3.22
+start-up (us)                         1     6.00     5.99     6.00     6.00     6.00
+CM step phase margin (deg)            1     67.7     67.8     68.0     66.5     65.3
+model against transistors (dB)        1     7.8e-06  2.3e-05  9.9e-06  1.7e-06  1.1e-05
+model's VDD to CM at 1 MHz (dB)       1     58.5     53.0     55.0     61.4     57.8
 ====================================  ====  =======  =======  =======  =======  =======
 
 Every corner, schematic (the ``signoff sim`` runs above):
@@ -243,33 +266,35 @@ Every corner, schematic (the ``signoff sim`` runs above):
 ====================================  ====  ======  =======  ======  =======  ======
 row                                   gain  tt      ss_cold  ss_hot  ff_cold  ff_hot
 ====================================  ====  ======  =======  ======  =======  ======
-gain of the held samples (V/V)        1     1.0017  1.0519   1.0895  0.9138   0.9489
-                                      2     2.0032  2.1587   2.2783  1.7501   1.8490
-THD on the capacitors (dBc)           1     -92.9   -70.5    -86.2   -96.2    -93.3
-                                      2     -96.7   -70.4    -84.6   -102.5   -100.7
-THD at the ports (dBc)                1     -95.5   -99.7    -90.8   -100.0   -95.0
-                                      2     -102.5  -103.3   -94.1   -111.8   -104.7
+gain of the held samples (V/V)        1     1.0017  1.0519   1.0894  0.9138   0.9489
+                                      2     2.0032  2.1586   2.2782  1.7501   1.8491
+THD on the capacitors (dBc)           1     -92.5   -70.4    -86.4   -96.2    -93.3
+                                      2     -96.1   -70.2    -84.7   -102.6   -100.6
+THD at the ports (dBc)                1     -95.4   -99.7    -90.8   -99.9    -94.9
+                                      2     -102.4  -103.2   -94.1   -111.6   -104.5
 open-loop DC gain (dB)                1     93.4    94.1     89.6    94.2     90.6
-open-loop unity-gain frequency (MHz)  1     127.4   225.5    88.1    165.4    92.1
-loop phase margin (deg)               1     75.8    89.6     80.5    70.0     66.9
-                                      2     79.6    89.7     83.1    74.2     71.7
-loop crossover, track (MHz)           1     55.0    59.6     38.3    72.8     47.3
-                                      2     37.0    37.3     24.7    51.6     33.7
-CM loop phase margin (deg)            1     80.4    86.0     81.7    78.5     75.2
-settling to 0.1% (ns)                 1     45.8    47.3     57.8    33.3     37.7
-                                      2     35.4    37.9     43.5    25.7     31.9
-VDD to output CM at 1 MHz (dB)        1     45.0    44.5     42.7    46.6     45.0
-                                      2     45.0    44.6     42.8    46.6     45.0
-noise at 100 kHz (nV/rtHz)            1     18.1    15.3     21.7    15.9     22.8
-                                      2     12.7    10.6     15.2    11.3     16.3
-supply power (mW)                     1     2.80    2.50     2.45    3.14     3.07
-start-up (us)                         1     6.00    5.98     6.00    5.99     5.99
-CM step phase margin (deg)            1     70.3    70.1     70.6    69.4     69.0
+open-loop unity-gain frequency (MHz)  1     125.8   222.4    87.3    162.4    91.0
+loop phase margin (deg)               1     76.0    89.8     80.6    70.3     67.2
+                                      2     79.7    89.8     83.2    74.4     71.9
+loop crossover, track (MHz)           1     54.4    58.8     37.9    71.6     46.7
+                                      2     36.5    36.8     24.5    50.7     33.3
+CM loop phase margin (deg)            1     80.6    85.6     81.6    78.7     75.2
+settling to 0.1% (ns)                 1     45.5    48.0     58.0    33.4     37.9
+                                      2     35.7    38.5     43.8    26.1     32.2
+VDD to output CM at 1 MHz (dB)        1     53.5    53.1     50.9    55.7     53.6
+                                      2     53.5    53.2     51.0    55.7     53.6
+noise at 100 kHz (nV/rtHz)            1     18.2    15.3     21.8    16.0     22.9
+                                      2     12.7    10.6     15.3    11.3     16.4
+supply power (mW)                     1     2.93    2.62     2.57    3.27     3.21
+start-up (us)                         1     6.00    5.99     5.99    6.00     5.99
+CM step phase margin (deg)            1     71.8    71.2     71.9    70.9     70.1
 ====================================  ====  ======  =======  ======  =======  ======
 
 The THD at the ports and the loop crossover are printed by the thd and loop benches beside
-their rows' figures. Supply power is judged at tt only. The func bench prints it at every corner
-and at both gains, which agree to 0.01 mW.
+their rows' figures. psrr_cm_50 and psrr_cm_50_g2 judge the VDD-to-CM figures above against
+50 dB. Supply power is judged at tt only. The func bench prints it at every corner and at both
+gains, which agree to 0.01 mW. At tt it is 2.93 mW, against 2.80 mW with the vbp leg at 20 uA,
+because the leg now draws 80 uA more.
 
 Notes on the figures:
 
@@ -285,19 +310,23 @@ Notes on the figures:
 - Settling at gain 2 is read after a 0.3 Vppd input step, so the output steps 0.6 Vppd as at
   gain 1.
 - The extracted wiring costs the differential loop 3.8 to 4.6 deg at gain 1 and 2.6 to 3.4 deg
-  at gain 2, the CM loop 4.9 to 5.7 deg and the VDD-to-CM rejection 1.5 to 1.9 dB. Settling
-  takes 2.8 to 4.8 ns longer at gain 1, and 2.4 to 12.4 ns longer at gain 2 (the most at ff_hot).
+  at gain 2, and the CM loop 4.8 to 5.6 deg. Settling takes 3.4 to 4.3 ns longer at gain 1, and
+  2.6 to 12.6 ns longer at gain 2 (the most at ff_hot).
+- The VDD-to-CM rejection does not follow the wiring in one direction. With the core extracted
+  it reads 0.2 dB lower at ss_cold and 4.1 dB to 5.9 dB higher at the other corners, at both
+  gains. At 1 MHz it rests on a cancellation at the fold (section Curves), and the extracted
+  parasitics move that balance.
 - Noise comes from ``.noise`` with the sampler in track. ngspice has no periodic noise
   analysis and its devices are silent in transient, so the noise of the clocked circuit is an
   estimate from ``.noise``. The bench sources are noiseless and the on-chip resistors are not.
   At gain 2 the amplifier's noise reaches the input through 1/β over the gain, 3/2 against 2/1,
   and only Ra lies ahead of the summing node, so the input-referred density is about 30 % lower
-  (12.7 against 18.1 nV/rtHz at tt).
+  (12.8 against 18.2 nV/rtHz at tt).
 - Start-up is timed from the start of the VDD ramp, and the worst of three starts is the one
   whose vcm and inputs arrive 5 us after VDD. Timed from the moment its last supply or
   reference reaches its final value (``t_a_ready_us`` and so on), every start settles within
-  0.85 us (ss_cold, extracted run).
-- The offset sigma is 2.92 mV on the schematic and 2.14 mV on the extracted core. They are
+  0.60 us (ss_cold, extracted run).
+- The offset sigma is 2.22 mV on the schematic and 1.70 mV on the extracted core. They are
   different draws of 30 samples.
 
 Curves
@@ -323,12 +352,12 @@ Open-loop gain
 The openloop bench breaks the loop for AC only at the gates of the pairs that conduct (pair A
 on t1 at gain 1, pair B on t2 at gain 2) and keeps the feedback network and the sampler in
 track on the outputs. The DC gain is 88.5 dB (ss_hot) to 93.7 dB (ff_cold) with its first pole
-at 2.4 kHz to 2.9 kHz. From 100 kHz to 10 MHz the phase stays within 3 deg of -90 deg, and the
-gain falls at 20 dB per decade to a unity-gain frequency of 80.1 MHz (ss_hot) to 181.2 MHz
-(ss_cold), where the phase is -87 deg to -116 deg. At ss_cold the phase rises again to -78 deg
+at 2.3 kHz to 2.9 kHz. From 100 kHz to 10 MHz the phase stays within 3 deg of -90 deg, and the
+gain falls at 20 dB per decade to a unity-gain frequency of 79.4 MHz (ss_hot) to 178.9 MHz
+(ss_cold), where the phase is -86 deg to -116 deg. At ss_cold the phase rises again to -78 deg
 near 90 MHz, and its unity-gain frequency lies furthest out. Above every unity-gain
 frequency the magnitude has a notch between 400 MHz and 800 MHz. The gain-2 curves lie on the
-gain-1 ones within 0.002 dB up to 100 MHz, because pair B equals pair A and sees the same load.
+gain-1 ones within 0.003 dB up to 100 MHz, because pair B equals pair A and sees the same load.
 The gain changes only the feedback factor, which is in the loop gain.
 
 Loop gain
@@ -342,12 +371,12 @@ The differential loop gain T with the feedback network in place is measured by T
 injection between each summing node and its pair's gates, with nothing opened, and read by the
 same code as the loop bench (``hush.loopgain``). Hold has the switch open and the smaller load,
 so it crosses over slightly higher with more margin. At gain 1 the loop crosses over at
-36.2 MHz (ss_hot) to 67.6 MHz (ff_cold) in track. The worst margin is 63.1 deg in track at
-ff_hot, crossing at 44.1 MHz, and hold keeps 73.3 deg or more. At gain 2 the feedback factor
-falls from 1/2 to 1/3, so T lies 3.1 dB to 4.6 dB lower at 1 kHz (80.3 dB to 87.5 dB at gain 1,
-75.6 dB to 84.4 dB at gain 2, at the sweep's start). The crossover falls to 23.5 MHz (ss_hot)
-to 48.4 MHz (ff_cold), and the worst margin rises to 68.8 deg in track at ff_hot, crossing at
-31.7 MHz, with 76.4 deg or more in hold.
+35.9 MHz (ss_hot) to 66.6 MHz (ff_cold) in track. The worst margin is 63.4 deg in track at
+ff_hot, crossing at 43.6 MHz, and hold keeps 73.5 deg or more. At gain 2 the feedback factor
+falls from 1/2 to 1/3, so T lies 3.1 dB to 4.6 dB lower at 1 kHz (80.2 dB to 87.5 dB at gain 1,
+75.6 dB to 84.3 dB at gain 2, at the sweep's start). The crossover falls to 23.3 MHz (ss_hot)
+to 47.6 MHz (ff_cold), and the worst margin rises to 69.0 deg in track at ff_hot, crossing at
+31.3 MHz, with 76.5 deg or more in hold.
 
 Supply rejection
 ~~~~~~~~~~~~~~~~
@@ -357,15 +386,30 @@ Supply rejection
 .. image:: img/rejection_cm_g2.png
 
 Rejection from VDD to the output common mode is the closed-loop transfer with 1 V of AC on VDD
-and the inputs at vcm. At gain 1 it holds a DC value of 59.1 dB (ff_hot) to 65.1 dB (ss_hot) up
-to a zero at 51 kHz (ss_hot) to 135 kHz (ff_hot), then falls at about 20 dB per decade to
-41.2 dB to 44.8 dB at 1 MHz. Past a pole at 1.3 MHz to 2.6 MHz it flattens into a shoulder of
-29 dB (ss_cold) to 37 dB (ff_hot) at 10 MHz, and it reads 25 dB to 27 dB at 100 MHz and 15 dB
-(ss_hot) to 24 dB (ff_cold) at 1 GHz. The dashed lines are PGB/f, with the PGB taken from the
-same transfer by ``hush.rejection`` as the DC rejection times the zero frequency: 124 MHz at
-tt, 92 MHz at ss_hot (the lowest) and 154 MHz at ff_cold (the highest). The gain-2 curves lie
-within 0.2 dB of the gain-1 ones over the whole sweep, because a CM ripple does not pass through
-the differential feedback that g2 changes.
+and the inputs at vcm. At gain 1 it holds a DC value of 56.4 dB (ss_hot) to 71.1 dB (ff_hot) up
+to a zero at 93 kHz (ss_cold) to 1.40 MHz (ss_hot). Above the zero it falls at about 20 dB per
+decade (18 dB to 25 dB per decade between 1 MHz and 10 MHz) to 53.0 dB (ss_cold) to 61.4 dB
+(ff_cold) at 1 MHz and 28 dB (ss_cold) to 40 dB (ff_cold) at 10 MHz. From about 30 MHz it
+lies on a floor of 21 dB to 27 dB up to 300 MHz, and it reads 16 dB (ss_hot) to 25 dB (ff_cold)
+at 1 GHz. The fall has no single pole. ``hush.rejection`` places one at 4.1 MHz
+(ff_hot) to 110 MHz (ff_cold), wherever the curve first lies 3 dB short of the zero's
+asymptote, so that figure (section Model) does not describe the shape. The dashed lines are
+PGB/f, with the PGB taken from the same transfer by ``hush.rejection`` as the DC rejection
+times the zero frequency: 849 MHz at tt, 329 MHz at ss_cold (the lowest) and 1217 MHz at
+ff_cold (the highest). The gain-2 curves lie within 0.6 dB of the gain-1 ones over the whole
+sweep, because a CM ripple does not pass through the differential feedback that g2 changes.
+
+At 1 MHz the ripple reaches the output CM through the current sources at the fold. The tail
+current, which XMBT on vbp sets through vbtail, and the CMFB share, whose tails sit on vbn,
+carry ripple of about equal size and opposite phase, so most of it cancels. The figure is set by
+what is left of that cancellation and by the fixed tops against the sinks (ripple bench,
+schematic, tt). The vbp leg at 100 uA couples ripple of the tail line's size and phase into vbn
+through XMB2 and XMB2C, and XMBTC keeps XMBT's output conductance from adding ripple of its own
+to the tail line. Because the figure rests on a balance of couplings, the DC value spreads over
+15 dB across the corners. ss_cold, with 70.9 dB at DC, is the worst corner at 1 MHz because its
+zero lies lowest, and ss_hot, with the least DC rejection, is not, because its zero lies
+highest. The design failures note (section Supply rejection at 1 MHz carried by the tail line)
+gives the shares, the attempts and their figures.
 
 .. image:: img/rejection_dm.png
 
@@ -374,7 +418,7 @@ the differential feedback that g2 changes.
 Rejection from VDD to the differential output comes from the same runs. With no mismatch it is
 set by the small asymmetry of the extracted layout, which is capacitive, so the transfer rises
 at 20 dB per decade from the start of the sweep. It has no DC value and therefore no PGB, and no
-asymptote is drawn. It reads 87.3 dB to 92.2 dB at 1 MHz at gain 1 and 85.1 dB to 90.8 dB at
+asymptote is drawn. It reads 87.2 dB to 92.2 dB at 1 MHz at gain 1 and 85.0 dB to 90.8 dB at
 gain 2, and it reaches its lowest, 44 dB to 51 dB, between 90 MHz and 400 MHz. The rows'
 figure is the worst of the mismatch run in the table above.
 
@@ -388,14 +432,15 @@ Noise
 The input-referred noise density is taken with the source resistors noiseless, so it contains
 the noise of the amplifier and the on-chip resistors. At low frequency the density falls as
 1/sqrt(f), the slope of flicker noise, and comes within 3 dB of its floor at 32 kHz to 50 kHz at
-both gains. The floor lies near 3 MHz to 5 MHz, between 13.2 nV/rtHz (ss_cold) and
-20.1 nV/rtHz (ff_hot) at gain 1 and between 8.9 nV/rtHz and 14.1 nV/rtHz at gain 2. Toward the
+both gains. The floor lies near 3 MHz to 5 MHz, between 13.3 nV/rtHz (ss_cold) and
+20.2 nV/rtHz (ff_hot) at gain 1 and between 8.9 nV/rtHz and 14.2 nV/rtHz at gain 2. Toward the
 sweep's end the density rises again, and at 100 MHz it lies 2.0 dB to 4.2 dB above the floor at
-gain 1 and 2.3 dB to 5.0 dB at gain 2, the most at the hot corners. The devices
-bench (``signoff sim signoff/libhush.toml devices --schematic``, ff_hot, gain 1) puts the
-largest shares at 100 kHz on one device each of the input pair (9.2 nV/rtHz), the CMFB share
-tops XM4 (8.8 nV/rtHz) and the sinks XM9 (5.3 nV/rtHz). It is an estimate from ``.noise``, as
-noted above.
+gain 1 and 2.3 dB to 5.0 dB at gain 2, the most at the hot corners. On the earlier bias the
+devices bench (``signoff sim signoff/libhush.toml devices --schematic``, ff_hot, gain 1) put
+the largest shares at 100 kHz on one device each of the input pair (9.2 nV/rtHz), the CMFB share
+tops XM4 (8.8 nV/rtHz) and the sinks XM9 (5.3 nV/rtHz). It has not been run on the present
+bias, where the noise at 100 kHz moved by about 0.1 nV/rtHz. It is an estimate from ``.noise``,
+as noted above.
 
 THD
 ~~~
@@ -405,14 +450,14 @@ THD
 The thdsweep bench repeats the thd bench's circuit and source at six output amplitudes at
 100 kHz and at three more frequencies at 1.2 Vppd out, at both gains with the input halved at
 gain 2, and ``hush.thd`` reads the last four of five periods on the sampling capacitors. Solid
-lines are gain 1 and dashed lines gain 2. At 1.2 Vppd and 100 kHz it gives -92.7 dBc at gain 1
-and -96.4 dBc at gain 2, as the thd bench does at tt. At gain 1 THD rises from -117.0 dBc at
-0.2 Vppd to -85.5 dBc at 2.0 Vppd, and from -98.6 dBc at 50 kHz to -79.1 dBc at 500 kHz. Gain 2
-lies 1.6 dB to 7.6 dB lower at the same output swing (-93.1 dBc at 2.0 Vppd, -81.9 dBc at
+lines are gain 1 and dashed lines gain 2. At 1.2 Vppd and 100 kHz it gives -92.3 dBc at gain 1
+and -95.8 dBc at gain 2, as the thd bench does at tt. At gain 1 THD rises from -117.1 dBc at
+0.2 Vppd to -85.3 dBc at 2.0 Vppd, and from -98.2 dBc at 50 kHz to -78.7 dBc at 500 kHz. Gain 2
+lies 1.6 dB to 7.2 dB lower at the same output swing (-92.5 dBc at 2.0 Vppd, -81.4 dBc at
 500 kHz). HD3 dominates at both gains. HD2 stays at -118 dBc or below at 100 kHz and reaches
 -97 dBc at 500 kHz. It comes from the small asymmetry of the extracted layout, since the
-schematic's thd runs put it at -152 dBc or below. These curves are for tt only, while the rows
-are set at ss_cold by the switch (-70.5 dBc and -70.4 dBc).
+schematic's thd runs put it at -151 dBc or below. These curves are for tt only, while the rows
+are set at ss_cold by the switch (-70.4 dBc and -70.2 dBc).
 
 Settling
 ~~~~~~~~
@@ -422,10 +467,10 @@ Settling
 The settle bench steps the differential input from -0.3 V to +0.3 V (half that at gain 2) with
 a 1 ns edge and records the voltage across the sampling capacitors with the switch in track.
 The error is shown against the final value, the mean of the record's last 50 ns, with the 0.1%
-band shaded. The output rises from 10 % to 90 % in 16.5 ns at gain 1 and 16.0 ns at gain 2. It
-overshoots by 7.8 % of the step at gain 1 and 6.3 % at gain 2, near 28 to 30 ns after the step.
-Gain 1 then approaches its final value from above and enters the band at 50.5 ns. Gain 2 swings
-0.07 % under and settles at 40.2 ns. Both times are read by ``hush.settle``.
+band shaded. The output rises from 10 % to 90 % in 16.2 ns at both gains. It overshoots by
+7.9 % of the step at gain 1 and 6.4 % at gain 2, near 28 to 30 ns after the step. Gain 1 then
+approaches its final value from above and enters the band at 49.8 ns. Gain 2 swings 0.08 %
+under and settles at 40.7 ns. Both times are read by ``hush.settle``.
 
 Mode pins
 ---------
@@ -452,12 +497,12 @@ in ``signoff run signoff/libhush.toml``:
 figure                                 tt      ss_cold  ss_hot  ff_cold  ff_hot
 =====================================  ======  =======  ======  =======  ======
 Rf/(Rs + Rin), gain 2                  1.9999  2.1565   2.2739  1.7465   1.8479
-held samples, gain 2 (func)            2.0019  2.1578   2.2764  1.7487   1.8483
+held samples, gain 2 (func)            2.0019  2.1577   2.2763  1.7488   1.8483
 held samples, gain 2 over gain 1       1.9999  2.0522   2.0912  1.9153   1.9489
-loop gain at 1 kHz, gain 1 (dB)        86.1    86.4     80.3    87.5     80.7
-loop gain at 1 kHz, gain 2 (dB)        82.6    82.6     75.6    84.4     76.2
-loop phase margin, hold, gain 2 (deg)  84.6    93.2     87.9    79.0     76.4
-loop crossover, hold, gain 2 (MHz)     35.9    38.0     24.3    49.4     32.2
+loop gain at 1 kHz, gain 1 (dB)        86.1    86.4     80.2    87.5     80.7
+loop gain at 1 kHz, gain 2 (dB)        82.6    82.6     75.6    84.3     76.2
+loop phase margin, hold, gain 2 (deg)  84.7    93.2     87.9    79.2     76.5
+loop crossover, hold, gain 2 (MHz)     35.4    37.4     24.0    48.6     31.8
 =====================================  ======  =======  ======  =======  ======
 
 The gain-2 rows themselves are in section Results, beside gain 1 at every corner.
@@ -473,16 +518,16 @@ falls at 7 us, and ``hush.edges`` times each edge to 0.1 % of the new value. The
 ============================  =============  =============  =============  =============  =============
 extracted / schematic         tt             ss_cold        ss_hot         ff_cold        ff_hot
 ============================  =============  =============  =============  =============  =============
-gain 1 to 2, re-settled (us)  0.220 / 0.207  0.199 / 0.188  0.462 / 0.434  0.126 / 0.117  0.292 / 0.277
-gain 2 to 1, re-settled (us)  0.234 / 0.224  0.209 / 0.203  0.475 / 0.451  0.135 / 0.129  0.298 / 0.285
-output CM excursion (mV)      80 / 78        100 / 96       120 / 112      142 / 136      88 / 82
+gain 1 to 2, re-settled (us)  0.221 / 0.208  0.200 / 0.188  0.462 / 0.434  0.128 / 0.119  0.293 / 0.277
+gain 2 to 1, re-settled (us)  0.235 / 0.225  0.209 / 0.203  0.476 / 0.451  0.135 / 0.128  0.299 / 0.286
+output CM excursion (mV)      81 / 79        101 / 98       118 / 110      143 / 136      85 / 78
 ============================  =============  =============  =============  =============  =============
 
-The chosen tail line comes from a leg of its own (vbtail, 40 uA), which recharges about 2.3 pF
-of tail gates in about 50 ns, and the line being turned off is pulled to vss by a long NMOS, so
-the old tails fade while the new ones come up. The output CM still leaves 0.9 V by 80 mV (tt) to
-142 mV (ff_cold) during the change. The design failures note (section Tail lines charged from
-vbn) gives the circuits that were tried first.
+The chosen tail line comes from a leg of its own (vbtail, 40 uA through XMBT and its cascode
+XMBTC), which recharges about 2.3 pF of tail gates in about 50 ns, and the line being turned off
+is pulled to vss by a long NMOS, so the old tails fade while the new ones come up. The output CM
+still leaves 0.9 V by 81 mV (tt) to 143 mV (ff_cold) during the change. The design failures note
+(section Tail lines charged from vbn) gives the circuits that were tried first.
 
 Power-down and wake-up
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -498,21 +543,24 @@ after the slash the schematic:
 =================================  ===========  ===========  =============  ===========  =============
 figure                             tt           ss_cold      ss_hot         ff_cold      ff_hot
 =================================  ===========  ===========  =============  ===========  =============
-vdd current, running (mA)          1.56         1.54         1.51           1.59         1.55
-vdd current, power-down (nA)       0.46 / 0.35  0.15 / 0.06  24.81 / 22.36  0.25 / 0.13  30.50 / 27.70
+vdd current, running (mA)          1.63         1.61         1.59           1.66         1.62
+vdd current, power-down (nA)       0.45 / 0.33  0.18 / 0.09  29.69 / 27.24  0.24 / 0.11  36.35 / 33.55
 vbn, power-down (mV)               41           39           79             23           47
 vbnc, power-down (mV)              66           63           125            38           75
 output, +0.3 V in, power-down (V)  -0.273       -0.273       -0.274         -0.272       -0.273
-vbn at 95% (us)                    0.70         0.83         0.88           0.62         0.67
-vbp at 95% (us)                    0.99         1.13         1.03           0.94         0.86
-vbic at 95% (us)                   1.33         1.51         1.45           1.22         1.16
-output within 0.1% (us)            1.30 / 1.26  1.45 / 1.42  1.38 / 1.34    1.23 / 1.19  1.13 / 1.10
+vbn at 95% (us)                    0.78         0.91         0.99           0.69         0.77
+vbp at 95% (us)                    0.74         0.85         0.79           0.69         0.63
+vbic at 95% (us)                   1.29         1.44         1.50           1.10         1.16
+output within 0.1% (us)            1.11 / 1.08  1.24 / 1.21  1.22 / 1.19    1.01 / 0.99  0.98 / 0.95
+
 =================================  ===========  ===========  =============  ===========  =============
 
-- The vdd current in power-down is leakage, 0.15 nA (ss_cold) to 30.5 nA (ff_hot) against the
+- The vdd current in power-down is leakage, 0.18 nA (ss_cold) to 36.3 nA (ff_hot) against the
   row's 5 uA, with g2 low as the row is judged. With g2 high the g2 inverter's input is high and
-  its off pfet_01v8 leaks. The op bench on the schematic at ff_hot reads 172 nA with g2 high
-  against 28 nA with g2 low, about 145 nA of it through that device.
+  its off pfet_01v8 leaks. On the earlier bias the op bench on the schematic at ff_hot read
+  172 nA with g2 high against 28 nA with g2 low, about 145 nA of it through that device. The op
+  bench of ``make crossings`` at the locked corners, on the present bias, puts 145 nA through
+  the same device at ff_hot with g2 high.
 - iref keeps flowing in power-down. The pin sinks its 10 uA to vss through the reference's
   resistor chain and diode, which holds vbn and vbnc a few tens of mV above vss against their
   switches (the rows above). The benches feed iref from a quiet rail of its own, so that
@@ -522,20 +570,23 @@ output within 0.1% (us)            1.30 / 1.26  1.45 / 1.42  1.38 / 1.34    1.23
   against the 4 kOhm of source and string on each side pass 0.91 of the input, so +0.3 V across
   the sources reads -0.27 V across the outputs at every corner. This is the shutdown state of a
   discrete fully differential amplifier.
-- On wake-up the lines come back in series. vbn charges behind its 50 kOhm filter and reaches
-  95 % at 0.62 us to 0.88 us, vbp slews down from vdd on its leg's current and reaches 95 % at
-  0.86 us to 1.13 us, and vbic follows at 1.16 us to 1.51 us. The differential output is within
-  0.1 % of its final value 1.13 us (ff_hot) to 1.45 us (ss_cold) after en rises, against the
-  row's 2 us. At four corners the output is settled before vbic reaches 95 %. The line times
-  are timed by ``hush.edges`` to 5 % of each line's step (wakeup bench, extracted run).
+- On wake-up vbp slews down from vdd on its leg's 100 uA and reaches 95 % at 0.63 us to
+  0.85 us, at or before vbn, which charges behind its 50 kOhm filter and reaches 95 % at 0.69 us
+  to 0.99 us (the two arrive together at ff_cold). vbic follows at 1.10 us to 1.50 us. The
+  differential output is within 0.1 % of its final value 0.98 us (ff_hot) to 1.24 us (ss_cold)
+  after en rises, against the row's 2 us, and at every corner it is settled before vbic reaches
+  95 %. The line times are timed by ``hush.edges`` to 5 % of each line's step (wakeup bench,
+  extracted run).
 
 The g2 threshold
 ~~~~~~~~~~~~~~~~
 
 The g2sweep bench sweeps the g2 pin as a share of vdd at DC with +10 mV and then -10 mV across
 the sources, so the gain is read free of offset, in steps of 0.1 % of vdd over the middle third
-(``signoff sim signoff/libhush.toml g2sweep --corner ss_cold,ff_hot``, extracted core, into
-``build/g2sweep``). A tail line counts as conducting above half of vbn.
+(``signoff sim signoff/libhush.toml g2sweep --corner ss_cold,ff_hot``, extracted core). A tail
+line counts as conducting above half of vbn. The figures below come from that run on the
+present bias. The run on the earlier bias, with the vbp leg at 20 uA and XMBT without its
+cascode, gave the same figures to the digits shown.
 
 =============================================  =================  ===============
 g2sweep, extracted core                        ss_cold (1.62 V)   ff_hot (1.98 V)
@@ -562,7 +613,10 @@ Mode devices
 The switches' leakage and the clamps' junctions are device figures. A device probe voids a run on
 an extracted block, so the devices bench prints them on the schematic and no row judges them
 (``signoff sim signoff/libhush.toml devices --schematic --corner tt,ff_hot --at g2=0,1``, into
-``build/devices``). The CM and differential loop rows see the clamps' load in every run.
+``build/devices``). The CM and differential loop rows see the clamps' load in every run. The
+table comes from that run on the earlier bias (vbp leg at 20 uA, XMBT without its cascode). It
+has not been repeated, so the leakage on vbp, vbpc and vbtail, whose lines the change touches,
+is not confirmed for the present bias.
 
 ==================================  ==========  ==========  ==============  ==============
 figure                              tt, gain 1  tt, gain 2  ff_hot, gain 1  ff_hot, gain 2
@@ -639,16 +693,18 @@ VDD to output CM  vcm/vdd = -(i_r - y_1 i_o / g_2) / (Gcm - y_1 y_o / g_2),  rej
   Miller loop (1 + A2, in the loop's loading) as well as by the outer loop, because the tone and
   its harmonics lie far above the dominant pole. The first stage's term (e at the gates) adds to
   it. At gain 2 the input is half as large for the same output. The switch is left out, so the
-  model's figure is the driver's at its ports. It reads 1.3 dB to 5.9 dB below the thd bench's
-  port HD3 at gain 1, and from 1.0 dB below to 5.4 dB above it at gain 2 (tables below).
+  model's figure is the driver's at its ports. It reads 1.3 dB to 6.0 dB below the thd bench's
+  port HD3 at gain 1, and from 1.0 dB below to 5.2 dB above it at gain 2 (tables below).
 - HD2 is left out. The driver is matched, so its DC transfer has no even curvature. The thd
-  bench reads -123.2 dBc of HD2 at tt at the ports on the extracted core, and -152 dBc or less
+  bench reads -123.3 dBc of HD2 at tt at the ports on the extracted core, and -151 dBc or less
   on the schematic. Mismatch, which would set HD2, is not in the model.
 - The noise of the clocked circuit is an estimate from ``.noise``, because ngspice has no
   periodic noise analysis and its devices are silent in transient. The RMS on the capacitors in
   track stands for the noise of each sample.
 - VDD to output CM. VDD drives a CM ripple current into the first stage's outputs (i_r) and
-  another into the driver's outputs (i_o, through the second stage's loads). The rejection deck
+  another into the driver's outputs (i_o, through the second stage's loads). i_r is what is left
+  where the tail current and the CMFB share meet at the fold with ripple of about equal size and
+  opposite phase (section Curves), so it is small and moves with the corner. The rejection deck
   holds both nodes for AC, with the CMFB sense ports joined to the outputs, so every CM loop is
   broken, and runs three ``.ac`` sweeps with 1 V on VDD, on the outputs and on o1. Each sweep
   reads the CM currents into the two held nodes, which gives i_r and i_o, the CM loop's
@@ -657,15 +713,17 @@ VDD to output CM  vcm/vdd = -(i_r - y_1 i_o / g_2) / (Gcm - y_1 y_o / g_2),  rej
   the outputs by moving o1 by -(i_o + y_o vcm)/g_2, and o1 then draws y_1 times that beside i_r,
   which the CM loop must cancel. Solving the two nodes together gives the equation above. It is
   the complete linear description of the driver at those two nodes, not an approximation, so the
-  model and the closed-loop transistors agree to about 1e-5 dB at 1 MHz at every corner and
-  gain. The model_psrr_cm row (at most 3 dB) therefore checks that the block decks and the
-  driver describe the same circuit. It no longer measures how good an approximation is.
+  model and the closed-loop transistors agree to 1.7e-6 dB to 2.3e-5 dB at 1 MHz at gain 1 and
+  to 3.3e-6 dB to 1.9e-5 dB at gain 2. The model_psrr_cm row (at most 3 dB) therefore still
+  compares the closed-form two-port with the transistors, and checks that the block decks and
+  the driver describe the same circuit. It does not measure how good an approximation is.
 - The older form -i_r/Gcm takes o1 as still. The bench prints it beside the model
-  (``psrr_cm_held_db``). At 1 MHz it reads 0.0 dB to 0.24 dB from the transistors on the clean
-  design, where the output term y_1 i_o/g_2 is 0.14 uA to 0.30 uA against 3.1 uA to 3.5 uA of
-  i_r, and 0.4 dB to 0.6 dB from them under the model fault. Above 1 MHz the term grows, and
-  the older form departs from the transistors by 1.6 dB to 4.2 dB at 10 MHz and by up to 16 dB
-  near 100 MHz (model bench data of ``make datasheet``, gain 1).
+  (``psrr_cm_held_db``). With i_r this small, the output term y_1 i_o/g_2 is no longer a
+  correction. At 1 MHz it is 0.16 uA to 0.31 uA against 0.34 uA to 1.25 uA of i_r, and the
+  older form reads from 1.5 dB below (ss_cold) to 4.1 dB above (ss_hot) the transistors. It
+  departs from them by 1.1 dB to 5.5 dB at 10 MHz and by 7 dB to 12 dB near 100 MHz (model bench
+  data of ``make datasheet``, gain 1). Under the model fault, where i_r is 50 to 90 times
+  larger, it reads 0.7 dB to 1.4 dB below the transistors at 1 MHz.
 - Long records. The converter is an ideal 10-bit quantiser with a differential full scale of
   1.4 Vpp (+-0.7 V), so the 1.2 Vppd tone sits 1.34 dB below full scale at the nominal gain. It
   stays inside it up to a gain of 1.167 at gain 1 and, with the input halved, 2.333 at gain 2.
@@ -684,26 +742,26 @@ At gain 1 (g2 low):
 ================================  =======  =======  =======  =======  =======
 figure                            tt       ss_cold  ss_hot   ff_cold  ff_hot
 ================================  =======  =======  =======  =======  =======
-A0, open loop (dB)                92.9     93.3     88.5     93.7     90.2
+A0, open loop (dB)                92.9     93.4     88.5     93.7     90.2
 Rin = Ra + Rb (Ohm)               1000     1107     1191     838      901
 Rf (Ohm)                          2000     2214     2383     1676     1802
 feedback factor β                 0.500    0.488    0.479    0.523    0.513
 gain, model                       0.9999   1.0508   1.0872   0.9117   0.9479
-gain, func (held samples)         1.0010   1.0515   1.0886   0.9130   0.9484
-HD3 at the ports, model (dBc)     -101.2   -102.7   -94.7    -104.2   -95.8
-HD3 at the ports, thd (dBc)       -95.3    -99.3    -90.5    -99.5    -94.5
-noise at 100 kHz (nV/rtHz)        18.1     15.3     21.7     15.9     22.8
-sampled noise, RMS (uV)           204      131      200      200      243
-VDD to CM, DC (dB)                60.8     62.0     65.1     62.1     59.1
-zero (kHz)                        114      81       51       120      135
-pole (MHz)                        2.10     1.27     1.56     2.58     2.04
-PGB, DC times zero (MHz)          124      101      92       154      123
-i_r into o1 at 1 MHz (uA)         3.19     3.46     3.41     3.13     3.18
-y_1 i_o / g_2 at 1 MHz (uA)       0.197    0.257    0.297    0.144    0.188
-VDD to CM at 1 MHz, model (dB)    43.23    42.65    41.20    44.77    43.08
-VDD to CM at 1 MHz, circuit (dB)  43.23    42.65    41.20    44.77    43.08
-difference (dB)                   9.3e-06  1.2e-05  1.1e-05  7.9e-06  1.2e-05
-o1 held alone, -i_r/Gcm (dB)      43.41    42.64    41.44    44.91    43.23
+gain, func (held samples)         1.0010   1.0514   1.0885   0.9130   0.9484
+HD3 at the ports, model (dBc)     -101.2   -102.7   -94.7    -104.1   -95.7
+HD3 at the ports, thd (dBc)       -95.2    -99.3    -90.5    -99.4    -94.4
+noise at 100 kHz (nV/rtHz)        18.2     15.3     21.8     16.0     22.9
+sampled noise, RMS (uV)           204      130      201      200      243
+VDD to CM, DC (dB)                65.5     70.9     56.4     69.5     71.1
+zero (kHz)                        451      93       1401     408      187
+pole (MHz)                        72.9     27.5     82.1     109.8    4.1
+PGB, DC times zero (MHz)          849      329      927      1217     670
+i_r into o1 at 1 MHz (uA)         0.396    1.252    0.447    0.336    0.443
+y_1 i_o / g_2 at 1 MHz (uA)       0.208    0.305    0.298    0.159    0.202
+VDD to CM at 1 MHz, model (dB)    58.46    52.96    55.02    61.39    57.85
+VDD to CM at 1 MHz, circuit (dB)  58.46    52.96    55.02    61.39    57.85
+difference (dB)                   7.8e-06  2.3e-05  9.9e-06  1.7e-06  1.1e-05
+o1 held alone, -i_r/Gcm (dB)      61.51    51.46    59.07    64.30    60.33
 SNDR, 10 bits (dB)                59.7     60.5     60.3     58.8     58.7
 dynamic range (dB)                60.9     61.5     61.0     61.0     60.6
 ================================  =======  =======  =======  =======  =======
@@ -717,51 +775,54 @@ Rin = Ra (Ohm)                    333      369      397      279      300
 Rf = Rb + Rf (Ohm)                2666     2952     3177     2234     2403
 feedback factor β                 0.333    0.317    0.305    0.364    0.351
 gain, model                       1.9998   2.1564   2.2737   1.7464   1.8478
-gain, func (held samples)         2.0019   2.1578   2.2764   1.7487   1.8483
-HD3 at the ports, model (dBc)     -102.9   -103.3   -94.1    -107.8   -97.8
-HD3 at the ports, thd (dBc)       -101.9   -103.0   -93.1    -111.1   -103.1
-noise at 100 kHz (nV/rtHz)        12.7     10.6     15.2     11.3     16.3
-sampled noise, RMS (uV)           219      150      225      212      262
+gain, func (held samples)         2.0019   2.1577   2.2763   1.7488   1.8483
+HD3 at the ports, model (dBc)     -102.8   -103.3   -94.1    -107.7   -97.7
+HD3 at the ports, thd (dBc)       -101.8   -102.9   -93.0    -110.9   -102.9
+noise at 100 kHz (nV/rtHz)        12.8     10.6     15.3     11.3     16.3
+sampled noise, RMS (uV)           219      149      225      212      261
 SNDR, 10 bits (dB)                59.5     60.6     60.5     58.3     58.4
 dynamic range (dB)                60.8     61.4     60.7     60.9     60.4
-VDD to CM at 1 MHz, model (dB)    43.32    42.85    41.32    44.84    43.15
-VDD to CM at 1 MHz, circuit (dB)  43.32    42.85    41.32    44.84    43.15
-difference (dB)                   9.3e-06  7.7e-06  1.1e-05  7.7e-06  1.2e-05
+VDD to CM at 1 MHz, model (dB)    58.79    53.07    55.48    61.63    58.04
+VDD to CM at 1 MHz, circuit (dB)  58.79    53.07    55.48    61.63    58.04
+difference (dB)                   9.7e-06  7.0e-06  1.9e-05  3.3e-06  1.1e-05
 ================================  =======  =======  =======  =======  =======
 
-The model agrees with the transistors to 1.2e-5 dB or better at 1 MHz at every corner and gain,
-against the specification's 3 dB. It reproduces the fall from the DC value to 1 MHz (17.5 dB at
-tt) through the zero and pole of the rejection. At 1 MHz the output term y_1 i_o/g_2 is 5 % to
-9 % of i_r. The SNDR lies 0.2 dB to 2.6 dB below the dynamic range, the most at the ff corners,
-where the gain is lowest and the tone lies furthest below full scale.
+The model's predicted rejection at 1 MHz (model_psrr_pred, at least 30 dB) is 52.96 dB at worst
+(ss_cold) at gain 1 and 53.07 dB (ss_cold) at gain 2, within the difference rows above of the
+transistors, against the specification's 3 dB. It reproduces the fall from the DC value to
+1 MHz (7.0 dB at tt, 1.4 dB at ss_hot and 18.0 dB at ss_cold) through the zero of the
+rejection. At 1 MHz the output term y_1 i_o/g_2 is 24 % to 67 % of i_r
+in magnitude. The SNDR lies 0.2 dB to 2.6 dB below the dynamic range, the most at the ff
+corners, where the gain is lowest and the tone lies furthest below full scale.
 
 .. image:: img/model.png
 
 .. image:: img/model_g2.png
 
 The two pictures draw the closed-loop transistors' VDD-to-CM rejection as lines and the model as
-open markers, at every corner. Over the whole sweep, 10 Hz to 1 GHz, the two agree to 0.002 dB
+open markers, at every corner. Over the whole sweep, 10 Hz to 1 GHz, the two agree to 0.0024 dB
 and 0.012 deg at both gains (model bench data of ``make datasheet``), so the markers sit on the
-lines through the shoulder near 10 MHz and the dips above 100 MHz.
+lines through the fall above the zero and along the floor above 30 MHz.
 
 The model fault ties vbn's decoupling capacitor to vdd in place of vss in hush_bias, a slip
 that both the block runs and the transistors see (``tests/faults/``). Its ``[[fault]]`` is
 caught by the project's row on the model's own rejection at 1 MHz (model_psrr_pred, at least
-30 dB) at every corner, from the faults check of the same ``signoff run``:
+30 dB) at every corner, from the faults check of the same ``signoff run``, which passed 3 of 3:
 
 ================================  =====  =======  ======  =======  ======
 model fault, extracted core       tt     ss_cold  ss_hot  ff_cold  ff_hot
 ================================  =====  =======  ======  =======  ======
-VDD to CM at 1 MHz, model (dB)    16.98  11.78    14.20   19.54    18.75
-VDD to CM at 1 MHz, circuit (dB)  16.98  11.78    14.20   19.54    18.75
-o1 held alone, -i_r/Gcm (dB)      16.37  11.36    13.56   19.01    18.16
+VDD to CM at 1 MHz, model (dB)    25.27  16.71    21.27   28.01    27.24
+VDD to CM at 1 MHz, circuit (dB)  25.27  16.71    21.27   28.01    27.24
+o1 held alone, -i_r/Gcm (dB)      23.87  16.02    19.92   26.82    25.85
 ================================  =====  =======  ======  =======  ======
 
-The model and the transistors agree to 3.3e-7 dB or better under the fault, so the catch follows
-from the transistors' own figure, not from an error of the model. It is far deeper than the
-27.1 dB (ss_hot) that the transistors read under the same fault in the earlier design, because
-the tails no longer load vbn. Their gates, about 2.3 pF, now hang on a line of their own, so
-they no longer divide the ripple that the capacitor couples onto vbn.
+The model and the transistors agree to 2.4e-7 dB or better under the fault, so the catch follows
+from the transistors' own figure, not from an error of the model. The fault reads 16.7 dB at
+worst (ss_cold). That is still far deeper than the 27.1 dB (ss_hot) that the transistors read
+under the same fault in the design whose tails hung on vbn, because the tails no longer load
+vbn. Their gates, about 2.3 pF, now hang on a line of their own, so they no longer divide the
+ripple that the capacitor couples onto vbn.
 
 PGB and the plain Miller comparison
 -----------------------------------
@@ -769,13 +830,15 @@ PGB and the plain Miller comparison
 The specification expects the PGB, the DC supply rejection times its zero, to follow
 gm1/(2π(C1+Cc)). On this driver it does not, at any corner. The reference's transfer is the
 open-loop differential gain over the supply gain. Here the supply gain to the output CM stays
-within 1 dB of its DC value, -59.0 dB to -63.0 dB, up to 45 kHz to 100 kHz, far from 1, so the
-zero of that ratio is the differential dominant pole (2.3 kHz to 2.9 kHz) and the PGB is the
-gain-bandwidth over the supply gain at DC. The ``.ac`` sweep reads 733 to 1209 times the
-formula over the corners at gain 1 (pgb bench, schematic, ``make pgb``). The closed-loop
-VDD-to-CM rejection is set by the CM loop, not by gm1 and Cc. Its PGB is 153.1 MHz at tt on the
-schematic (psrr bench in ``make pgb``) and 92 MHz to 154 MHz over the corners on the extracted
-core (section Curves).
+within 1 dB of its DC value, -57.6 dB to -78.5 dB, up to 15 kHz (ss_cold) to 240 kHz
+(ss_hot), far from 1, so the zero of that ratio is the differential dominant pole (2.2 kHz to
+2.9 kHz) and the PGB is the gain-bandwidth over the supply gain at DC. The ``.ac`` sweep reads
+647 to 7359 times the formula over the corners at gain 1 (pgb bench, schematic, ``make pgb``).
+The supply gain is small because the ripple currents at the fold cancel, not because the
+current sources are isolated from VDD, so its DC value spreads over 21 dB across the corners.
+The closed-loop VDD-to-CM rejection is set by the CM loop and those currents, not by gm1 and
+Cc. Its PGB is 419.4 MHz at tt on the schematic (psrr bench in ``make pgb``) and 329 MHz to
+1217 MHz over the corners on the extracted core (section Curves).
 
 A plain Miller variant keeps the first stage, the CMFB amplifier, the bias and the network, and
 replaces the second stage by a PMOS common-source stage at the same current, with Cc and the
@@ -786,19 +849,24 @@ loop phase margin in track at tt (miller bench, schematic, ``make pgb``):
 at tt, schematic                             hush_driver  plain Miller
 ===========================================  ===========  ============
 Cc per side                                  3.00 pF      3.41 pF
-loop phase margin (worse of track and hold)  75.79 deg    75.76 deg
-CM loop crossover, track                     20.9 MHz     18.4 MHz
-VDD to output CM at 1 MHz                    45.0 dB      26.1 dB
-VDD to output CM at DC                       60.2 dB      53.8 dB
-zero                                         149 kHz      40.6 kHz
-PGB of the closed-loop CM rejection          153.1 MHz    19.9 MHz
+loop phase margin (worse of track and hold)  75.98 deg    75.92 deg
+CM loop crossover, track                     21.1 MHz     18.4 MHz
+VDD to output CM at 1 MHz                    53.5 dB      26.2 dB
+VDD to output CM at DC                       66.5 dB      64.7 dB
+zero                                         199 kHz      11.9 kHz
+PGB of the closed-loop CM rejection          419.4 MHz    20.4 MHz
 ===========================================  ===========  ============
 
-The design rejects VDD-to-CM ripple 18.9 dB better at 1 MHz and 6.4 dB better at DC, and its
-zero lies 3.7 times higher. The variant's PGB lands within 8 % of its CM crossover, as the
-reference's derivation predicts for a stage whose output follows VDD once Cc closes. The
-driver's column comes from the psrr, loop and cmloop benches on the schematic and the variant's
-from the miller bench. The note of the same title gives the derivation, the table at every
-corner and the variant.
+The design rejects VDD-to-CM ripple 27.2 dB better at 1 MHz and 1.8 dB better at DC, and its
+zero lies 16.6 times higher. The variant shares hush_bias, so the 100 uA vbp leg and the
+cascoded tail leg raised its DC rejection too (53.8 dB before), but moved its figure at 1 MHz by
+less than 0.2 dB. Above its zero the variant is set by its own output stage. Its PGB lands 11 %
+above its CM crossover, as the reference's derivation predicts for a stage whose output follows
+VDD once Cc closes. The driver's column comes from the psrr, loop and cmloop benches on the
+schematic and the variant's from the miller bench. On the schematic the driver's curve rises to
+46.9 dB at 12.6 MHz, above its pole, before it falls, while the extracted core reads 35.4 dB
+there (section Curves), so the picture's shape above a few MHz is the schematic's, not the
+product's. The note of the same title gives the derivation, the table at every corner and the
+variant.
 
 .. image:: img/rejection_miller.png
