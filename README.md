@@ -222,7 +222,8 @@ wiring capacitance in all (`hush_core.wiring_fF`).
   with the parasitics by up to 5.7 dB between the schematic and the extracted core, and it must
   be run again once hush_bias is drawn. `doc/failures.rst` (section Supply rejection at 1 MHz
   carried by the tail line) gives the mechanism and the three attempts. The leg costs 80 uA,
-  and the power at tt is 2.93 mW against 2.80 mW before.
+  and the power at tt is 2.93 mW against 2.80 mW before. It adds 908 um² of gate area to
+  hush_bias and 0.1 nV/rtHz of noise at ff_hot.
 - THD is read on the sampling capacitors, which is what the converter samples, with the switch
   in track. At ss_cold the switch's on-resistance sets it at both gains; the driver's output
   ports read -90.4 dBc or better at every corner and gain (`port_thd_dbc`, ss_hot at gain 1).
