@@ -344,4 +344,4 @@ hush_bias is drawn. The ripple bench (``signoff sim signoff/libhush.toml ripple 
 --corner C``) gives the shares at any corner. The leg costs 80 uA more, and the power at tt rose
 from 2.80 to 2.93 mW (func). It adds 908 um² of gate area to hush_bias (XMB3 alone 624 um², with
 XMB2, XMB2C and the new XMBTC), which is not drawn yet. Noise rose by 0.1 nV/rtHz at ff_hot
-(22.9 nV/rtHz, noise bench), because the leg's noise reaches the lines as common mode.
+(22.9 nV/rtHz, noise bench).
