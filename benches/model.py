@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -10,7 +9,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from hush import model  # noqa: E402
+from hush import model, ngspice  # noqa: E402
+from hush.ngspice import SimulationError  # noqa: E402
 from hush.rejection import interpolate_log, rejection  # noqa: E402
 from hush.wrdata import MeasurementError, read  # noqa: E402
 
@@ -20,11 +20,6 @@ SOURCE = 1e3  # the bench's source resistor, fixed over the corners
 AT = 1e6  # rejection frequency
 LOW = 100.0  # where the open-loop sweep gives its DC gain
 SPAN = 0.7  # output range of the curvature fit, V differential
-NGSPICE_LIMIT = 900  # s, a hung run fails the bench
-
-
-class SimulationError(RuntimeError):
-    pass
 
 
 def simulate(name, folder, gain2=False):
@@ -36,19 +31,7 @@ def simulate(name, folder, gain2=False):
                 .replace("@G2@", "1" if gain2 else "g2"))
     folder.mkdir(exist_ok=True)
     (folder / f"{name}.sp").write_text(text)
-    try:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
-                                text=True, timeout=NGSPICE_LIMIT)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{name}: ngspice ran past {NGSPICE_LIMIT} s") from None
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exited with {result.returncode}")
-    if re.search(r"^\s*error", log, re.IGNORECASE | re.MULTILINE):
-        raise SimulationError(f"{name}: ngspice reported an error (see {name}.log)")
-    if "model block done" not in log:
-        raise SimulationError(f"{name}: the deck stopped before its end (see {name}.log)")
+    log = ngspice.run(name, folder, "model block done")
     return printed(name, log)
 
 

@@ -2,13 +2,13 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from hush import ripple  # noqa: E402
+from hush import ngspice, ripple  # noqa: E402
+from hush.ngspice import SimulationError  # noqa: E402
 from hush.ripple import FIRST, OUTPUT  # noqa: E402
 from hush.wrdata import MeasurementError  # noqa: E402
 
@@ -17,7 +17,6 @@ CIRCUIT = ROOT / "benches" / "model" / "rejection.sp"
 ANALYSES = ROOT / "benches" / "ripple" / "held.sp"
 CORE = "xcore"  # the circuit's instance of hush_core
 CORE_CELL = "hush_core"
-NGSPICE_LIMIT = 900  # s, a hung run fails the bench
 AGREEMENT_DB = 0.05  # the sum of the shares against the two-port
 
 # GROUPS
@@ -54,10 +53,6 @@ SOURCES = [
     ("hush_cmfb", "XM13S", "cmc"),
     ("hush_cmfb", "XM13R", "cmr"),
 ]
-
-
-class SimulationError(RuntimeError):
-    pass
 
 
 def probes():
@@ -175,19 +170,7 @@ def simulate(folder):
     text, currents = probed(netlist, table)
     (folder / "ripple_cells.spice").write_text(text)
     (folder / "ripple.sp").write_text(deck(currents).replace("@NETLIST@", "ripple_cells.spice"))
-    try:
-        result = subprocess.run(["ngspice", "-b", "ripple.sp"], cwd=folder, capture_output=True,
-                                text=True, timeout=NGSPICE_LIMIT)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"ngspice ran past {NGSPICE_LIMIT} s") from None
-    log = result.stdout + result.stderr
-    (folder / "ripple.log").write_text(log)
-    if result.returncode != 0:
-        raise SimulationError(f"ngspice exited with {result.returncode}")
-    if re.search(r"^\s*error", log, re.IGNORECASE | re.MULTILINE):
-        raise SimulationError("ngspice reported an error (see ripple.log)")
-    if "ripple deck done" not in log:
-        raise SimulationError("the deck stopped before its end (see ripple.log)")
+    log = ngspice.run("ripple", folder, "ripple deck done")
     return printed(log, table)
 
 
