@@ -39,13 +39,17 @@ gmid: setup
 	$(PYTHON) -m hush.gmid --out build/gmid --jobs 2
 	$(PYTHON) -m hush.headroom --tables build/gmid --out doc/headroom.rst
 
-# LAYOUT OF HUSH_CORE
-# Magic's generators write the devices; the script places and wires them
+# LAYOUT OF THE DRAWN BLOCKS
+# Magic's generators write the devices; each block's script places and wires them
+DRAWN := hush_core
+
 layout: setup
 	@mkdir -p build/layout doc/img
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/devices.tcl < /dev/null > build/layout/devices.log 2>&1
-	$(PYTHON) layout/hush_core.py
-	$(PYTHON) layout/picture.py build/layout/hush_core.gds doc/img/hush_core.png
+	@for block in $(DRAWN); do \
+		$(PYTHON) layout/$$block.py && \
+		$(PYTHON) layout/picture.py build/layout/$$block.gds doc/img/$$block.png || exit 1; \
+	done
 
 # RANGE CROSSINGS, OUTSIDE CI
 # Every bench once at each crossing of the ranges, on the extracted core, then the op bench on

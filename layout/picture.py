@@ -1,3 +1,4 @@
+import pathlib
 import sys
 
 import gdstk
@@ -20,7 +21,8 @@ LAYERS = [
 ]
 
 source, target = sys.argv[1], sys.argv[2]
-top = next(c for c in gdstk.read_gds(source).top_level() if c.name == "hush_core")
+name = pathlib.Path(source).stem
+top = next(c for c in gdstk.read_gds(source).top_level() if c.name == name)
 figure, axes = plt.subplots(figsize=(6, 6), dpi=100)
 for (layer, datatype), colour, alpha in LAYERS:
     polygons = [p.points for p in top.get_polygons(layer=layer, datatype=datatype)]
@@ -30,6 +32,6 @@ axes.set_xlim(x0, x1)
 axes.set_ylim(y0, y1)
 axes.set_aspect("equal")
 axes.set_xlabel("um")
-axes.set_title(f"hush_core, {x1 - x0:.0f} x {y1 - y0:.0f} um (make layout)", fontsize=10)
+axes.set_title(f"{name}, {x1 - x0:.0f} x {y1 - y0:.0f} um (make layout)", fontsize=10)
 figure.tight_layout()
 figure.savefig(target)
