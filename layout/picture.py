@@ -23,11 +23,11 @@ LAYERS = [
 source, target = sys.argv[1], sys.argv[2]
 name = pathlib.Path(source).stem
 top = next(c for c in gdstk.read_gds(source).top_level() if c.name == name)
-figure, axes = plt.subplots(figsize=(6, 6), dpi=100)
+(x0, y0), (x1, y1) = top.bounding_box()
+figure, axes = plt.subplots(figsize=(6, max(1.6, min(6, 6 * (y1 - y0) / (x1 - x0)) + 0.8)), dpi=100)
 for (layer, datatype), colour, alpha in LAYERS:
     polygons = [p.points for p in top.get_polygons(layer=layer, datatype=datatype)]
     axes.add_collection(PolyCollection(polygons, facecolors=colour, edgecolors="none", alpha=alpha))
-(x0, y0), (x1, y1) = top.bounding_box()
 axes.set_xlim(x0, x1)
 axes.set_ylim(y0, y1)
 axes.set_aspect("equal")
