@@ -4,10 +4,11 @@ from place import Layout, Unit, abba, draw, interleave
 
 OUT = pathlib.Path("build/layout")
 
-# P half -> N half
-HALVES = {"inp1": "inn1", "inp2": "inn2", "outp": "outn", "sensep": "sensen", "o1p": "o1n",
-          "czp": "czn", "dp": "dn", "fp": "fn", "sp": "sn", "rsp1": "rsn1", "rsp2": "rsn2",
-          "rsp3": "rsn3", "src_s": "src_r", "cmc": "cmr"}
+# P half -> N half, spines from the inside out. The CMFB's sense and reference sides (cmc and
+# cmr, src_s and src_r) are not halves, since both serve the P and N halves alike.
+HALVES = {"fp": "fn", "o1p": "o1n", "czp": "czn", "outp": "outn", "inp1": "inn1", "inp2": "inn2",
+          "sensep": "sensen", "dp": "dn", "sp": "sn", "rsp1": "rsn1", "rsp2": "rsn2",
+          "rsp3": "rsn3"}
 
 PORTS = ("inp1 inn1 inp2 inn2 outp outn sensep sensen o1p o1n vcm vbn vbnc vbic vbp vbpc vbt1 vbt2 "
          "en pd vdd vss").split()
@@ -44,7 +45,8 @@ ROWS = [
         interleave("ftail_dum", "ftail", ["ftail1 vbt1 vss", "ftail2 vbt2 vss"], flip=True),
         interleave("gmf_dum", "gmf", ["outn inp1 ftail1", "outn inp2 ftail2", "outp inn1 ftail1",
                                       "outp inn2 ftail2"]),
-        abba("pair_dum", "pair", "pair", "fn vbic dp", "fp vbic dn"),
+        # XM2N outside: the outer sources face the dummies, and dp sees more of vss elsewhere
+        abba("pair_dum", "pair", "pair", "fp vbic dn", "fn vbic dp"),
     ]),
     ("vdd", [
         abba("top_dum", "top", "top", "fp vbp vdd", "fn vbp vdd", flip=True),

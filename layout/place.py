@@ -32,6 +32,8 @@ RES_GAP = 1.0       # between resistor segments, for the rpm spacing
 GROUP_GAP = 2.0     # between groups of one row
 TAP_GAP = 0.7       # device box to tap strip
 TAP_W = 0.41        # tap strip height
+JOG = 0.6           # lane change of a crossing pair, via to via
+PAIR_LANES = 3      # a crossing pair's lanes, the middle one left empty
 
 
 class Unit:
@@ -39,14 +41,6 @@ class Unit:
         self.device = device
         self.nets = nets.split()
         self.flip = flip
-
-
-class Unit:
-    def __init__(self, device, nets="", flip=False):
-        self.device = device
-        self.nets = nets.split()
-        self.flip = flip
-
 
 
 # UNITS
@@ -281,29 +275,97 @@ def draw_small(top, item, dy):
     return starts
 
 
-def shared_order(c, nets, risers):
+def lane_blocks(nets, halves):
+    # A net and its partner of the other half make one block of lanes, the P net below
+    partner = {**halves, **{n: p for p, n in halves.items()}}
+    blocks, taken = [], set()
+    for net in nets:
+        if net in taken:
+            continue
+        other = partner.get(net)
+        if other in nets and other not in taken:
+            block = (net, other) if net in halves else (other, net)
+        else:
+            block = (net,)
+        blocks.append(block)
+        taken.update(block)
+    return blocks
+
+
+def crosses(block, reach):
+    """Whether a pair's tracks run across the axis, not each on its own side of it."""
+    if len(block) < 2:
+        return False
+    net_p, net_n = block
+    return not (max(reach.get(net_p, []), default=-1) <= -0.5
+                and min(reach.get(net_n, []), default=1) >= 0.5)
+
+
+def lane_offset(block, net, x, crossing):
+    # P takes the lower lane left of the axis and the upper one right of it, N the reverse
+    if not crossing:
+        return 0
+    k = block.index(net)
+    return (PAIR_LANES - 1) * (k if x < 0 else 1 - k)
+
+
+def shared_order(c, blocks, risers, crossing):
     # Between two shared tracks the risers that drop to the lower one pass those that rise to
     # the upper one, so an order is kept only if no two of them come within the met2 spacing
     # (with margin). A net that fits no order keeps a track in each group.
     def clashes(order):
-        return [(a, b) for i, a in enumerate(order) for b in order[i + 1:]
-                if any(abs(x_a - x_b) < WIRE + 0.2
-                       for x_a in risers[(a, c, "upper")] for x_b in risers[(b, c, "lower")])]
+        rising, dropping, lane = [], [], 0
+        for block in order:
+            for net in block:
+                for group, found in (("lower", rising), ("upper", dropping)):
+                    for x in risers[(net, c, group)]:
+                        found.append((x, lane + lane_offset(block, net, x, crossing(block)), block))
+            lane += PAIR_LANES if crossing(block) else 1
+        return {(a, b) for x_a, lane_a, a in dropping for x_b, lane_b, b in rising
+                if lane_a < lane_b and abs(x_a - x_b) < WIRE + 0.2}
 
-    nets = list(nets)
-    while nets:
-        for order in itertools.permutations(nets):
+    blocks = list(blocks)
+    while blocks:
+        for order in itertools.permutations(blocks):
             if not clashes(order):
                 return list(order)
-        worst = clashes(nets)
-        nets.remove(max(nets, key=lambda n: sum(n in pair for pair in worst)))
+        worst = clashes(blocks)
+        blocks.remove(max(blocks, key=lambda b: sum(b in pair for pair in worst)))
     return []
+
+
+def jog_at(blocked):
+    """The x nearest the axis where a pair can swap lanes clear of every riser in blocked."""
+    clear = JOG + 0.51
+    for step in range(400):
+        for x in ((0.0,) if step == 0 else (step * 0.1, -step * 0.1)):
+            if all(abs(x - b) >= clear for b in blocked):
+                return grid(x)
+    raise ValueError("no room to swap lanes")
+
+
+def cross_lanes(cell, reach_p, reach_n, y_a, y_b, jog):
+    # Each net reaches as far on one side as its partner does on the other, so the pair
+    # mirrors about the axis but for the jog. N crosses P's jog on met2.
+    h = WIRE / 2
+    outer = max([-x for x in reach_p if x < jog] + [x for x in reach_n if x >= jog] + [abs(jog) + JOG])
+    inner = max([x for x in reach_p if x >= jog] + [-x for x in reach_n if x < jog] + [abs(jog) + JOG])
+    rect(cell, MET1, -outer - 0.3, y_a - h, jog + h, y_a + h)
+    rect(cell, MET1, jog - h, y_a - h, jog + h, y_b + h)
+    rect(cell, MET1, jog - h, y_b - h, inner + 0.3, y_b + h)
+    rect(cell, MET1, -inner - 0.3, y_b - h, jog - JOG + h, y_b + h)
+    rect(cell, MET1, jog + JOG - h, y_a - h, outer + 0.3, y_a + h)
+    via1(cell, jog - JOG, y_b)
+    via1(cell, jog + JOG, y_a)
+    rect(cell, MET2, jog - JOG - h, y_a - h, jog - JOG + h, y_b + h)
+    rect(cell, MET2, jog - JOG - h, y_a - h, jog + JOG + h, y_a + h)
 
 
 def draw(layout, table, caps, halves, ports):
     """Places the rows of table, wires them and the capacitor columns, and labels the ports."""
     top = layout.top
     rows = place_rows(layout, table)
+    partner = {**halves, **{n: p for p, n in halves.items()}}
 
     # TERMINALS AND CHANNELS
     # Channel c lies under row c. Its lower tracks take what rises from row c-1, its upper
@@ -323,18 +385,34 @@ def draw(layout, table, caps, halves, ports):
                     channels[c][group].append(net)
                 risers.setdefault((net, c, group), []).append(tx)
 
+    # A P net and its N partner in one group are a pair. A pair whose nets reach both sides
+    # takes two lanes with an empty one between, and the nets swap lanes at the axis, so each
+    # meets the same neighbours. Otherwise the pair shares one lane, P left.
     alias = {}     # upper key -> lower key of a net with one track in the channel
     for c, channel in enumerate(channels):
-        shared = shared_order(c, [n for n in channel["lower"] if n in channel["upper"]], risers)
-        channel["order"] = ([(n, "lower") for n in channel["lower"] if n not in shared]
-                            + [(n, "lower") for n in shared]
-                            + [(n, "upper") for n in channel["upper"] if n not in shared])
-        alias.update({(n, c, "upper"): (n, c, "lower") for n in shared})
+        reach = {}
+        for (net, k, group), found in risers.items():
+            if k == c:
+                reach.setdefault(net, []).extend(found)
+
+        def spans_axis(block):
+            return crosses(block, reach)
+
+        shared = shared_order(c, lane_blocks([n for n in channel["lower"] if n in channel["upper"]], halves),
+                              risers, spans_axis)
+        taken = {net for block in shared for net in block}
+        channel["order"] = (
+            [("lower", b) for b in lane_blocks([n for n in channel["lower"] if n not in taken], halves)]
+            + [("lower", b) for b in shared]
+            + [("upper", b) for b in lane_blocks([n for n in channel["upper"] if n not in taken], halves)])
+        channel["order"] = [(group, block, spans_axis(block)) for group, block in channel["order"]]
+        channel["lanes"] = sum(PAIR_LANES if cross else 1 for _, _, cross in channel["order"])
+        alias.update({(n, c, "upper"): (n, c, "lower") for n in taken})
 
     # ROW AND CHANNEL HEIGHTS
     y = 0.0
     for r, row in enumerate(rows):
-        count = len(channels[r]["order"])
+        count = channels[r]["lanes"]
         height = 0.9 + max(count - 1, 0) * PITCH
         if r > 0 and rows[r - 1]["bulk"] != row["bulk"]:
             height = max(height, 3.0)
@@ -348,14 +426,52 @@ def draw(layout, table, caps, halves, ports):
     channels[-1]["y"] = y
 
     tracks = {}    # (net, where) -> y
+    crossing = {}  # key -> (P key, N key) of a pair that swaps lanes
+    mirrored = {}  # key -> (P key, N key) of a pair on one lane
+    beside = set() # keys of single tracks next to a pair's lane
     for c, channel in enumerate(channels):
-        for i, (net, group) in enumerate(channel["order"]):
-            tracks[(net, c, group)] = channel["y"] + 0.45 + i * PITCH
+        lanes = []
+        for group, block, cross in channel["order"]:
+            keys = tuple((net, c, group) for net in block)
+            for k, key in enumerate(keys):
+                lane = len(lanes) + ((PAIR_LANES - 1) * k if cross else 0)
+                tracks[key] = channel["y"] + 0.45 + lane * PITCH
+            if len(keys) == 2:
+                (crossing if cross else mirrored).update({key: keys for key in keys})
+            lanes += [keys] * (PAIR_LANES if cross else 1)
+        for i, keys in enumerate(lanes):
+            if len(keys) == 1 and any(len(other) == 2 for other in lanes[max(i - 1, 0):i + 2]):
+                beside.add(keys[0])
+    symmetric = bool(crossing or mirrored)
+
+    # LANE CHANGES
+    # A pair swaps lanes at the free spot nearest the axis. A riser that passes either lane
+    # there would meet the jog, and a riser onto a pair is taken to reach its farther lane.
+    landings = {}  # channel -> [(x, direction, y)...]
+    for (net, c, group), found in risers.items():
+        key = (net, c, "lower") if group == "lower" else alias.get((net, c, group), (net, c, group))
+        direction = 1 if group == "lower" else -1
+        ys = [tracks[k] for k in crossing.get(key, (key,))]
+        y_land = max(ys) if direction > 0 else min(ys)
+        landings.setdefault(c, []).extend((x, direction, y_land) for x in found)
+    jogs = {}
+    for key, (key_p, key_n) in crossing.items():
+        if key == key_p:
+            y_a, y_b = tracks[key_p], tracks[key_n]
+            blocked = [x for x, direction, y_land in landings[key[1]]
+                       if (y_land > y_a - 0.01 if direction > 0 else y_land < y_b + 0.01)]
+            jogs[key_p] = jogs[key_n] = jog_at(blocked)
+
+    def lane_y(key, x):
+        if key in crossing:
+            key_p, key_n = crossing[key]
+            return tracks[key_p] if (key == key_p) == (x < jogs[key]) else tracks[key_n]
+        return tracks[key]
 
     # DEVICES AND RISERS
     half = grid(max(row["width"] for row in rows) / 2)
     wires = {}     # track key -> [x...]
-    arrivals = {}  # shared track key -> [(x, direction)...]
+    arrivals = {}  # (shared track key, y) -> [(x, direction)...]
     for r, row in enumerate(rows):
         starts = {id(item): draw_unit(layout, item, row["device_y"]) for item in row["items"]}
         for net, tx, direction, part, item in row["terminals"]:
@@ -365,25 +481,25 @@ def draw(layout, table, caps, halves, ports):
                 y1 = row["top"] - TAP_W / 2 if direction > 0 else row["y"] + TAP_W / 2
             elif direction > 0:
                 key = (net, r + 1, "lower")
-                y1 = tracks[key]
+                y1 = lane_y(key, tx)
             else:
                 key = alias.get((net, r, "upper"), (net, r, "upper"))
-                y1 = tracks[key]
+                y1 = lane_y(key, tx)
             wires.setdefault(key, []).append(tx)
             rect(top, MET2, tx - WIRE / 2, y0 - direction * 0.15, tx + WIRE / 2, y1 + direction * 0.15)
             via1(top, tx, y1)
             if key in alias.values():
-                arrivals.setdefault(key, []).append((tx, direction))
+                arrivals.setdefault((key, y1), []).append((tx, direction))
 
     # A riser from above and one from below that meet on a shared track side by side would
     # leave a met2 notch, so the gap between them is filled.
-    for key, found in arrivals.items():
+    for (key, y_track), found in arrivals.items():
         rising = [x for x, direction in found if direction > 0]
         dropping = [x for x, direction in found if direction < 0]
         for x_rise, x_drop in itertools.product(rising, dropping):
             if 0 < abs(x_rise - x_drop) < WIRE + 0.14:
                 x0, x1 = sorted((x_rise, x_drop))
-                rect(top, MET2, x0 - WIRE / 2, tracks[key] - 0.15, x1 + WIRE / 2, tracks[key] + 0.15)
+                rect(top, MET2, x0 - WIRE / 2, y_track - 0.15, x1 + WIRE / 2, y_track + 0.15)
 
     # TAP RINGS
     # Each row sits in a ring of taps to its bulk. Only the top and bottom strips carry met1,
@@ -431,22 +547,53 @@ def draw(layout, table, caps, halves, ports):
         for net in (net_p, net_n):
             for side in sorted(wanted.pop(net, ())):
                 spine(net, side)
+    if symmetric:
+        # The row bulks run the whole height, so a spine of each on both sides, next to the
+        # pairs, gives the outermost pair the same neighbour on either side.
+        bulks = {row["bulk"] for row in rows}
+        for net in sorted(n for n in wanted if n in bulks and n not in partner):
+            level = max(count.values())
+            count = {"left": level, "right": level}
+            wanted[net] = {"left", "right"}
+            for side in sorted(wanted.pop(net)):
+                spine(net, side)
     for net in sorted(wanted):
         for side in sorted(wanted[net]):
             spine(net, side or min(count, key=count.get))
 
     # TRACKS
+    # A net of neither half that runs beside a pair reaches as far on each side of the axis.
     spans = {}
-    for key, y_track in tracks.items():
+    reach = {}
+    for key in tracks:
         net = key[0]
-        xs = list(wires.get(key, []))
+        reach[key] = list(wires.get(key, []))
         for side in ("left", "right"):
             if (net, side) in spines:
-                xs.append(spines[(net, side)])
-                via1(top, spines[(net, side)], y_track)
-                spans.setdefault((net, side), []).append(y_track)
+                x = spines[(net, side)]
+                reach[key].append(x)
+                via1(top, x, lane_y(key, x))
+                spans.setdefault((net, side), []).append(lane_y(key, x))
+    for key, y_track in tracks.items():
+        net, xs = key[0], reach[key]
         width = TAP_W if key[2].startswith("tap") else WIRE
-        rect(top, MET1, min(xs) - 0.3, y_track - width / 2, max(xs) + 0.3, y_track + width / 2)
+        if key in crossing:
+            key_p, key_n = crossing[key]
+            if key == key_p:
+                cross_lanes(top, reach[key_p], reach[key_n], tracks[key_p], tracks[key_n], jogs[key_p])
+        elif key in mirrored:
+            key_p, key_n = mirrored[key]
+            if key == key_p:
+                near = min(-max(reach[key_p]), min(reach[key_n]))
+                far = max(-min(reach[key_p]), max(reach[key_n]))
+                for sign in (-1, 1):
+                    rect(top, MET1, sign * (near - 0.3), y_track - width / 2, sign * (far + 0.3), y_track + width / 2)
+        else:
+            x0, x1 = min(xs), max(xs)
+            if key in beside and net not in partner:
+                x1 = max(-x0, x1)
+                x0 = -x1
+            rect(top, MET1, x0 - 0.3, y_track - width / 2, x1 + 0.3, y_track + width / 2)
 
     # CAPACITORS
     # The columns mirror each other: top-plate bar outside, bottom-plate strip toward the spines
@@ -488,10 +635,14 @@ def draw(layout, table, caps, halves, ports):
     # PORT LABELS
     for net in ports:
         key = next(k for k in tracks if k[0] == net)
+        if key in crossing or key in mirrored:
+            x = reach[key][0]
+            label(top, net, x, lane_y(key, x))
+            continue
         xs = wires.get(key) or [spines.get((net, "left"), spines.get((net, "right")))]
         label(top, net, sum(xs) / len(xs), tracks[key])
 
-    return {"tracks": tracks, "wires": wires, "spines": spines}
+    return {"tracks": tracks, "wires": wires, "spines": spines, "crossing": crossing, "jogs": jogs}
 
 
 def label(cell, net, x, y, layer=MET1):

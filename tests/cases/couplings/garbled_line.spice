@@ -1,0 +1,5 @@
+* hush_core, extracted by Magic
+.subckt hush_core o1p o1n outp outn vss
+Cw0 o1p outp 5.0e-15
+Cw1 o1n outn
+.ends hush_core

@@ -15,7 +15,8 @@ Rows are stacked from the sense resistors at the bottom to the PMOS loads at the
 row is mirrored about the core's vertical axis: the units right of the axis are reflected
 copies, and each group is split about the axis with the inner groups nested inside the outer
 ones, so a group keeps its common centroid. The P half's nets take spines on the left and their
-N partners spines on the right at the same distance.
+N partners spines on the right at the same distance. The supplies vdd and vss take a spine on
+each side next to them, and every other net one spine on the side with fewer.
 
 The two input pairs share one array. Each of XM1P, XM1N, XM1BP and XM1BN is two units, one on
 each side of the axis, so all four have their centroid on the axis and each pair is interleaved
@@ -29,7 +30,7 @@ way, and the tails of each gain stand as A B B A about the axis with a dummy at 
 | 9 | sense cascode XM16S and diode XM15R, ABBA with dummies |
 | 8 | share tops XM4P, XM4N and sense diode XM15S as A B D D B A with dummies, clamp XMQC on the axis |
 | 7 | fixed tops XM3, then PMOS cascodes XM5, each ABBA with dummies |
-| 6 | feedforward tails XM12, XM12B, then feedforward pairs XM11, XM11B (both interleaved, with dummies), then pair cascodes XM2, ABBA with dummies |
+| 6 | feedforward tails XM12, XM12B, then feedforward pairs XM11, XM11B (both interleaved, with dummies), then pair cascodes XM2, ABBA with dummies and XM2N outside |
 | 5 | input pairs XM1, XM1B, interleaved with dummies |
 | 4 | tails XM0, XM0B, interleaved with dummies |
 | 3 | Rz (one each side), then CS devices XM6, sinks XM9 and sink cascodes XM8, each ABBA with dummies, then clamps XMQP (left) and XMQN (right) |
@@ -96,12 +97,40 @@ short spine.
 Ports are labelled on met1 (68/5 with a pin on 68/16) over one of the net's tracks, the mode
 pins (vbt1, vbt2, en, pd) among them.
 
-Tracks are not mirrored. Each runs from its risers to its spine, and its neighbours in the
-channel follow the order in which the units are met. Extraction gives o1p 84.1 fF of wiring
-against 75.4 fF on o1n, and the largest unequal coupling is o1p to outp (10.5 fF) against o1n
-to outn (3.5 fF), from the order of the tracks above the CS row. Stretching each P track to
-the mirror image of its partner left these figures nearly unchanged and cost 0.2 deg of loop
-phase margin at ff_hot, so it is not done.
+Tracks are mirrored, so that each coupling of the extracted core matches that of its image
+under the exchange of the P and N halves. A net and its partner in the same group of a channel
+are drawn as a pair. Where each reaches only its own side of the axis (czp and czn), the two
+share one lane, P on the left. Otherwise the pair takes two lanes with an empty one between:
+the P net runs on the lower lane left of the axis and on the upper lane right of it, the N net
+the other way round. The two swap lanes at the free spot nearest the axis (at most 2.5 um off
+it), where P jogs on met1 and N crosses it on met2. Each net reaches as far on one side as its
+partner does on the other, and a track of neither half that runs beside a pair is stretched to
+the same reach on both sides, so each net of a pair meets the same neighbours as its partner.
+The CMFB's sense and reference sides (cmc and cmr, src_s and src_r) are not halves, because
+both serve the P and N halves alike.
+
+The empty lane keeps partners 1.2 um apart. With adjacent lanes the area stayed at 35,653 um²,
+but o1p to o1n rose from 9.4 to 16.5 fF and fp to fn from 9.4 to 13.2 fF (8.8 and 7.6 fF now),
+which cost 0.6 deg of loop phase margin at ff_hot. The empty lanes cost 1,900 um² instead.
+
+`python3 layout/couplings.py` reads the extracted netlist and lists each coupling whose image
+differs by more than 2 fF and 20 %, with the worst pair. Nets named by coordinates (the sense
+string's inner nodes) are left out.
+
+| | before | now |
+|---|---|---|
+| pairs of mirrored couplings apart by more than 2 fF and 20 % | 10 of 122 | 0 of 122 |
+| o1p to outp, o1n to outn (fF) | 10.45, 3.47 | 5.04, 4.86 |
+| inp1 to vbt2, inn1 to vbt2 (fF) | 6.24, 0.13 | 4.65, 4.28 |
+| wiring on o1p, o1n (fF) | 84.0, 75.4 | 76.9, 75.9 |
+| wiring on fp, fn (fF) | 104.0, 103.8 | 106.3, 103.4 |
+| wiring on cmc (fF) | 131.7 | 136.6 |
+
+The worst pair left is dp to fp (1.73 fF) against dn to fn (none), then dn to vss (6.23 fF)
+against dp to vss (4.57 fF). Both come from the devices, not the tracks. In an ABBA row the
+outer units face the dummies with their source strips, and the inner ones face the outer ones
+with theirs. XM2N stands outside in the cascode row because dp already couples more to vss
+than dn elsewhere. With XM2P outside, dp to vss was 6.70 fF against 4.12 fF on dn.
 
 ## Results
 
@@ -110,22 +139,24 @@ which passed DRC in both KLayout's and Magic's decks, LVS and the layout fault.
 
 | figure | value |
 |---|---|
-| area | 35,568 um² (166.1 x 214.2 um) |
-| extracted wiring capacitance | 2.87 pF in total |
+| area | 37,546 um² (166.1 x 226.1 um) |
+| extracted wiring capacitance | 2.95 pF in total |
 
 | corner | loop phase margin, extracted (deg) | on the schematic (deg) |
 |---|---|---|
-| tt | 71.8 | 76.0 |
-| ss_cold | 85.3 | 89.8 |
-| ss_hot | 76.8 | 80.6 |
-| ff_cold | 66.0 | 70.3 |
-| ff_hot | 63.4 | 67.2 |
+| tt | 72.0 | 76.3 |
+| ss_cold | 85.5 | 90.1 |
+| ss_hot | 77.0 | 80.8 |
+| ff_cold | 66.3 | 70.7 |
+| ff_hot | 63.4 | 67.3 |
 
 The schematic column is `signoff sim signoff/libhush.toml loop --schematic` at the same corners,
-so the drawn wiring costs 3.8 to 4.6 deg. Of that, fp and fn cost the most. Rz went from about
-600 to 760 Ohm once the CMFB shares became pfet_01v8, which moved ff_hot from 57.7 to 63.1 deg
-on the extracted core. The vbp leg's move to 100 uA in hush_bias added about 0.2 deg at every
-corner, and the table is from the run after it.
+so the drawn wiring costs 3.8 to 4.6 deg. Of that, fp and fn cost the most. Against the drawing
+with unmirrored tracks, run back to back with the same blocks around the core, the mirrored
+tracks cost 0.05 deg at every corner, and the CM loop's margin at ff_hot went from 69.6 to
+69.7 deg. Rz went from about 600 to 760 Ohm once the CMFB shares became pfet_01v8, which moved
+ff_hot from 57.7 to 63.1 deg on the extracted core. The vbp leg's move to 100 uA in hush_bias
+added about 0.2 deg at every corner, and the table is from the run after it.
 
 ## Faults
 
