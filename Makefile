@@ -41,7 +41,7 @@ gmid: setup
 
 # LAYOUT OF THE DRAWN BLOCKS
 # Magic's generators write the devices; each block's script places and wires them
-DRAWN := hush_core hush_fbnet
+DRAWN := hush_core hush_bias hush_fbnet
 
 layout: setup
 	@mkdir -p build/layout doc/img

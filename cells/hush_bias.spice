@@ -17,8 +17,12 @@ XMB1 ndiode ndiode vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 nf=1 ad=1.74 as=1
 * 50k into the decoupling. vbn also drives about 2.8 pF of gates (sinks, CMFB tails, bias legs),
 * so its corner is near 0.8 MHz, not the 3 MHz of the capacitor alone, and it sets how fast vbn
 * wakes.
-XRBN ndiode vbn vss sky130_fd_pr__res_high_po w=0.69 l=105  $ 50k, filter with XCBN
-XRBNC iref vbnc vss sky130_fd_pr__res_high_po w=0.69 l=105  $ 50k, filter with XCBNC
+XRBN1 ndiode rbn1 vss sky130_fd_pr__res_high_po w=0.69 l=35  $ XRBN, 50k in three segments, filter with XCBN
+XRBN2 rbn1 rbn2 vss sky130_fd_pr__res_high_po w=0.69 l=35
+XRBN3 rbn2 vbn vss sky130_fd_pr__res_high_po w=0.69 l=35
+XRBNC1 iref rbnc1 vss sky130_fd_pr__res_high_po w=0.69 l=35  $ XRBNC, 50k in three segments, filter with XCBNC
+XRBNC2 rbnc1 rbnc2 vss sky130_fd_pr__res_high_po w=0.69 l=35
+XRBNC3 rbnc2 vbnc vss sky130_fd_pr__res_high_po w=0.69 l=35
 
 * PMOS LINE
 * 100 uA into a pfet_01v8 L=3 diode at 0.38 uA/um, the density of the fixed tops. The cascode
@@ -43,7 +47,10 @@ XMB3 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=260 l=3 nf=20 ad=37.7 as=41.47 pd
 * Diode plus 65k at 10 uA. The pair needs vbic above about 1.05 V at every corner, and its
 * feeding PMOS needs vbic under VDD less 0.2 V, which binds at ss_hot with the resistor high.
 XMB6 vbic vbp vdd vdd sky130_fd_pr__pfet_01v8 w=26 l=3 nf=2 ad=3.77 as=7.54 pd=0.58 ps=27.16  $ 10 uA
-XRIC vbic ic_diode vss sky130_fd_pr__res_high_po w=0.69 l=137  $ 65k, about 0.65 V
+XRIC1 vbic ric1 vss sky130_fd_pr__res_high_po w=0.69 l=34.25  $ XRIC, 65k in four segments, about 0.65 V
+XRIC2 ric1 ric2 vss sky130_fd_pr__res_high_po w=0.69 l=34.25
+XRIC3 ric2 ric3 vss sky130_fd_pr__res_high_po w=0.69 l=34.25
+XRIC4 ric3 ic_diode vss sky130_fd_pr__res_high_po w=0.69 l=34.25
 XMB7 ic_diode ic_diode vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ VGS tracks the pair cascode
 
 * PMOS CASCODE LINE
@@ -104,24 +111,5 @@ XSIC vbic pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218
 XSP vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSBT vbtail pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSPC vbpc en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* WIRE LOAD ESTIMATES
-CWN vbn vss 5f
-CWNC vbnc vss 5f
-CWIC vbic vss 5f
-CWP vbp vss 5f
-CWPC vbpc vss 5f
-CWBT vbtail vss 3f
-CWBC bt_c vss 2f
-CWT1 vbt1 vss 5f
-CWT2 vbt2 vss 5f
-CWPD pd vss 2f
-CWG2 g2b vss 2f
-CWD1 ndiode vss 2f
-CWD2 ic_diode vss 2f
-CWD4 mb2_drain vss 2f
-CWD5 mb9_drain vss 2f
-CWNL ncas_low vss 3f
-CWNV ncas_vbp vss 3f
 
 .ends hush_bias

@@ -1,0 +1,134 @@
+import pathlib
+
+from place import MET1, Layout, Unit, boxes, draw, rect
+
+OUT = pathlib.Path("build/layout")
+
+PORTS = "iref en g2 vbn vbnc vbic vbp vbpc vbt1 vbt2 pd vdd vss".split()
+
+# Single-finger units have one gate contact over the channel, where the drain riser would
+# meet the gate's. They are wired as the clamps are, each strip taking its own riser.
+SINGLE = ["bias_unit", "bias_ncas_low", "bias_pdiode", "bias_gate_n", "bias_gate_p", "bias_inv_n",
+          "bias_inv_p", "bias_off_n", "bias_off_p", "bias_pull"]
+
+# At L=0.15 the two strips are 0.44 um apart, too close for the gate's riser beside the drain's.
+# The source's cut moves 70 nm out along its strip and takes the gate's riser with it. The lower
+# gate contact, which nothing else covers, is under the metal1 minimum area and gets a taller pad.
+SHORT = ["bias_gate_n", "bias_gate_p", "bias_inv_n", "bias_inv_p"]
+
+
+def open_short(device):
+    x0, y0, x1, y1 = device.strips[0]
+    device.strips[0] = (x0 - 0.07, y0, x1 - 0.07, y1)
+    pad = min(boxes(device.cell, MET1), key=lambda box: box[1])
+    rect(device.cell, MET1, pad[0], pad[3] - 0.35, pad[2], pad[3])
+
+
+def chain(device, a, b, count, inner, start="bottom"):
+    """Equal segments in series from a to b, joined head to head, a at the bottom or top."""
+    nets = [a] + [f"{inner}{k}" for k in range(1, count)] + [b]
+    units = []
+    for k in range(count):
+        low, high = nets[k], nets[k + 1]
+        if (k % 2 == 0) != (start == "bottom"):
+            low, high = high, low
+        units.append(Unit(device, f"{low} {high}"))
+    return units
+
+
+def pair(a, b):
+    return [Unit(*a), Unit(*b)]
+
+
+# VBN ARRAY
+# One finger of lvt w=6 l=2 for every NMOS unit on the reference: XMB1 (R) on the axis, XMB2
+# (M) 5 + 5, XMBTD (T) 2 + 2, XMB9 (L) and XMB7 (I) beside the axis, a dummy at each end.
+VBN_UNITS = {"R": "ndiode ndiode vss", "M": "mb2_drain vbn vss", "T": "vbtail vbtail vss",
+             "L": "mb9_drain vbn vss", "I": "ic_diode ic_diode vss", "D": ""}
+VBN_ORDER = "D M T M M T M M L R I M M T M M T M D"
+
+# VBP ARRAY
+# Two fingers of pfet w=13 l=3 a unit, in two rows: XMB3 (A) 6 + 4, XMBT (T) 2 + 2, XMB6 (C)
+# on the axis of the upper row. Each row is symmetric about the axis, with a dummy at each end.
+VBP_UNITS = {"A": "vbp vbp vdd", "T": "bt_c vbp vdd", "C": "vbic vbp vdd"}
+VBP_LOWER = "A A T A A T A A"
+VBP_UPPER = "A T A C A T A"
+
+# TAIL-LINE SWITCHES
+# line, gate of the NMOS pass device, gate of the PMOS pass device and of the pull-down
+TAIL_LINES = [
+    ("vbt1", "g2b", "g2"),   # on at gain 1
+    ("vbt2", "g2", "g2b"),   # on at gain 2
+]
+(LINE1, N1, P1), (LINE2, N2, P2) = TAIL_LINES
+
+
+def vbp_row(order):
+    units = [Unit("bias_top", VBP_UNITS[key]) for key in order.split()]
+    return [Unit("bias_top_dum")] + units + [Unit("bias_top_dum")]
+
+
+ROWS = [
+    ("vss", [
+        pair(("bias_pull", f"{LINE1} {P1} vss"), ("bias_pull", f"{LINE2} {P2} vss")),
+        pair(("bias_gate_n", f"vbtail {N1} {LINE1}"), ("bias_gate_n", f"vbtail {N2} {LINE2}")),
+        pair(("bias_inv_n", "pd en vss"), ("bias_inv_n", "g2b g2 vss")),
+        pair(("bias_off_n", "vbic pd vss"), ("bias_off_n", "vbtail pd vss")),
+        pair(("bias_off_n", "vbnc pd vss"), ("bias_off_n", "vbn pd vss")),
+        chain("bias_r34", "vbic", "ic_diode", 4, "ric", start="top")
+        + chain("bias_r35", "vbnc", "iref", 3, "rbnc", start="top")
+        + [Unit("bias_r31", "iref ncas_low"), Unit("bias_r15", "ncas_low ncas_vbp"),
+           Unit("bias_r27", "ndiode ncas_vbp")]
+        + chain("bias_r35", "ndiode", "vbn", 3, "rbn", start="top"),
+    ]),
+    ("vss", [
+        pair(("bias_ncas", "vbp ncas_vbp mb2_drain", True),
+             ("bias_ncas_low", "vbpc ncas_low mb9_drain", True)),
+        [Unit("bias_unit", VBN_UNITS[key]) for key in VBN_ORDER.split()],
+    ]),
+    ("vdd", [
+        pair(("bias_gate_p", f"vbtail {P1} {LINE1}"), ("bias_gate_p", f"vbtail {P2} {LINE2}")),
+        pair(("bias_inv_p", "pd en vdd"), ("bias_inv_p", "g2b g2 vdd")),
+        vbp_row(VBP_LOWER),
+    ]),
+    ("vdd", [
+        pair(("bias_off_p", "vbp en vdd"), ("bias_off_p", "vbpc en vdd")),
+        pair(("bias_pcas", "vbtail vbpc bt_c", True), ("bias_pdiode", "vbpc vbpc vdd")),
+        vbp_row(VBP_UPPER),
+    ]),
+]
+
+# unit, count, top plate (the line), bottom plate
+CAPS = {
+    "left": [
+        ("bias_cap22", 1, "vbn", "vss"),
+        ("bias_cap22", 1, "vbnc", "vss"),
+        ("bias_cap22", 1, "vbic", "vss"),
+        ("bias_cap15", 1, "ncas_low", "vss"),
+    ],
+    "right": [
+        ("bias_cap22", 1, "vbp", "vdd"),
+        ("bias_cap22", 1, "vbpc", "vdd"),
+        ("bias_cap15", 1, "ncas_vbp", "vss"),
+    ],
+}
+
+
+def schematic():
+    text = "* hush_bias, written by layout/hush_bias.py for LVS\n\n"
+    text += pathlib.Path("cells/hush_bias.spice").read_text()
+    (OUT / "hush_bias.spice").write_text(text)
+
+
+if __name__ == "__main__":
+    OUT.mkdir(parents=True, exist_ok=True)
+    layout = Layout("hush_bias")
+    for name in SINGLE:
+        layout.device(name).small = True
+    for name in SHORT:
+        open_short(layout.device(name))
+    draw(layout, ROWS, CAPS, {}, PORTS)
+    layout.library.write_gds(str(OUT / "hush_bias.gds"))
+    schematic()
+    (x0, y0), (x1, y1) = layout.top.bounding_box()
+    print(f"hush_bias {x1 - x0:.1f} x {y1 - y0:.1f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
