@@ -68,18 +68,22 @@ def vbp_row(order):
     return [Unit("bias_top_dum")] + units + [Unit("bias_top_dum")]
 
 
+# The small NMOS switches have a row of their own: in the resistors' row their gate and drain
+# risers ran side by side for the resistors' whole height.
 ROWS = [
     ("vss", [
-        pair(("bias_pull", f"{LINE1} {P1} vss"), ("bias_pull", f"{LINE2} {P2} vss")),
-        pair(("bias_gate_n", f"vbtail {N1} {LINE1}"), ("bias_gate_n", f"vbtail {N2} {LINE2}")),
-        pair(("bias_inv_n", "pd en vss"), ("bias_inv_n", "g2b g2 vss")),
-        pair(("bias_off_n", "vbic pd vss"), ("bias_off_n", "vbtail pd vss")),
-        pair(("bias_off_n", "vbnc pd vss"), ("bias_off_n", "vbn pd vss")),
         chain("bias_r34", "vbic", "ic_diode", 4, "ric", start="top")
         + chain("bias_r35", "vbnc", "iref", 3, "rbnc", start="top")
         + [Unit("bias_r31", "iref ncas_low"), Unit("bias_r15", "ncas_low ncas_vbp"),
            Unit("bias_r27", "ndiode ncas_vbp")]
         + chain("bias_r35", "ndiode", "vbn", 3, "rbn", start="top"),
+    ]),
+    ("vss", [
+        pair(("bias_pull", f"{LINE1} {P1} vss"), ("bias_pull", f"{LINE2} {P2} vss")),
+        pair(("bias_gate_n", f"vbtail {N1} {LINE1}"), ("bias_gate_n", f"vbtail {N2} {LINE2}")),
+        pair(("bias_off_n", "vbic pd vss"), ("bias_off_n", "vbtail pd vss")),
+        pair(("bias_off_n", "vbnc pd vss"), ("bias_off_n", "vbn pd vss")),
+        pair(("bias_inv_n", "pd en vss"), ("bias_inv_n", "g2b g2 vss")),
     ]),
     ("vss", [
         pair(("bias_ncas", "vbp ncas_vbp mb2_drain", True),
@@ -88,15 +92,23 @@ ROWS = [
     ]),
     ("vdd", [
         pair(("bias_gate_p", f"vbtail {P1} {LINE1}"), ("bias_gate_p", f"vbtail {P2} {LINE2}")),
-        pair(("bias_inv_p", "pd en vdd"), ("bias_inv_p", "g2b g2 vdd")),
         vbp_row(VBP_LOWER),
     ]),
     ("vdd", [
+        pair(("bias_inv_p", "pd en vdd"), ("bias_inv_p", "g2b g2 vdd")),
         pair(("bias_off_p", "vbp en vdd"), ("bias_off_p", "vbpc en vdd")),
         pair(("bias_pcas", "vbtail vbpc bt_c", True), ("bias_pdiode", "vbpc vbpc vdd")),
         vbp_row(VBP_UPPER),
     ]),
 ]
+
+# TRACK AND SPINE ORDER
+# The tail lines set the pair's tail current, so VDD ripple coupled onto them reaches the output
+# CM at full weight: 7.7 fF from vbt1 to g2b alone cost 7 dB of psrr at 1 MHz (ss_cold). Their
+# tracks and spines keep away from the nets that follow VDD (en and g2b high, the PMOS lines and
+# vdd's own tap strips), which take the outer spines.
+RANK = {"vbt1": -2, "vbt2": -2, "vbtail": -2, "pd": 1, "g2": 1,
+        "en": 2, "g2b": 2, "vbp": 2, "vbpc": 2, "bt_c": 2, "vdd": 2}
 
 # unit, count, top plate (the line), bottom plate
 CAPS = {
@@ -127,7 +139,7 @@ if __name__ == "__main__":
         layout.device(name).small = True
     for name in SHORT:
         open_short(layout.device(name))
-    draw(layout, ROWS, CAPS, {}, PORTS)
+    draw(layout, ROWS, CAPS, {}, PORTS, RANK)
     layout.library.write_gds(str(OUT / "hush_bias.gds"))
     schematic()
     (x0, y0), (x1, y1) = layout.top.bounding_box()

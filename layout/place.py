@@ -334,6 +334,31 @@ def shared_order(c, blocks, risers, crossing):
     return []
 
 
+def ranked(lower, shared, upper, edges, rank):
+    # Each group of a channel is laid in rising or falling rank, whichever puts the fewest quiet
+    # tracks beside noisy ones. The tap strips at the channel's edges count as their bulk.
+    def level(block):
+        return min(rank.get(net, 0) for net in block) if block else 0
+
+    def cost(order):
+        levels = [rank.get(edges[0], 0)] + [level(b) for b in order] + [rank.get(edges[1], 0)]
+        return sum(max(0, -min(a, b)) * max(0, max(a, b)) for a, b in zip(levels, levels[1:]))
+
+    options = []
+    for low in (sorted(lower, key=level), sorted(lower, key=level, reverse=True)):
+        for high in (sorted(upper, key=level), sorted(upper, key=level, reverse=True)):
+            options.append((cost(low + shared + high), low, high))
+    _, low, high = min(options, key=lambda option: option[0])
+
+    # A quiet track at an edge held by a noisy bulk keeps an empty lane from the tap strip
+    order = low + shared + high
+    if order and level(order[0]) < 0 < rank.get(edges[0], 0):
+        low = [()] + low
+    if order and level(order[-1]) < 0 < rank.get(edges[1], 0):
+        high = high + [()]
+    return low, high
+
+
 def jog_at(blocked):
     """The x nearest the axis where a pair can swap lanes clear of every riser in blocked."""
     clear = JOG + 0.51
@@ -361,8 +386,13 @@ def cross_lanes(cell, reach_p, reach_n, y_a, y_b, jog):
     rect(cell, MET2, jog - JOG - h, y_a - h, jog + JOG + h, y_a + h)
 
 
-def draw(layout, table, caps, halves, ports):
-    """Places the rows of table, wires them and the capacitor columns, and labels the ports."""
+def draw(layout, table, caps, halves, ports, rank=None):
+    """Places the rows of table, wires them and the capacitor columns, and labels the ports.
+
+    rank, by net, sets apart the tracks of quiet nets (below 0) from those of nets that follow
+    the supply (above 0); unlisted nets rank 0.
+    """
+    rank = rank or {}
     top = layout.top
     rows = place_rows(layout, table)
     partner = {**halves, **{n: p for p, n in halves.items()}}
@@ -401,10 +431,13 @@ def draw(layout, table, caps, halves, ports):
         shared = shared_order(c, lane_blocks([n for n in channel["lower"] if n in channel["upper"]], halves),
                               risers, spans_axis)
         taken = {net for block in shared for net in block}
-        channel["order"] = (
-            [("lower", b) for b in lane_blocks([n for n in channel["lower"] if n not in taken], halves)]
-            + [("lower", b) for b in shared]
-            + [("upper", b) for b in lane_blocks([n for n in channel["upper"] if n not in taken], halves)])
+        lower = lane_blocks([n for n in channel["lower"] if n not in taken], halves)
+        upper = lane_blocks([n for n in channel["upper"] if n not in taken], halves)
+        if rank:
+            edges = (rows[c - 1]["bulk"] if c > 0 else None, rows[c]["bulk"] if c < len(rows) else None)
+            lower, upper = ranked(lower, shared, upper, edges, rank)
+        channel["order"] = ([("lower", b) for b in lower] + [("lower", b) for b in shared]
+                            + [("upper", b) for b in upper])
         channel["order"] = [(group, block, spans_axis(block)) for group, block in channel["order"]]
         channel["lanes"] = sum(PAIR_LANES if cross else 1 for _, _, cross in channel["order"])
         alias.update({(n, c, "upper"): (n, c, "lower") for n in taken})
@@ -557,7 +590,7 @@ def draw(layout, table, caps, halves, ports):
             wanted[net] = {"left", "right"}
             for side in sorted(wanted.pop(net)):
                 spine(net, side)
-    for net in sorted(wanted):
+    for net in sorted(wanted, key=lambda n: (rank.get(n, 0), n)):
         for side in sorted(wanted[net]):
             spine(net, side or min(count, key=count.get))
 
