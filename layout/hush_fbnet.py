@@ -2,7 +2,7 @@ import pathlib
 
 import gdstk
 
-from place import MET1, MET2, PITCH, RES_GAP, TAP_GAP, TAP_W, WIRE, Layout, grid, label, rect, tap, via1
+from place import MET1, MET2, PITCH, RES_GAP, TAP_GAP, TAP_W, WIRE, Layout, grid, label, rect, riser, tap_ring, track, via1
 
 OUT = pathlib.Path("build/layout")
 UNIT = "fbunit"
@@ -104,10 +104,8 @@ def build():
             else:
                 y1 = track_y[net]
                 spans.setdefault(net, []).append(xc)
-            direction = 1 if y1 > y0 else -1
             via1(top, xc, y0)
-            rect(top, MET2, xc - WIRE / 2, y0 - direction * 0.15, xc + WIRE / 2, y1 + direction * 0.15)
-            via1(top, xc, y1)
+            riser(top, xc, y0, y1)
 
     # PORTS OF THE TAPS AND OUTPUTS
     # Each drops from its track on met2 to the bottom edge in the gap beside its unit.
@@ -121,15 +119,11 @@ def build():
 
     # TRACKS
     for net, xs in spans.items():
-        y = track_y[net]
-        rect(top, MET1, min(xs) - 0.3, y - WIRE / 2, max(xs) + 0.3, y + WIRE / 2)
+        track(top, track_y[net], min(xs), max(xs))
 
     # TAP RING (vss), the substrate's only net
     x0, x1 = grid(-half - TAP_GAP - TAP_W), grid(half + TAP_GAP + TAP_W)
-    for y0 in (y_ring0, y_ring1):
-        tap(top, x0, y0, x1, y0 + TAP_W, nwell=False)
-    for x in (x0, x1 - TAP_W):
-        tap(top, x, y_ring0 + TAP_W, x + TAP_W, y_ring1, nwell=False, metal=False)
+    tap_ring(top, x0, y_ring0, x1, y_ring1 + TAP_W, nwell=False)
 
     # LABELS: the ports on their met2 drops at the bottom edge, vss on the bottom tap strip
     for net in PORTS:

@@ -519,8 +519,7 @@ def draw(layout, table, caps, halves, ports, rank=None):
                 key = alias.get((net, r, "upper"), (net, r, "upper"))
                 y1 = lane_y(key, tx)
             wires.setdefault(key, []).append(tx)
-            rect(top, MET2, tx - WIRE / 2, y0 - direction * 0.15, tx + WIRE / 2, y1 + direction * 0.15)
-            via1(top, tx, y1)
+            riser(top, tx, y0, y1)
             if key in alias.values():
                 arrivals.setdefault((key, y1), []).append((tx, direction))
 
@@ -539,12 +538,10 @@ def draw(layout, table, caps, halves, ports, rank=None):
     # which serves as the bulk's track.
     for r, row in enumerate(rows):
         x0, x1 = grid(-row["width"] / 2 - 0.7 - TAP_W), grid(row["width"] / 2 + 0.7 + TAP_W)
+        tap_ring(top, x0, row["y"], x1, row["top"], row["pmos"])
         for where, y0 in (("tap bottom", row["y"]), ("tap top", row["top"] - TAP_W)):
-            tap(top, x0, y0, x1, y0 + TAP_W, row["pmos"])
             tracks[(row["bulk"], r, where)] = y0 + TAP_W / 2
             wires.setdefault((row["bulk"], r, where), []).extend([x0, x1])
-        for x in (x0, x1 - TAP_W):
-            tap(top, x, row["y"] + TAP_W, x + TAP_W, row["top"] - TAP_W, row["pmos"], metal=False)
     pmos = [row for row in rows if row["pmos"]]
     wide = max(row["width"] for row in pmos) / 2 + 1.6
     rect(top, NWELL, -wide, pmos[0]["y"] - 0.6, wide, pmos[-1]["top"] + 0.6)
@@ -626,7 +623,7 @@ def draw(layout, table, caps, halves, ports, rank=None):
             if key in beside and net not in partner:
                 x1 = max(-x0, x1)
                 x0 = -x1
-            rect(top, MET1, x0 - 0.3, y_track - width / 2, x1 + 0.3, y_track + width / 2)
+            track(top, y_track, x0, x1, width)
 
     # CAPACITORS
     # The columns mirror each other: top-plate bar outside, bottom-plate strip toward the spines
@@ -676,6 +673,25 @@ def draw(layout, table, caps, halves, ports, rank=None):
         label(top, net, sum(xs) / len(xs), tracks[key])
 
     return {"tracks": tracks, "wires": wires, "spines": spines, "crossing": crossing, "jogs": jogs}
+
+
+def riser(cell, x, y0, y1):
+    """A met2 riser from a cut at y0 to the track at y1, with the track's cut."""
+    direction = 1 if y1 > y0 else -1
+    rect(cell, MET2, x - WIRE / 2, y0 - direction * 0.15, x + WIRE / 2, y1 + direction * 0.15)
+    via1(cell, x, y1)
+
+
+def track(cell, y, x0, x1, width=WIRE):
+    rect(cell, MET1, x0 - 0.3, y - width / 2, x1 + 0.3, y + width / 2)
+
+
+def tap_ring(cell, x0, y0, x1, y1, nwell):
+    # only the bottom and top strips carry met1
+    for y in (y0, y1 - TAP_W):
+        tap(cell, x0, y, x1, y + TAP_W, nwell)
+    for x in (x0, x1 - TAP_W):
+        tap(cell, x, y0 + TAP_W, x + TAP_W, y1 - TAP_W, nwell, metal=False)
 
 
 def label(cell, net, x, y, layer=MET1):
