@@ -219,14 +219,15 @@ both modes. Figures for L1 to N2 say whether they come from the extracted core.
        is drawn, and fails LVS in the block's own configuration.
      - faults check
      - A fault in a drawn block patches the schematic and the layout script together, with
-       ``make layout`` as its build. hush_bias is not drawn yet, so its schematic is what every
-       bench simulates, and the model fault and the gain-select fault patch it alone. The
-       CMFB-swap fault patches ``cells/hush_cmfb.spice`` and ``layout/hush_core.py`` (L2).
-     - faults check of ``signoff run signoff/libhush.toml``: the gain-select slip fails
-       function_typ (2.003 at tt), the model fault fails model_psrr_pred at every corner, and the
-       CMFB swap fails function_typ (no gain is printed), its patched core matching in LVS.
-       Once hush_bias is drawn its two faults must patch its layout script too; that is not done.
-       Both bias patches were regenerated against the cell of N2 and still apply exactly.
+       ``make layout`` as its build. The model fault and the gain-select fault each change
+       ``cells/hush_bias.spice`` and the device table in ``layout/hush_bias.py``, and the
+       CMFB-swap fault ``cells/hush_cmfb.spice`` and ``layout/hush_core.py`` (L2).
+     - faults check of ``signoff run signoff/libhush.toml`` with every block extracted: the
+       gain-select slip fails function_typ (2.003 at tt), the model fault fails model_psrr_pred
+       at every corner (16.4 dB at ss_cold to 27.6 dB), and the CMFB swap fails function_typ
+       (-0.011). LVS of hush_bias (``signoff run signoff/hush_bias.toml --only lvs``) still
+       matched under each bias patch, with the slip in the extracted netlist, in a copy of the
+       project.
    * - M3
      - Two power-down budgets, the lines' shift by switch leakage and the junctions added to o1
        and cmc, need device probes, which void a run on an extracted block (L1).

@@ -345,3 +345,42 @@ hush_bias is drawn. The ripple bench (``signoff sim signoff/libhush.toml ripple 
 from 2.80 to 2.93 mW (func). It adds 908 um² of gate area to hush_bias (XMB3 alone 624 um², with
 XMB2, XMB2C and the new XMBTC), which is not drawn yet. Noise rose by 0.1 nV/rtHz at ff_hot
 (22.9 nV/rtHz, noise bench).
+
+Supply rejection lost when the bias was drawn
+---------------------------------------------
+
+With hush_bias extracted beside the core and the network, VDD to the output CM at 1 MHz fell
+to 44.4 dB at ss_cold and 44.9 dB at ss_hot at gain 1 (psrr, every block extracted), under the
+project's 50 dB row. The same run with the bias as its schematic read 53.0 and 54.5 dB. The
+first drawing placed the tail-line switches beside the mode inverters and gave the spines in
+name order, so the tail lines ran beside nets that follow VDD: g2b and en, which are high at
+gain 1, the PMOS lines vbp, vbpc and bt_c, and vdd's own tap strips. vbt1 took 7.7 fF from
+g2b, 4.6 fF from vdd and 4.6 fF from vbpc, and vbtail 37 fF from such nets in all. The tail
+lines sit behind the 2 kOhm of vbtail's diode, so this coupling moves the pair's tail current
+directly, and the balance at the fold (the entry before) no longer held.
+
+We found the cause by running the extracted bias netlist as the bias schematic with groups of
+its coupling capacitors left out (psrr, ss_cold, gain 1): 44.5 dB with all of them, 51.9 dB
+without those between the tail lines and the nets that follow VDD, 51.4 dB without vbt1's alone
+and 46.4 dB without vbtail's alone. Removing the NMOS lines' couplings to the same nets, or the
+couplings among the quiet lines, changed nothing.
+
+- Attempt 1, an order by net for the tracks and spines (``rank`` in the shared placing
+  module): the tail lines take the channel edges away from the nets that follow VDD and the
+  innermost spines. vbt1's coupling to those nets fell to 1.4 fF. 51.1 dB at ss_cold and
+  49.3 dB at ss_hot, still under the row.
+- Attempt 2, each PMOS row in a well of its own, so that tracks between PMOS rows lie over the
+  substrate: vbtail's coupling to vdd fell only from 12.2 to 10.8 fF (extraction), and the
+  change redraws the core, so it was not kept and not simulated.
+- Attempt 3, an empty lane between a quiet track and a tap strip on vdd, with each channel's
+  groups laid in the order that puts the fewest quiet tracks beside noisy ones: 50.3 dB at
+  ss_hot. vbtail still took 6.5 fF from g2b, from the switches' gate and drain risers, which
+  ran side by side through the whole height of the resistor row.
+- Attempt 4 (kept), the small NMOS switches and the inverters in a row of their own, so their
+  risers are short: 51.9, 51.0, 53.5, 55.7 and 53.0 dB at ss_cold, ss_hot, tt, ff_cold and ff_hot
+  at gain 1, and 51.3 dB worst at gain 2 (ss_hot). The block grew from 20,312 to 21,715 um².
+
+vbtail still couples 17.5 fF to nets that follow VDD, mostly inside XMBTC and the PMOS switches,
+whose drains are vbtail. Without that coupling ss_hot would read 53.3 dB, and without every
+coupling of the bias but those to vss 53.7 dB, so the row's margin at ss_hot is 1.0 dB and
+about 2.4 dB of it is set by the drawing of the tail leg.

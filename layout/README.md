@@ -1,15 +1,35 @@
-# hush_core layout
+# Layout
 
-The amplifier core (ota1, ota2, the CMFB amplifier and the power-down clamps) is drawn as one
-flat cell, `hush_core`. Every device comes from the PDK's own Magic generators, run headless by
-`layout/devices.tcl`, and `layout/hush_core.py` places and wires them with gdstk. `make layout`
-writes `build/layout/hush_core.gds`, the LVS schematic `build/layout/hush_core.spice` (the four
-cells in one file) and the picture `doc/img/hush_core.png`. Nothing generated is committed but
-the picture.
+Every block of the driver is drawn: `hush_core` (ota1, ota2, the CMFB amplifier and the
+power-down clamps as one flat cell), `hush_bias` and `hush_fbnet`. Every device comes from the
+PDK's own Magic generators, run headless by `layout/devices.tcl` from each block's table
+(`layout/BLOCK.devices`), and a short gdstk script per block (`layout/BLOCK.py`) places and
+wires them. `make layout` writes `build/layout/BLOCK.gds`, the LVS schematic
+`build/layout/BLOCK.spice` and the picture `doc/img/BLOCK.png`. Nothing generated is committed
+but the pictures.
+
+The scripts share their steps through `layout/place.py`: the unit table (`Unit`, `abba`,
+`interleave`), the reader of the generated devices, row placement mirrored about the block's
+axis, the unit wiring, risers, tracks, spines, tap rings, the MIM columns and the labels. Its
+`draw` takes a block's rows, capacitors, P and N halves and ports, and an optional rank of nets
+that keeps quiet tracks away from those that follow VDD. Routing is straight metal by
+coordinates, with no router.
+
+| block | area | extracted wiring capacitance | configuration |
+|---|---|---|---|
+| hush_core | 37,546 um² (166.1 x 226.1 um) | 2,949 fF | `signoff/hush_core.toml` |
+| hush_bias | 21,715 um² (169.0 x 128.5 um) | 1,479 fF | `signoff/hush_bias.toml` |
+| hush_fbnet | 2,395 um² (151.2 x 15.8 um) | 120 fF | `signoff/hush_fbnet.toml` |
+
+Areas and capacitances are `CELL.area_um2` and `CELL.wiring_fF` of `signoff run` on each
+block's configuration, which passed DRC in KLayout's and Magic's decks, LVS, capacitance-only
+extraction and its own rows.
+
+## hush_core
 
 ![hush_core](../doc/img/hush_core.png)
 
-## Floorplan
+### Floorplan
 
 Rows are stacked from the sense resistors at the bottom to the PMOS loads at the top. Every
 row is mirrored about the core's vertical axis: the units right of the axis are reflected
@@ -44,7 +64,7 @@ Each row sits in a tap ring to its bulk: p-taps to vss around NMOS and resistor 
 to vdd in one n-well around the PMOS rows. vss is the only substrate net.
 Dummies have every terminal on the row's bulk, so LVS drops them.
 
-## Devices
+### Devices
 
 A schematic device is split into equal units, and LVS merges them back. Where the finger
 width of the schematic is off the 5 nm grid it is rounded, which moves the total width by
@@ -72,7 +92,7 @@ about 0.01 %.
 XM14 and XM5 have an odd finger count in the schematic, so their units change the finger
 width and keep the total width.
 
-## Wiring
+### Wiring
 
 The generator's fingers come out unjoined, so the script wires each unit. A met1 bar joins
 the top gate contacts, and two met2 buses cross the unit, one taking the drain strips and the
@@ -132,7 +152,7 @@ outer units face the dummies with their source strips, and the inner ones face t
 with theirs. XM2N stands outside in the cascode row because dp already couples more to vss
 than dn elsewhere. With XM2P outside, dp to vss was 6.70 fF against 4.12 fF on dn.
 
-## Results
+### Results
 
 All from `signoff run signoff/hush_core.toml` on the extracted layout (capacitance only),
 which passed DRC in both KLayout's and Magic's decks, LVS and the layout fault.
@@ -158,6 +178,79 @@ tracks cost 0.05 deg at every corner, and the CM loop's margin at ff_hot went fr
 ff_hot from 57.7 to 63.1 deg on the extracted core. The vbp leg's move to 100 uA in hush_bias
 added about 0.2 deg at every corner, and the table is from the run after it.
 
+## hush_bias
+
+![hush_bias](../doc/img/hush_bias.png)
+
+The bias block is four rows between two MIM columns. From the bottom:
+
+| row | groups, from the outside in |
+|---|---|
+| 4 | mode inverters' PMOS, PMOS power-down switches, tail cascode XMBTC and the vbpc diode XMB8, then the upper half of the vbp array |
+| 3 | PMOS halves of the tail-line switches, then the lower half of the vbp array |
+| 2 | vbp cascode XMB2C and XMB9C, then the vbn array |
+| 1 | pull-downs and NMOS halves of the tail-line switches, NMOS power-down switches, mode inverters' NMOS |
+| 0 | the resistor segments: XRIC (four), XRBNC (three), XRNCA, XRNCB, XRNCC, XRBN (three) |
+
+- The vbn array holds every NMOS unit on the reference, lvt w=6 l=2, in one row with a dummy
+  at each end: D M T M M T M M L R I M M T M M T M D, where R is the reference diode XMB1 on the
+  axis, M the ten units of XMB2, T the four of the tail-line diode XMBTD, L the unit of XMB9 and
+  I the pair-cascode diode XMB7. XMB2 and XMBTD have their centroids on the axis.
+- The vbp array holds XMB3 (A, ten units of two fingers), XMBT (T, four) and XMB6 (C, one),
+  pfet_01v8 w=13 l=3 per finger, in two rows that each mirror about the axis with a dummy at
+  each end: A A T A A T A A below and A T A C A T A above.
+- The long resistors are straight segments of one width standing side by side. XRBN and XRBNC
+  are three segments of 35 um each, XRIC four of 34.25 um. The schematic carries the same
+  segments, so the extraction and the schematic add the same head resistance. Four segments put
+  vbic 15 mV higher than one piece did, which costs XMB6 15 mV of margin at ss_hot.
+- The decoupling capacitors stand beside the lines they hold: vbn, vbnc, vbic and ncas_low on
+  the left, vbp, vbpc and ncas_vbp on the right.
+- The power-down switches and the tail-line switches stand at the row ends, where the lines
+  leave the arrays.
+
+The tail lines vbt1, vbt2 and their source vbtail set the pair's tail current, so VDD ripple
+coupled onto them reaches the output CM at full weight. The script gives `draw` a rank of nets:
+the tail lines take the innermost spines and the channel edges away from the nets that follow
+VDD (en and g2b, high at gain 1, the PMOS lines and vdd's tap strips), and a quiet track at an
+edge held by vdd keeps an empty lane from the strip. The small NMOS switches have a row of their
+own, because in the resistors' row their gate and drain risers ran side by side for 35 um.
+`doc/failures.rst` (section Supply rejection lost when the bias was drawn) gives the runs.
+
+| net | to vss (fF) | to nets that follow VDD (fF) |
+|---|---|---|
+| vbtail | 26.1 | 17.5 (vdd 8.5, bt_c 3.1, vbpc 2.9, g2b 2.8) |
+| vbt1 | 9.0 | 0.9 |
+| vbt2 | 9.5 | 1.6 |
+| vbn | 86.0 | 1.1 |
+
+Figures from `signoff extract signoff/hush_bias.toml hush_bias`. The block's row, the current of
+a replica vbn unit with its drain at 0.6 V, reads 9.97 uA (ss_cold) to 10.09 uA (ff_hot)
+against 10 uA within 15 %.
+
+## hush_fbnet
+
+![hush_fbnet](../doc/img/hush_fbnet.png)
+
+Both tapped strings stand in one row of 21 equal res_high_po units (w=5.73 l=4.6, Magic's
+res_high_po_5p73), with a dummy at each end and one on the axis. From the left the row reads
+D P N N P P N N P P D N N P P N N P N P D. Ra and Rb of each side (three units) and Rf (six
+units) each have their centroid on the axis, so both strings and both gain ratios see a linear
+gradient alike. With nine units a side the centroid can only be on the axis with an odd number
+of slots, hence the middle dummy. The pads, taps and crossed outputs are mirror images about the
+axis, and every port leaves on met2 at the bottom edge. The two long Rf links lie on the outer
+tracks of the top channel, which cut their coupling to each other from 10 to 1.2 fF.
+
+| net pair | P (fF) | N (fF) |
+|---|---|---|
+| t1p, t1n | 4.77 | 4.50 |
+| t2p, t2n | 4.84 | 4.56 |
+| outn, outp (the crossed Rf ends) | 2.68 | 2.51 |
+| inp_pad, inn_pad | 2.80 | 2.80 |
+
+The block's rows take the resistances of the extracted network at DC and the gains they set with
+the bench's ideal 1 kOhm source: gain 1 reads 0.9118 (ff_cold) to 1.0873 (ss_hot) and gain 2
+1.7465 to 2.2740, both sides alike, inside the function rows' bands.
+
 ## Faults
 
 - `tests/faults/pair_source_cut.patch` leaves out every via1 between the source strips of the
@@ -166,3 +259,8 @@ added about 0.2 deg at every corner, and the table is from the run after it.
 - `tests/faults/cmfb_inputs_swapped.patch` swaps vs and vcm on the CMFB pair in the schematic
   and in the device table together. The core still matches, and the extracted netlist carries
   the swap.
+- `tests/faults/bias_vbn_decoupled_to_vdd.patch` ties vbn's decoupling capacitor to vdd, and
+  `tests/faults/gain_select_swapped.patch` puts the g2 inverter's output on the wrong tail-line
+  gates. Each changes `cells/hush_bias.spice` and the table in `layout/hush_bias.py` together,
+  with `make layout` as its build, so hush_bias still matches and its extraction carries the
+  slip. The driver's rows catch them (model_psrr_pred and function_typ).
