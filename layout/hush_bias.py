@@ -48,11 +48,11 @@ VBN_UNITS = {"R": "ndiode ndiode vss", "M": "mb2_drain vbn vss", "T": "vbtail vb
 VBN_ORDER = "D M T M M T M M L R I M M T M M T M D"
 
 # VBP ARRAY
-# Two fingers of pfet w=13 l=3 a unit, in two rows: XMB3 (A) 6 + 4, XMBT (T) 2 + 2, XMB6 (C)
-# on the axis of the upper row. Each row is symmetric about the axis, with a dummy at each end.
+# Two fingers of pfet w=13 l=3 a unit, all in one row with XMB6 (C) on the axis, XMB3 (A) 5 + 5
+# and XMBT (T) 2 + 2 about it, and a dummy at each end. With one PMOS row no channel lies
+# between two n-well rows, where the tail line ran between vdd's tap strips.
 VBP_UNITS = {"A": "vbp vbp vdd", "T": "bt_c vbp vdd", "C": "vbic vbp vdd"}
-VBP_LOWER = "A A T A A T A A"
-VBP_UPPER = "A T A C A T A"
+VBP_ROW = "A A T A A T A C A T A A T A A"
 
 # TAIL-LINE SWITCHES
 # line, gate of the NMOS pass device, gate of the PMOS pass device and of the pull-down
@@ -91,23 +91,20 @@ ROWS = [
         [Unit("bias_unit", VBN_UNITS[key]) for key in VBN_ORDER.split()],
     ]),
     ("vdd", [
-        pair(("bias_gate_p", f"vbtail {P1} {LINE1}"), ("bias_gate_p", f"vbtail {P2} {LINE2}")),
-        vbp_row(VBP_LOWER),
-    ]),
-    ("vdd", [
         pair(("bias_inv_p", "pd en vdd"), ("bias_inv_p", "g2b g2 vdd")),
         pair(("bias_off_p", "vbp en vdd"), ("bias_off_p", "vbpc en vdd")),
-        pair(("bias_pcas", "vbtail vbpc bt_c", True), ("bias_pdiode", "vbpc vbpc vdd")),
-        vbp_row(VBP_UPPER),
+        pair(("bias_pcas", "vbtail vbpc bt_c"), ("bias_pdiode", "vbpc vbpc vdd")),
+        pair(("bias_gate_p", f"vbtail {P1} {LINE1}"), ("bias_gate_p", f"vbtail {P2} {LINE2}")),
+        vbp_row(VBP_ROW),
     ]),
 ]
 
 # TRACK AND SPINE ORDER
 # The tail lines set the pair's tail current, so VDD ripple coupled onto them reaches the output
 # CM at full weight: 7.7 fF from vbt1 to g2b alone cost 7 dB of psrr at 1 MHz (ss_cold). Their
-# tracks and spines keep away from the nets that follow VDD (en and g2b high, the PMOS lines and
-# vdd's own tap strips), which take the outer spines.
-RANK = {"vbt1": -2, "vbt2": -2, "vbtail": -2, "pd": 1, "g2": 1,
+# tracks and spines keep away from the nets that follow VDD, which take the outer spines. g2 and
+# g2b count as such, because one of them is high in either gain.
+RANK = {"vbt1": -2, "vbt2": -2, "vbtail": -2, "pd": 1, "g2": 2,
         "en": 2, "g2b": 2, "vbp": 2, "vbpc": 2, "bt_c": 2, "vdd": 2}
 
 # unit, count, top plate (the line), bottom plate

@@ -335,8 +335,12 @@ def shared_order(c, blocks, risers, crossing):
 
 
 def ranked(lower, shared, upper, edges, rank):
-    # Each group of a channel is laid in rising or falling rank, whichever puts the fewest quiet
-    # tracks beside noisy ones. The tap strips at the channel's edges count as their bulk.
+    """The channel's order of (group, block), quiet tracks apart from noisy ones.
+
+    Each group is laid in rising or falling rank, whichever puts the fewest quiet tracks beside
+    noisy ones, and a quiet track keeps an empty lane from a noisy neighbour. The tap strips at
+    the channel's edges count as their bulk.
+    """
     def level(block):
         return min(rank.get(net, 0) for net in block) if block else 0
 
@@ -350,13 +354,16 @@ def ranked(lower, shared, upper, edges, rank):
             options.append((cost(low + shared + high), low, high))
     _, low, high = min(options, key=lambda option: option[0])
 
-    # A quiet track at an edge held by a noisy bulk keeps an empty lane from the tap strip
-    order = low + shared + high
-    if order and level(order[0]) < 0 < rank.get(edges[0], 0):
-        low = [()] + low
-    if order and level(order[-1]) < 0 < rank.get(edges[1], 0):
-        high = high + [()]
-    return low, high
+    order = [("lower", block) for block in low + shared] + [("upper", block) for block in high]
+    spaced, previous = [], rank.get(edges[0], 0)
+    for group, block in order:
+        if previous * level(block) < 0:
+            spaced.append((group, ()))
+        spaced.append((group, block))
+        previous = level(block)
+    if spaced and previous * rank.get(edges[1], 0) < 0:
+        spaced.append((spaced[-1][0], ()))
+    return spaced
 
 
 def jog_at(blocked):
@@ -433,11 +440,11 @@ def draw(layout, table, caps, halves, ports, rank=None):
         taken = {net for block in shared for net in block}
         lower = lane_blocks([n for n in channel["lower"] if n not in taken], halves)
         upper = lane_blocks([n for n in channel["upper"] if n not in taken], halves)
-        if rank:
-            edges = (rows[c - 1]["bulk"] if c > 0 else None, rows[c]["bulk"] if c < len(rows) else None)
-            lower, upper = ranked(lower, shared, upper, edges, rank)
         channel["order"] = ([("lower", b) for b in lower] + [("lower", b) for b in shared]
                             + [("upper", b) for b in upper])
+        if rank:
+            edges = (rows[c - 1]["bulk"] if c > 0 else None, rows[c]["bulk"] if c < len(rows) else None)
+            channel["order"] = ranked(lower, shared, upper, edges, rank)
         channel["order"] = [(group, block, spans_axis(block)) for group, block in channel["order"]]
         channel["lanes"] = sum(PAIR_LANES if cross else 1 for _, _, cross in channel["order"])
         alias.update({(n, c, "upper"): (n, c, "lower") for n in taken})
