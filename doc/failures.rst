@@ -343,7 +343,7 @@ The kept design rests on a balance of couplings, not on isolating the lines. It 
 hush_bias is drawn. The ripple bench (``signoff sim signoff/libhush.toml ripple --schematic
 --corner C``) gives the shares at any corner. The leg costs 80 uA more, and the power at tt rose
 from 2.80 to 2.93 mW (func). It adds 908 um² of gate area to hush_bias (XMB3 alone 624 um², with
-XMB2, XMB2C and the new XMBTC), which is not drawn yet. Noise rose by 0.1 nV/rtHz at ff_hot
+XMB2, XMB2C and the new XMBTC). Noise rose by 0.1 nV/rtHz at ff_hot
 (22.9 nV/rtHz, noise bench).
 
 Supply rejection lost when the bias was drawn
@@ -376,11 +376,24 @@ couplings among the quiet lines, changed nothing.
   groups laid in the order that puts the fewest quiet tracks beside noisy ones: 50.3 dB at
   ss_hot. vbtail still took 6.5 fF from g2b, from the switches' gate and drain risers, which
   ran side by side through the whole height of the resistor row.
-- Attempt 4 (kept), the small NMOS switches and the inverters in a row of their own, so their
-  risers are short: 51.9, 51.0, 53.5, 55.7 and 53.0 dB at ss_cold, ss_hot, tt, ff_cold and ff_hot
-  at gain 1, and 51.3 dB worst at gain 2 (ss_hot). The block grew from 20,312 to 21,715 um².
+- Attempt 4, the small NMOS switches and the inverters in a row of their own, so their risers
+  are short: 51.9, 51.0, 53.5, 55.7 and 53.0 dB at ss_cold, ss_hot, tt, ff_cold and ff_hot at
+  gain 1, and 51.3 dB worst at gain 2 (ss_hot). The range crossing ss_rclow_cold read 49.9 dB
+  (49.7 dB at gain 2), under the row. vbtail still took 17.5 fF from nets that follow VDD, and
+  without that coupling ss_hot read 53.3 dB. Most of it came from the channel between the two
+  PMOS rows, where vbtail ran between vdd's tap strips, and at gain 2 from g2 (8.8 fF), which is
+  high there and had been ranked quiet.
+- Attempt 5 (kept), every PMOS device in one row, so the tail line leaves it upward into the
+  top channel with no row above, g2 ranked with the nets that follow VDD, and an empty lane
+  between any quiet track and a noisy one: 52.1, 54.2, 57.4, 60.2 and 56.7 dB at ss_cold,
+  ss_hot, tt, ff_cold and ff_hot at gain 1, and 52.4 dB worst at gain 2 (ss_cold), with every
+  block extracted (``signoff run signoff/libhush.toml``). The crossing ss_rclow_cold reads
+  50.0 dB at gain 1 and 50.1 dB at gain 2 (psrr on the crossings configuration). vbtail keeps
+  12.5 fF to nets that follow VDD at gain 1, mostly inside XMBTC, whose gate and source follow
+  VDD. The block is 232 um wide against 169 um and 25,451 um² against 21,715 um².
 
-vbtail still couples 17.5 fF to nets that follow VDD, mostly inside XMBTC and the PMOS switches,
-whose drains are vbtail. Without that coupling ss_hot would read 53.3 dB, and without every
-coupling of the bias but those to vss 53.7 dB, so the row's margin at ss_hot is 1.0 dB and
-about 2.4 dB of it is set by the drawing of the tail leg.
+The row's margin at the locked corners is 2.1 dB (ss_cold), where the figure with the bias as
+its schematic is 53.1 dB, so the drawn bias now costs about 1 dB there. At the crossing
+ss_rclow_cold the margin is nil. That crossing read 50.7 dB with the core alone extracted,
+before the bias was drawn, so it is set mostly by the balance in the core and not by the bias
+drawing.

@@ -15,53 +15,61 @@ Every locked row of the specification is judged at gain 1 with the driver on (en
 which is how the locked corners set the mode pins. The project's own rows judge gain 2 with the
 same benches at `g2 = 1`, and the mode changes and power-down with benches of their own. All
 rows pass at the five locked corners (tt; ss at 1.62 V, -40 C and 125 C with high resistance
-and capacitance; ff at 1.98 V, -40 C and 125 C with low), except the stretch CMRR row, which
-gates nothing and reads 44.4 dB at one of its 30 samples (see Notes on the results).
+and capacitance; ff at 1.98 V, -40 C and 125 C with low), the two stretch rows among them.
 
 The columns come from these runs:
 
-- Extracted: `signoff run signoff/libhush.toml`. hush_core is Magic's extraction of its layout
-  (capacitance only), and hush_bias and hush_fbnet are schematics with junction areas and
-  estimated wire loads. Because two blocks stay schematics, signoff labels every row "met on
-  the schematic".
-- Schematic: the same benches on the core's schematic, `signoff sim signoff/libhush.toml BENCH
+- Extracted: `signoff run signoff/libhush.toml`. hush_bias, hush_core and hush_fbnet are each
+  Magic's extraction of its layout (capacitance only), so signoff labels every row "met" on the
+  extracted layouts. hush_driver's schematic joins them with estimated wire loads on the taps.
+- Schematic: the same benches on the three schematics, `signoff sim signoff/libhush.toml BENCH
   --schematic` at the five corners (`build/schematic`), and the mismatch bench with 30 samples
-  (`build/schematic_mm`).
+  (`build/schematic_mm`). The schematics carry junction areas and no wire loads.
 - Shift: the extracted figure less the schematic one at the extracted worst corner.
 - Model: the Python model's prediction, from the `model` bench in the same `signoff run`, whose
-  block runs use the extracted core (see Model).
+  block runs use the extracted blocks (see Model).
 
 Mismatch rows take 30 fixed-seed samples at tt. Extraction renumbers the devices, so a sample of
-the extracted core is another draw than the sample of the same number on the schematic, and the
-mismatch figures compare only as worst cases.
+the extracted driver is another draw than the sample of the same number on the schematic, and
+the mismatch figures compare only as worst cases.
 
 | row | limit | gain 1, extracted | corner | gain 1, schematic | shift | gain 2, extracted | corner | model, gain 1 |
 |---|---|---|---|---|---|---|---|---|
-| function at typical, gain of the held samples | 0.98 to 1.02 V/V (gain 2: 1.96 to 2.04) | 1.0010 | tt | 1.0017 | -0.0007 | 2.0019 | tt | 0.9999 |
-| function at every corner | 0.85 to 1.15 V/V (gain 2: 1.6 to 2.4) | 1.0885 | ss_hot | 1.0894 | -0.0009 | 2.2763 | ss_hot | 1.0872 |
+| function at typical, gain of the held samples | 0.98 to 1.02 V/V (gain 2: 1.96 to 2.04) | 1.0009 | tt | 1.0017 | -0.0008 | 2.0018 | tt | 0.9999 |
+| function at every corner | 0.85 to 1.15 V/V (gain 2: 1.6 to 2.4) | 1.0885 | ss_hot | 1.0895 | -0.0010 | 2.2763 | ss_hot | 1.0872 |
 | THD, 1.2 Vppd out at 100 kHz, on the sampling capacitors | at most -66 dBc | -70.4 | ss_cold | -70.4 | 0.0 | -70.2 | ss_cold | -94.7 at the ports (ss_hot) |
 | open-loop DC gain, loaded | at least 65 dB | 88.5 | ss_hot | 89.6 | -1.1 | | | |
-| open-loop unity-gain frequency | at least 30 MHz | 79.4 | ss_hot | 87.3 | -7.9 | | | |
-| loop phase margin, track and hold (extracted) | at least 55 deg | 63.4 | ff_hot | 67.2 | -3.8 | 69.0 | ff_hot | |
-| CM loop phase margin | at least 45 deg | 69.6 | ff_hot | 75.2 | -5.6 | | | |
-| settling of a 0.6 Vppd output step to 0.1% (extracted) | at most 150 ns | 62.1 | ss_hot | 58.0 | +4.1 | 51.9 | ss_hot | |
-| VDD to output CM at 1 MHz | at least 30 dB | 53.0 | ss_cold | 53.1 | -0.2 | 53.1 | ss_cold | 53.0 (ss_cold) |
-| VDD to differential output at 1 MHz, mismatch | at least 46 dB | 78.4 | tt, sample 23 | 79.3 | see above | | | |
-| input-referred noise at 100 kHz | at most 25 nV/rtHz | 22.9 | ff_hot | 22.9 | 0.0 | 16.3 | ff_hot | 22.9 (ff_hot) |
+| open-loop unity-gain frequency | at least 30 MHz | 79.1 | ss_hot | 87.4 | -8.3 | | | |
+| loop phase margin, track and hold (extracted) | at least 55 deg | 62.7 | ff_hot | 67.3 | -4.6 | 68.4 | ff_hot | |
+| CM loop phase margin | at least 45 deg | 69.8 | ff_hot | 75.1 | -5.4 | | | |
+| settling of a 0.6 Vppd output step to 0.1% (extracted) | at most 150 ns | 62.1 | ss_hot | 58.1 | +4.0 | 52.3 | ss_hot | |
+| VDD to output CM at 1 MHz | at least 30 dB | 52.1 | ss_cold | 53.1 | -1.0 | 52.4 | ss_cold | 52.1 (ss_cold) |
+| VDD to differential output at 1 MHz, mismatch | at least 46 dB | 78.4 | tt, sample 22 | 79.5 | see above | | | |
+| input-referred noise at 100 kHz | at most 25 nV/rtHz | 22.8 | ff_hot | 22.8 | 0.0 | 16.3 | ff_hot | 22.8 (ff_hot) |
 | supply power at typical | at most 5 mW | 2.93 | tt | 2.93 | 0.00 | | | |
-| start-up from a supply ramp | at most 10 us | 6.00 | ff_cold | 6.00 | 0.00 | | | |
-| model against transistors, VDD to CM | at most 3 dB | 2.3e-5 | ss_cold | | | | | |
-| CMRR at 100 kHz, mismatch (stretch) | at least 45 dB | 44.4, missed | tt, sample 13 | 45.4 | see above | | | |
-| offset sigma, untrimmed (stretch) | at most 3 mV | 1.70 | tt, 30 samples | 2.22 | -0.52 | | | |
-| CM phase margin from a 10 uA CM step (own row) | at least 45 deg | 65.3 | ff_hot | 70.1 | -4.8 | | | |
-| model's VDD to output CM at 1 MHz (own row) | at least 30 dB | 53.0 | ss_cold | | | | | 53.0 (ss_cold) |
-| VDD to output CM at 1 MHz, 50 dB aim (own row) | at least 50 dB | 53.0 | ss_cold | 53.1 | -0.2 | 53.1 | ss_cold | |
+| start-up from a supply ramp | at most 10 us | 6.00 | ff_hot | 6.00 | 0.00 | | | |
+| model against transistors, VDD to CM | at most 3 dB | 3.9e-7 | ss_cold | | | | | |
+| CMRR at 100 kHz, mismatch (stretch) | at least 45 dB | 45.0 | tt, sample 2 | 44.5, missed | see above | | | |
+| offset sigma, untrimmed (stretch) | at most 3 mV | 2.31 | tt, 30 samples | 2.34 | -0.03 | | | |
+| CM phase margin from a 10 uA CM step (own row) | at least 45 deg | 65.6 | ff_hot | 70.1 | -4.5 | | | |
+| model's VDD to output CM at 1 MHz (own row) | at least 30 dB | 52.1 | ss_cold | | | | | 52.1 (ss_cold) |
+| VDD to output CM at 1 MHz, 50 dB aim (own row) | at least 50 dB | 52.1 | ss_cold | 53.1 | -1.0 | 52.4 | ss_cold | |
 
 An empty gain-2 cell is a row that is judged at gain 1 only. The gain-2 rows are the project's
 own (function_g2_typ, function_g2, thd_g2, loop_pm_g2, settling_g2, psrr_cm_g2, psrr_cm_50_g2,
 noise_g2), at every corner but the typical one, which is held at tt alone as at gain 1. At gain 2 THD is read
 with 0.6 Vppd at the input and settling with a 0.3 Vppd input step, so the output swing is the
 same as at gain 1.
+
+Each drawn block also has a row of its own on that block alone, in its own configuration, at
+every corner (`signoff run signoff/BLOCK.toml`, extracted):
+
+| block | row | limit | worst | corner |
+|---|---|---|---|---|
+| hush_core | differential loop phase margin, with the bias and network as schematics | at least 55 deg | 63.4 | ff_hot |
+| hush_bias | current of one replica vbn unit, drain at 0.6 V | 8.5 to 11.5 uA | 10.09 | ff_hot |
+| hush_fbnet | gain 1 that the network sets with a 1 kOhm source | 0.85 to 1.15 V/V | 0.9118 | ff_cold |
+| hush_fbnet | gain 2 that the network sets with a 1 kOhm source | 1.6 to 2.4 V/V | 2.2740 | ss_hot |
 
 ### Mode changes and power-down
 
@@ -70,19 +78,19 @@ from the extracted run above, with the schematic beside them.
 
 | row | limit | extracted, worst | corner | schematic, worst |
 |---|---|---|---|---|
-| output within 0.1% of its new value after g2 changes while running, worse edge | at most 1 us | 0.476 | ss_hot | 0.451 |
-| vdd current in power-down, settled (transient) | at most 5 uA | 0.036 | ff_hot | 0.034 |
-| wake-up from en rising to the differential output within 0.1% | at most 2 us | 1.24 | ss_cold | 1.21 |
+| output within 0.1% of its new value after g2 changes while running, worse edge | at most 1 us | 0.486 | ss_hot | 0.452 |
+| vdd current in power-down, settled (transient) | at most 5 uA | 0.040 | ff_hot | 0.034 |
+| wake-up from en rising to the differential output within 0.1% | at most 2 us | 1.30 | ss_cold | 1.22 |
 
 | printed with no row (extracted run) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| largest output-CM excursion while g2 changes (mV) | 81 | 101 | 118 | 143 | 85 |
-| wake-up: vbn at 95% of its final value (us) | 0.78 | 0.91 | 0.99 | 0.69 | 0.77 |
-| wake-up: vbp at 95% (us) | 0.74 | 0.85 | 0.79 | 0.69 | 0.63 |
-| wake-up: vbic at 95% (us) | 1.29 | 1.44 | 1.50 | 1.10 | 1.16 |
-| supply current with the driver on, before en falls (mA) | 1.63 | 1.61 | 1.59 | 1.66 | 1.62 |
+| largest output-CM excursion while g2 changes (mV) | 91 | 103 | 117 | 151 | 85 |
+| wake-up: vbn at 95% of its final value (us) | 0.82 | 0.96 | 1.03 | 0.72 | 0.81 |
+| wake-up: vbp at 95% (us) | 0.77 | 0.89 | 0.83 | 0.73 | 0.66 |
+| wake-up: vbic at 95% (us) | 1.35 | 1.51 | 1.56 | 1.16 | 1.21 |
+| supply current with the driver on, before en falls (mA) | 1.63 | 1.61 | 1.58 | 1.66 | 1.63 |
 
-The power-down current is leakage: 0.18 nA at ss_cold to 36 nA at ff_hot at gain 1 (the row's
+The power-down current is leakage: 0.23 nA at ss_cold to 40 nA at ff_hot at gain 1 (the row's
 mode). With g2 high the g2 inverter's off PMOS adds about 0.15 uA at ff_hot. iref keeps flowing
 in power-down and is sunk to vss through the reference diode and its resistor chain; the
 benches feed it from a quiet rail of its own, so it is not in the vdd figure. The outputs are
@@ -171,12 +179,25 @@ behind its 50k filter, then vbp slewing from vdd on its leg's current, then vbic
 
 ## Layout
 
-hush_core (ota1, ota2, the CMFB amplifier and the power-down clamps) is drawn. `make layout`
-runs Magic's sky130 device generators headless (`layout/devices.tcl`) and places and wires their
-devices with a gdstk script (`layout/hush_core.py`), which joins them by net name from a device
-table. It writes `build/layout/hush_core.gds`, the LVS schematic `build/layout/hush_core.spice`
-(the four cells in one file) and the picture below. `layout/README.md` gives the floorplan and
-units.
+Every block is drawn. `make layout` runs Magic's sky130 device generators headless
+(`layout/devices.tcl`, one device table a block) and places and wires their devices with a
+short gdstk script a block (`layout/hush_core.py`, `layout/hush_bias.py`,
+`layout/hush_fbnet.py`). The scripts share their placing and wiring steps (unit rows, risers,
+tracks, spines, tap rings, capacitor columns, labels) through `layout/place.py`, and route with
+straight metal by coordinates. Each writes `build/layout/BLOCK.gds`, its LVS schematic and the
+picture below. `layout/README.md` gives each floorplan and its units.
+
+| block | area | extracted wiring capacitance | own configuration |
+|---|---|---|---|
+| hush_core | 37,546 um² (166.1 x 226.1 um) | 2,949 fF | `signoff/hush_core.toml` |
+| hush_bias | 25,451 um² (232.2 x 109.6 um) | 1,524 fF | `signoff/hush_bias.toml` |
+| hush_fbnet | 2,395 um² (151.2 x 15.8 um) | 120 fF | `signoff/hush_fbnet.toml` |
+
+Area and capacitance are `BLOCK.area_um2` and `BLOCK.wiring_fF` from `signoff run` on each
+block's configuration, which passes with zero DRC errors in KLayout's and Magic's rules, an LVS
+match, capacitance-only extraction and the block's own row at every corner. The core's
+configuration also plants a cut in the layout that LVS must catch. The three blocks come to
+65,392 um² before they are joined.
 
 ![hush_core layout, made by make layout](doc/img/hush_core.png)
 
@@ -192,41 +213,58 @@ units.
 - Every row is mirrored about the core's vertical axis, and the Miller and bypass capacitors
   stand in two mirrored columns. The o1 clamps are mirrored in the CS row, and the cmc clamp sits
   on the axis.
+- The tracks of a net and its partner in the other half are mirrored. Where both cross the axis
+  they take two lanes with an empty one between and swap lanes at the axis, so each meets the
+  same neighbours. Every pair of mirrored couplings in the extracted core agrees within 2 fF or
+  20 % (`python3 layout/couplings.py` on `signoff extract signoff/hush_core.toml hush_core`).
+  The worst pair is dp to fp, 1.73 fF, against dn to fn, none, from the cascodes' own strips.
 - Each row has its own tap ring, and vss is the only substrate net.
 
-Not drawn symmetric: the channel tracks of the nets that cross between halves (o1p to XM6N, inp1
-and inp2 to the feedforward devices). The worst pair of mirrored couplings is o1p to outp,
-10.5 fF, against 3.5 fF for o1n to outn (Magic's extraction by `signoff extract
-signoff/hush_core.toml hush_core`).
+![hush_bias layout, made by make layout](doc/img/hush_bias.png)
 
-`signoff run signoff/hush_core.toml` passes: zero DRC errors in KLayout's and Magic's rules, an
-LVS match (59 devices, 22 ports), capacitance-only extraction, and the loop phase margin of the
-extracted core at every corner (63.4 deg worst, ff_hot). The core is 166.1 um by 214.2 um,
-35,568 um² (`hush_core.area_um2`) against a target of 40,000 um², and Magic extracts 2.87 pF of
-wiring capacitance in all (`hush_core.wiring_fF`).
+- The reference diode XMB1 and every NMOS leg on it (XMB2, XMB9, the tail-line diode XMBTD and
+  the pair-cascode diode XMB7) are units of one size in one row with a dummy at each end, XMB1
+  on the axis and XMB2 and XMBTD split evenly about it.
+- The PMOS mirror on vbp (XMB3, XMBT, XMB6) is one row of one unit size, mirrored about the
+  axis with XMB6 on it and a dummy at each end. Every PMOS device stands in that one row, so no
+  channel lies between two n-well rows.
+- The long resistors are straight segments side by side, the MIM decoupling capacitors stand
+  beside the lines they hold, and the power-down and tail-line switches at the row ends.
+- The tail lines take the quiet side of each channel and the innermost spines, away from the
+  nets that follow VDD, with an empty lane between, and the small switches have a row of their
+  own. Drawn as first placed,
+  the tail lines took 37 fF from those nets and VDD to the output CM fell to 44.4 dB at ss_cold
+  (`doc/failures.rst`, section Supply rejection lost when the bias was drawn).
+
+![hush_fbnet layout, made by make layout](doc/img/hush_fbnet.png)
+
+- Both strings stand in one row of 21 equal units with a dummy at each end and one on the axis.
+  Ra with Rb, and Rf, of each side have their centroid on the axis, so both sides and both gains
+  see a linear gradient alike.
+- The taps and pads leave the row at the bottom edge, and the crossed Rf ends are mirror images.
+  The taps' wiring is 4.8 fF on P against 4.5 fF on N.
 
 ## Notes on the results
 
-- Every row that the specification wants extracted (loop phase margin, settling) is met with the
-  core extracted, at both gains. The extracted wiring costs the differential loop 3.8 to
-  4.6 deg, mostly at the folding nodes fp and fn, and the CM loop 4.8 to 5.6 deg. It moves the
-  VDD-to-CM rejection by -0.2 dB (ss_cold) to +5.7 dB (ff_cold), because that figure is a
-  balance (next note).
-- VDD to the output CM at 1 MHz reads 53.0 dB worst with the core extracted (ss_cold), 50.9 dB
-  on the schematic (ss_hot) and 50.7 dB at the range crossing ss_rclow_cold. It was 41.2 dB
-  (ss_hot) before the vbp leg went from 20 to 100 uA and the tail leg XMBT gained a cascode on
-  vbpc. The ripple bench shows that the ripple is carried by the pair's tail current and the
-  CMFB share, not by the PMOS loads. Each carries about -37 dB of output CM per volt of VDD at
-  tt, in opposite phase, and they now cancel at the folding node because the larger leg couples
-  enough ripple into vbn for the CMFB tails to follow the tail line. The cancellation moves
-  with the parasitics by up to 5.7 dB between the schematic and the extracted core, and it must
-  be run again once hush_bias is drawn. `doc/failures.rst` (section Supply rejection at 1 MHz
-  carried by the tail line) gives the mechanism and the three attempts. The leg costs 80 uA,
-  and the power at tt is 2.93 mW against 2.80 mW before. It adds 908 um² of gate area to
-  hush_bias and 0.1 nV/rtHz of noise at ff_hot.
+- Every row is met with all three blocks extracted, at both gains. The extracted wiring costs
+  the differential loop 4.6 to 5.7 deg, mostly at the folding nodes fp and fn, and the CM loop
+  4.7 to 5.4 deg. It moves the VDD-to-CM rejection by -1.0 dB (ss_cold) to +4.5 dB (ff_cold),
+  because that figure is a balance (next note).
+- VDD to the output CM at 1 MHz reads 52.1 dB worst with every block extracted (ss_cold) and
+  50.7 dB on the schematics (ss_hot). The ripple bench shows that it is carried by the pair's
+  tail current and the CMFB share, not by the PMOS loads. Each carries about -37 dB of output CM
+  per volt of VDD at tt, in opposite phase, and they cancel at the folding node because the vbp
+  leg, at 100 uA, couples enough ripple into vbn for the CMFB tails to follow the tail line
+  (`doc/failures.rst`, section Supply rejection at 1 MHz carried by the tail line). The
+  cancellation rests on parasitics. Drawn as first placed, hush_bias ran its tail lines beside
+  nets that follow VDD (g2b and en, which are high at gain 1, the PMOS lines and vdd's tap
+  strips) and the figure fell to 44.4 dB at ss_cold. The drawing now keeps the tail lines to
+  quiet tracks, short risers and a single PMOS row (section Supply rejection lost when the bias
+  was drawn), which leaves 2.1 dB of margin at ss_cold. The leg costs 80 uA, and the power at
+  tt is 2.93 mW.
 - THD is read on the sampling capacitors, which is what the converter samples, with the switch
   in track. At ss_cold the switch's on-resistance sets it at both gains; the driver's output
-  ports read -90.4 dBc or better at every corner and gain (`port_thd_dbc`, ss_hot at gain 1).
+  ports read -90.5 dBc or better at every corner and gain (`port_thd_dbc`, ss_hot at gain 1).
 - The bench's switch is n 14/0.15 and p 32/0.35 in lvt, four fingers, with half-size dummy
   switches on the capacitor side clocked in antiphase. A +10 mV DC step across the sources gives
   +9.999 mV across the outputs at tt (`dc_step_out_mv`, func).
@@ -238,16 +276,15 @@ wiring capacitance in all (`hush_core.wiring_fF`).
   the VDD ramp and is set by the start whose vcm and inputs arrive 5 us after VDD.
 - The references vcm and iref sit on a quiet rail of their own in every bench, so they carry
   none of the VDD ripple. The mode pins follow the supply, as a register output would.
-- The offset sigma is larger on the schematic (2.22 mV) than on the extracted core (1.70 mV).
-  They are different draws of 30 samples, and both are under the stretch row's 3 mV.
-- The stretch CMRR row (45 dB at 100 kHz) is missed on the extracted core at one sample of 30:
-  44.4 dB at sample 13, with every other sample at 46.9 dB or more. It gates nothing. The
-  tail leg's new cascode XMBTC is a device ahead of the core in the netlist, so it shifts every
-  fixed-seed mismatch draw, and the 30 samples are new draws. The bias before the change, with
-  an idle device in XMBTC's place so that the draws are the same, reads 44.4 dB at the same
-  sample and 1.69 mV of offset sigma (mm bench, tt, extracted core), so the miss belongs to the
-  draw and not to the bias change. The offset sigma moved from 2.14 to 1.70 mV for the same
-  reason.
+- The offset sigma is 2.34 mV on the schematics and 2.31 mV with the blocks extracted. They are
+  different draws of 30 samples, and both are under the stretch row's 3 mV.
+- The stretch CMRR row (45 dB at 100 kHz) is met with every block extracted by 0.01 dB: 45.01 dB
+  at sample 2, the next worst 50.1 dB. On the schematics sample 3 misses it at 44.5 dB. The
+  row gates nothing. Each drawn block renumbers the devices, so the 30 fixed-seed samples are
+  new draws at every change of the netlist, and the worst of 30 moves by a few dB between
+  netlists that differ only in their parasitics (43.8 dB at sample 13 with the bias drawn in
+  two PMOS rows). The worst samples sit near 45 dB at every netlist, so the stretch row is about
+  at the edge of what this matching gives. No design change for CMRR is made.
 
 The mismatch bench also runs at ss_cold and ff_hot (`make mismatch`, extracted core, gain 1),
 and at tt at gain 2 (`signoff sim signoff/libhush.toml mm --corner tt --samples 30 --at g2=1`):
@@ -306,7 +343,7 @@ loop, from which it derives the phase margin. The second-order estimate flattens
 
 `hush/model.py` gives the driver's gain error, third harmonic, noise and VDD-to-output-CM
 rejection at both gains from block runs that the `model` bench (`benches/model.py`, decks in
-`benches/model/`) makes at each corner on the extracted core. The gain-2 runs drive the g2 pin
+`benches/model/`) makes at each corner on the extracted blocks. The gain-2 runs drive the g2 pin
 from the supply in decks of their own, and the corner's own figures stay at gain 1.
 
 The rejection comes from one deck that holds o1 and the outputs for AC and drives 1 V in turn
@@ -315,18 +352,19 @@ currents i_r (into o1) and i_o (into the outputs), the CM loop's transconductanc
 outputs' own admittance y_o, and o1's admittance y_1 and its pull on the outputs g_2. With both
 nodes free, vcm/vdd = -(i_r - y_1 i_o/g_2)/(Gcm - y_1 y_o/g_2). This is the complete linear
 description of the driver at those two nodes, so the model agrees with the closed-loop
-transistors to about 1e-5 dB at every corner (model_psrr_cm, at most 3 dB): the row now checks
+transistors to 4e-7 dB or better at every corner (model_psrr_cm, at most 3 dB): the row now checks
 that the block decks and the driver agree, not an approximation. The form with o1 alone held,
--i_r/Gcm, is printed beside it (`psrr_cm_held_db`) and reads 1.5 dB below (ss_cold) to 4.1 dB
-above (ss_hot) the transistors at gain 1. At 1 MHz o1 takes 0.34 to 1.25 uA of ripple current
-per volt of VDD and the outputs 0.16 to 0.31 uA, so the output term is no longer small beside
-o1's. The model predicts 53.0 dB at worst (ss_cold), which the project's own row
+-i_r/Gcm, is printed beside it (`psrr_cm_held_db`) and reads 1.5 dB below (ss_cold) to 3.4 dB
+above (ss_hot) the transistors at gain 1. At 1 MHz o1 takes 0.40 to 1.38 uA of ripple current
+per volt of VDD and the outputs 0.18 to 0.33 uA, so the output term is no longer small beside
+o1's. The model predicts 52.1 dB at worst (ss_cold), which the project's own row
 model_psrr_pred holds to 30 dB or more.
 
 The model fault, vbn's decoupling capacitor tied to vdd in hush_bias
-(`tests/faults/bias_vbn_decoupled_to_vdd.patch`), drops that prediction to 16.7 dB (ss_cold) to
-28.0 dB (ff_cold), equal to the transistors' own figures, and is caught at every corner (faults
-check of `signoff run signoff/libhush.toml`). The held form reads 0.7 to 1.4 dB lower there.
+(`tests/faults/bias_vbn_decoupled_to_vdd.patch`, which changes the schematic and the drawing of
+hush_bias together), drops that prediction to 16.4 dB (ss_cold) to 27.6 dB (ff_cold), equal to
+the transistors' own figures, and is caught at every corner (faults check of `signoff run
+signoff/libhush.toml`). The held form reads 0.7 to 1.4 dB lower there.
 The capacitor puts VDD on vbn, and the CMFB tails and sinks on vbn then carry far more ripple
 than the tail line, which undoes the balance that sets the clean figure.
 
@@ -352,14 +390,15 @@ so run on the schematic (`signoff sim signoff/libhush.toml op --schematic`).
 The project needs ngspice 45, Magic, Netgen and KLayout with the sky130A PDK under
 `$PDK_ROOT`, Python 3 with numpy, pytest, matplotlib and gdstk, and `signoff`, the sign-off
 tool of this workplace. `signoff` judges every row against the locked limits in
-`signoff/libhush.limits.toml` and `signoff/hush_core.limits.toml`; its last line is the verdict,
+`signoff/libhush.limits.toml` and `signoff/hush_core.limits.toml`, and the drawn blocks' own rows
+in `signoff/hush_bias.toml` and `signoff/hush_fbnet.toml`; its last line is the verdict,
 and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
 list of open items in `signoff/pending`.
 
 | command | what it does |
 |---|---|
 | `make` | simulates every bench of the driver at tt and prints its figures and rows |
-| `make layout` | draws hush_core into `build/layout` and redraws `doc/img/hush_core.png` |
+| `make layout` | draws hush_core, hush_bias and hush_fbnet into `build/layout` and redraws their pictures in `doc/img` |
 | `make check` | runs pytest and `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
 | `make setup` | installs the Python packages (the commands above call it first) |
 | `make gmid` | sweeps the gm/ID tables into `build/gmid` and rewrites `doc/headroom.rst` |
@@ -384,7 +423,7 @@ function_g2_typ, power) at every one of them, and prints them as missed at the o
 | folder | contents |
 |---|---|
 | `cells/` | the driver's subcircuits |
-| `layout/` | the device generator script, the gdstk script that draws hush_core, and its picture script |
+| `layout/` | the device generator script with each block's device table, a gdstk script a drawn block, the placing module they share, the picture script and the mirrored-coupling check of the extracted core |
 | `benches/` | plain ngspice decks, one a bench (`op.sp` is typed out by `make_op.py`); `benches/lib/` holds the bench side (sampler, clock, references, the driver with its loop joints open at both taps, and the plain Miller variant that only the comparison uses); `benches/model.py` is the model's command bench and `benches/model/` its block decks, and `benches/ripple.py` with `benches/ripple/` the ripple split |
 | `hush/` | the model, the measurements (THD, rejection, held-sample fit, Tian loop gain, settling, settling after several edges, CM-step ringing, PGB, ripple shares), the datasheet's curves, the gm/ID sweep, the headroom table and the crossings configuration |
 | `tests/` | pytest cases of known answer; `tests/cases/` holds their inputs, `tests/faults/` the planted faults |

@@ -18,7 +18,7 @@ coordinates, with no router.
 | block | area | extracted wiring capacitance | configuration |
 |---|---|---|---|
 | hush_core | 37,546 um² (166.1 x 226.1 um) | 2,949 fF | `signoff/hush_core.toml` |
-| hush_bias | 21,715 um² (169.0 x 128.5 um) | 1,479 fF | `signoff/hush_bias.toml` |
+| hush_bias | 25,451 um² (232.2 x 109.6 um) | 1,524 fF | `signoff/hush_bias.toml` |
 | hush_fbnet | 2,395 um² (151.2 x 15.8 um) | 120 fF | `signoff/hush_fbnet.toml` |
 
 Areas and capacitances are `CELL.area_um2` and `CELL.wiring_fF` of `signoff run` on each
@@ -186,8 +186,7 @@ The bias block is four rows between two MIM columns. From the bottom:
 
 | row | groups, from the outside in |
 |---|---|
-| 4 | mode inverters' PMOS, PMOS power-down switches, tail cascode XMBTC and the vbpc diode XMB8, then the upper half of the vbp array |
-| 3 | PMOS halves of the tail-line switches, then the lower half of the vbp array |
+| 3 | mode inverters' PMOS, PMOS power-down switches, tail cascode XMBTC with the vbpc diode XMB8, PMOS halves of the tail-line switches, then the vbp array |
 | 2 | vbp cascode XMB2C and XMB9C, then the vbn array |
 | 1 | pull-downs and NMOS halves of the tail-line switches, NMOS power-down switches, mode inverters' NMOS |
 | 0 | the resistor segments: XRIC (four), XRBNC (three), XRNCA, XRNCB, XRNCC, XRBN (three) |
@@ -197,8 +196,8 @@ The bias block is four rows between two MIM columns. From the bottom:
   axis, M the ten units of XMB2, T the four of the tail-line diode XMBTD, L the unit of XMB9 and
   I the pair-cascode diode XMB7. XMB2 and XMBTD have their centroids on the axis.
 - The vbp array holds XMB3 (A, ten units of two fingers), XMBT (T, four) and XMB6 (C, one),
-  pfet_01v8 w=13 l=3 per finger, in two rows that each mirror about the axis with a dummy at
-  each end: A A T A A T A A below and A T A C A T A above.
+  pfet_01v8 w=13 l=3 per finger, in one row mirrored about the axis with a dummy at each end:
+  A A T A A T A C A T A A T A A.
 - The long resistors are straight segments of one width standing side by side. XRBN and XRBNC
   are three segments of 35 um each, XRIC four of 34.25 um. The schematic carries the same
   segments, so the extraction and the schematic add the same head resistance. Four segments put
@@ -209,23 +208,30 @@ The bias block is four rows between two MIM columns. From the bottom:
   leave the arrays.
 
 The tail lines vbt1, vbt2 and their source vbtail set the pair's tail current, so VDD ripple
-coupled onto them reaches the output CM at full weight. The script gives `draw` a rank of nets:
-the tail lines take the innermost spines and the channel edges away from the nets that follow
-VDD (en and g2b, high at gain 1, the PMOS lines and vdd's tap strips), and a quiet track at an
-edge held by vdd keeps an empty lane from the strip. The small NMOS switches have a row of their
-own, because in the resistors' row their gate and drain risers ran side by side for 35 um.
+coupled onto them reaches the output CM at full weight. Three choices of the drawing keep them
+quiet:
+
+- The script gives `draw` a rank of nets. The tail lines take the innermost spines and the
+  quiet side of each channel, and the nets that follow VDD (g2 and g2b, one of which is high in
+  either gain, en, the PMOS lines and vdd's tap strips) take the outer spines. A quiet track
+  keeps an empty lane from a noisy neighbour.
+- The small NMOS switches have a row of their own, because in the resistors' row their gate and
+  drain risers ran side by side for 35 um.
+- The PMOS devices stand in one row, so no channel lies between two n-well rows. The tail line
+  leaves the PMOS row upward into the top channel, which has no row above it. The single row
+  makes the block 232 um wide, against 169 um with the vbp array in two rows.
+
 `doc/failures.rst` (section Supply rejection lost when the bias was drawn) gives the runs.
 
-| net | to vss (fF) | to nets that follow VDD (fF) |
+| net | to vss (fF) | to nets that follow VDD at gain 1 (fF) |
 |---|---|---|
-| vbtail | 26.1 | 17.5 (vdd 8.5, bt_c 3.1, vbpc 2.9, g2b 2.8) |
-| vbt1 | 9.0 | 0.9 |
-| vbt2 | 9.5 | 1.6 |
-| vbn | 86.0 | 1.1 |
+| vbtail | 38.6 | 12.5 (vbpc 3.2, bt_c 3.2, vdd 2.9, g2b 2.6) |
+| vbt1 | 14.6 | 1.1 |
+| vbt2 | 16.0 | 1.5 |
+| vbn | 91.5 | 1.9 |
 
-Figures from `signoff extract signoff/hush_bias.toml hush_bias`. The block's row, the current of
-a replica vbn unit with its drain at 0.6 V, reads 9.97 uA (ss_cold) to 10.09 uA (ff_hot)
-against 10 uA within 15 %.
+Figures from `signoff extract signoff/hush_bias.toml hush_bias`. What is left on vbtail comes
+mostly from inside XMBTC, whose gate (vbpc) and source (bt_c) follow VDD.
 
 ## hush_fbnet
 
