@@ -5,8 +5,8 @@ The five locked corners pair slow devices with 1.62 V and high resistance and ca
 fast devices with 1.98 V and low resistance and capacitance. The specification's ranges (1.62 V
 to 1.98 V, -40 C to 125 C, every process and passive corner) also allow the combinations
 below, which CI does not run. We run every bench once at each of them, outside CI, with
-``make crossings``. The benches simulate hush_core from its extracted layout (capacitance
-only), with hush_bias and hush_fbnet as schematics, as ``signoff run`` does. The op bench
+``make crossings``. The benches simulate every block from its extracted layout (capacitance
+only), as ``signoff run`` does. The op bench
 probes devices by name, so it runs on the schematic (``--schematic``).
 
 ======================  =======  =======  =====  ==============
@@ -80,40 +80,40 @@ the run below, with "crossings: failed in func".
 Results
 -------
 
-The figures below are from one run of ``make crossings`` on the present hush_bias, with the vbp
-leg at 100 uA and the tail leg XMBT under its cascode XMBTC (``build/crossings``, one folder per
-bench). The rows of gain 2 run at g2 = 1 in the same target, because ``signoff sim`` runs every
-bench of such a row at its mode too.
+The figures below are from one run of ``make crossings`` with every block drawn and extracted,
+the bias in its present drawing (``build/crossings``, one folder per bench). The rows of gain 2
+run at g2 = 1 in the same target, because ``signoff sim`` runs every bench of such a row at its
+mode too.
 
-The last column is the worst of the five locked corners, on the same extracted core and the
-same bias, from ``signoff run signoff/libhush.toml``. The overload and sampler figures, which no
-row reads, come from ``signoff sim signoff/libhush.toml overload`` and ``signoff sim
-signoff/libhush.toml sampler`` at the five corners. The func.p_mw figure is the worst of the
-five, at ff_cold, while the power row itself is judged at tt alone, where it reads 2.93 mW.
+The last column is the worst of the five locked corners, on the same extracted blocks, from
+``signoff run signoff/libhush.toml``. The overload and sampler figures, which no row reads,
+come from ``signoff sim signoff/libhush.toml overload sampler`` at the five corners. The
+func.p_mw figure is the worst of the five, at ff_cold, while the power row itself is judged at
+tt alone, where it reads 2.93 mW.
 
 =====================  ======  ======  ======  ======  ======  ======  ===============
 figure                 ss      ff      ss      ss      ff      ff      locked five,
                        cold    hot     rclow   rclow   rchigh  rchigh  worst
                        198     162     cold    hot     cold    hot
 =====================  ======  ======  ======  ======  ======  ======  ===============
-func.gain (V/V)        1.0516  0.9501  0.9104  0.9473  1.0540  1.0897  1.0885 ss_hot
-func.p_mw              3.22    2.60    2.59    2.55    3.30    3.24    3.28 ff_cold
-thd.thd_dbc            -89.4   -100.4  -73.0   -90.2   -93.8   -89.5   -70.4 ss_cold
-thd.port_thd_dbc       -100.2  -93.9   -97.8   -92.3   -99.1   -91.3   -90.4 ss_hot
-openloop.gain_db       95.3    86.6    91.5    86.4    95.5    92.5    88.5 ss_hot
-openloop.ugf_mhz       171.0   78.9    126.0   75.3    184.7   92.5    79.4 ss_hot
-loop.pm_deg            80.3    63.5    70.0    63.2    80.1    77.2    63.4 ff_hot
-cmloop.pm_deg          82.0    69.4    72.1    67.9    83.6    79.1    69.6 ff_hot
-cmstep.pm_deg          70.7    64.7    64.0    63.4    71.2    69.9    65.3 ff_hot
-settle.t_ns            52.2    42.4    34.5    44.1    49.8    58.8    62.1 ss_hot
-psrr.cm_db             58.8    56.5    50.7    55.5    62.2    59.4    53.0 ss_cold
-noise.vn_nv            15.33   22.98   15.99   22.91   15.33   21.76   22.90 ff_hot
-startup.t_us           6.00    5.99    5.99    6.00    6.00    5.99    6.00 ff_cold
+func.gain (V/V)        1.0515  0.9500  0.9104  0.9472  1.0540  1.0897  1.0885 ss_hot
+func.p_mw              3.21    2.61    2.58    2.54    3.31    3.24    3.29 ff_cold
+thd.thd_dbc            -89.4   -99.1   -73.0   -90.5   -93.8   -89.6   -70.4 ss_cold
+thd.port_thd_dbc       -100.3  -93.1   -97.7   -92.0   -99.2   -91.5   -90.5 ss_hot
+openloop.gain_db       95.3    86.7    91.5    86.4    95.6    92.6    88.5 ss_hot
+openloop.ugf_mhz       170.0   79.3    125.7   75.4    184.4   92.5    79.1 ss_hot
+loop.pm_deg            79.4    62.8    69.2    62.5    79.3    76.6    62.7 ff_hot
+cmloop.pm_deg          82.2    69.4    72.2    68.0    83.9    79.3    69.8 ff_hot
+cmstep.pm_deg          70.9    64.9    64.1    63.6    71.5    70.3    65.6 ff_hot
+settle.t_ns            52.1    42.2    34.8    44.0    49.7    58.8    62.1 ss_hot
+psrr.cm_db             57.9    55.4    50.0    54.5    61.3    58.3    52.1 ss_cold
+noise.vn_nv            15.33   22.89   15.99   22.87   15.32   21.75   22.82 ff_hot
+startup.t_us           6.00    5.99    5.99    6.00    5.99    6.00    6.00 ff_hot
 sampler.ron_max_ohm    244     252     894     396     135     145     894 ss_cold
-overload.t_ns          52      99      273     164     52      87      361 ss_cold
-g2toggle.t_us          0.170   0.366   0.202   0.433   0.147   0.339   0.476 ss_hot
-pdcurrent.idd_ua       0.0002  0.0456  0.0002  0.0311  0.0002  0.0355  0.0363 ff_hot
-wakeup.t_us            1.236   0.971   1.019   0.971   1.245   1.232   1.239 ss_cold
+overload.t_ns          52      101     276     168     52      85      364 ss_cold
+g2toggle.t_us          0.178   0.374   0.213   0.442   0.154   0.347   0.486 ss_hot
+pdcurrent.idd_ua       0.0003  0.0490  0.0002  0.0344  0.0003  0.0389  0.0398 ff_hot
+wakeup.t_us            1.296   1.023   1.077   1.025   1.300   1.288   1.299 ss_cold
 =====================  ======  ======  ======  ======  ======  ======  ===============
 
 At gain 2 (g2 = 1):
@@ -123,44 +123,39 @@ figure                 ss      ff      ss      ss      ff      ff      locked fi
                        cold    hot     rclow   rclow   rchigh  rchigh  worst
                        198     162     cold    hot     cold    hot
 =====================  ======  ======  ======  ======  ======  ======  ===============
-func.gain (V/V)        2.1580  1.8518  1.7422  1.8447  2.1653  2.2812  2.2763 ss_hot
-thd.thd_dbc            -90.2   -106.4  -72.8   -88.0   -95.9   -91.8   -70.2 ss_cold
-loop.pm_deg            85.5    69.0    72.8    68.5    85.9    81.5    69.0 ff_hot
-settle.t_ns            48.6    43.9    42.1    47.3    44.5    50.3    51.9 ss_hot
-psrr.cm_db             59.1    56.7    50.7    55.7    62.6    59.8    53.1 ss_cold
-noise.vn_nv            10.63   16.41   11.34   16.36   10.63   15.21   16.35 ff_hot
+func.gain (V/V)        2.1580  1.8517  1.7422  1.8446  2.1652  2.2811  2.2763 ss_hot
+thd.thd_dbc            -90.2   -109.9  -72.8   -88.2   -95.9   -91.6   -70.2 ss_cold
+loop.pm_deg            84.7    68.3    72.1    67.9    85.2    81.0    68.4 ff_hot
+settle.t_ns            49.6    44.6    41.9    47.8    45.5    50.8    52.3 ss_hot
+psrr.cm_db             57.6    55.1    50.1    54.1    60.9    58.0    52.4 ss_cold
+noise.vn_nv            10.63   16.34   11.34   16.33   10.62   15.20   16.29 ff_hot
 =====================  ======  ======  ======  ======  ======  ======  ===============
 
 Every row holds at every crossing, at both gains, apart from function_typ and function_g2_typ,
-which apply at tt alone and read missed here (see Running). The closest is the project's own 50
-dB aim on VDD to output CM at 1 MHz: psrr_cm_50 reads 50.66 dB and psrr_cm_50_g2 50.70 dB, both
-at ss_rclow_cold, which leaves 0.7 dB. That is 2.3 dB (gain 1) and 2.4 dB (gain 2) under the
-worst locked corner of the present bias, so the crossings set the worst case of those two rows,
-and ss_rclow_cold is the corner to watch when the bias or its parasitics change.
+which apply at tt alone and read missed here (see Running). The closest is the project's own
+50 dB aim on VDD to output CM at 1 MHz: psrr_cm_50 reads 50.01 dB and psrr_cm_50_g2 50.14 dB,
+both at ss_rclow_cold, which leaves no margin to speak of. That is 2.1 dB (gain 1) and 2.2 dB
+(gain 2) under the worst locked corner, so ss_rclow_cold sets the worst case of those two rows.
+With the core alone extracted and the bias and network as schematics it read 50.66 dB there.
+hush_bias in its first drawing had taken 8.6 dB at the locked ss_cold (53.0 to 44.4 dB), and
+its present drawing keeps the tail lines apart from the nets that follow VDD (failures page,
+section Supply rejection lost when the bias was drawn).
 
 ss_rclow_hot is the worst crossing for the open-loop gain (86.4 dB) and unity-gain frequency
-(75.3 MHz), the loop phase margin (63.2 deg at gain 1, 68.5 deg at gain 2), the CM loop
-(67.9 deg), the CM step (63.4 deg) and the re-settling after g2 changes (0.433 us). ff_hot_162
-has the most noise (22.98 nV/rtHz at gain 1, 16.41 at gain 2) and power-down current
-(0.046 uA). The sampled THD is worst at ss_rclow_cold (-73.0 dBc at gain 1, -72.8 dBc at
+(75.4 MHz), the loop phase margin (62.5 deg at gain 1, 67.9 deg at gain 2), the CM loop
+(68.0 deg), the CM step (63.6 deg) and the re-settling after g2 changes (0.442 us). ff_hot_162
+has the most noise (22.89 nV/rtHz at gain 1, 16.34 at gain 2) and power-down current
+(0.049 uA). The sampled THD is worst at ss_rclow_cold (-73.0 dBc at gain 1, -72.8 dBc at
 gain 2), where the switch reaches 894 Ohm as at the locked ss_cold. The power row, also judged
-at every crossing here, reads 3.30 mW at most (ff_rchigh_cold).
-
-Against the crossings run on the earlier bias, the VDD to output CM rejection rose by 7.2 to
-18.4 dB, from 42.3 dB at worst to 50.7 dB, and the power by 0.11 to 0.14 mW. vbp now comes up on five times
-the current, at or before vbn at every crossing (t_vbp_us of the wakeup bench), and the worst
-wake-up fell from 1.450 to 1.245 us. The worst overload recovery fell from 427 to 273 ns. The
-power-down current rose at the hot crossings (0.038 to 0.046 uA at ff_hot_162). Every other
-figure moved by 2.5 % or less.
+at every crossing here, reads 3.31 mW at most (ff_rchigh_cold).
 
 The op bench runs at both gains at the crossings and the locked corners, and every device that
 it probes keeps 57 mV or more over VDSAT there (headroom page, section Margins on the
 schematic). The least are XMB9 (57.1 mV) and XMB2 (58.7 mV) of hush_bias at ss_rclow_hot, and
-at the locked corners XMB2C (68.0 mV, ss_cold). XMBT now has its drain on the cascode and keeps
-94.2 mV (ss_rclow_cold), against 833 mV when it fed the vbtail diode directly, and its cascode
-XMBTC keeps 503.9 mV or more (ss_hot). XM16S of hush_cmfb,
-the cascode over the CMFB sense diode, which ran in triode at ff and 125 C before its diode and
-the share tops became pfet_01v8, keeps 335 mV or more.
+at the locked corners XMB2C (68.0 mV, ss_cold). XMB6 keeps 86.2 mV (ss_hot), 15 mV less than
+when XRIC was one resistor, because the four segments add head resistance and lift vbic. XMBT
+keeps 94.2 mV (ss_rclow_cold), its cascode XMBTC 503.9 mV or more (ss_hot), and XM16S of
+hush_cmfb, the cascode over the CMFB sense diode, 334.9 mV or more.
 
 What the crossings changed
 --------------------------
@@ -178,37 +173,31 @@ Mismatch at the process extremes
 --------------------------------
 
 The lock runs the 30-sample mismatch bench (mm) at tt alone. ``make mismatch`` runs it at tt,
-ss_cold and ff_hot with the same fixed seeds, on the extracted core, and the same bench runs at
-gain 2 at tt:
+ss_cold and ff_hot with the same fixed seeds, with every block extracted, and the same bench
+runs at gain 2 at tt:
 
 .. code-block:: sh
 
    signoff sim signoff/libhush.toml mm --corner tt,ss_cold,ff_hot --samples 30 -j 2 --out build/mismatch
    signoff sim signoff/libhush.toml mm --corner tt --samples 30 --at g2=1 -j 2 --out build/mismatch_g2
 
-The figures are from those two runs on the present bias:
+The figures are from those two runs:
 
 ===========  ==================================  ==============================  =================
 corner       psrr_dm_db, worst of 30 (limit 46)  cmrr_db, worst of 30 (goal 45)  vos_mv sigma (3)
 ===========  ==================================  ==============================  =================
-tt           78.4 (sample 23)                    44.4 (sample 13)                1.70
-ss_cold      79.3 (sample 22)                    44.6 (sample 13)                1.68
-ff_hot       76.6 (sample 22)                    44.0 (sample 13)                1.77
-tt, gain 2   75.0 (sample 23)                    52.5 (sample 15)                1.76
+tt           78.4 (sample 22)                    45.0 (sample 2)                 2.31
+ss_cold      81.5 (sample 19)                    45.2 (sample 2)                 2.28
+ff_hot       75.1 (sample 24)                    44.5 (sample 2)                 2.40
+tt, gain 2   75.0 (sample 22)                    50.2 (sample 2)                 1.41
 ===========  ==================================  ==============================  =================
 
-The CMRR goal of 45 dB is missed at gain 1 at all three corners, by sample 13: 44.4 dB at tt,
-44.6 dB at ss_cold and 44.0 dB at ff_hot. Every other sample reads 46.9 dB or more. The cmrr
-row is a stretch row, which gates nothing, so both runs end without a failure, but the goal is
-not met. At gain 2 the worst sample reads 52.5 dB.
+The CMRR goal of 45 dB is met at tt, where the stretch row judges it, by 0.01 dB, and missed at
+ff_hot by sample 2 (44.5 dB). Every other sample reads 49.5 dB or more at the three corners. The
+cmrr row is a stretch row, which gates nothing. At gain 2 the worst sample reads 50.2 dB.
 
-Every sample had its output CM within 0.05 V of vcm (0.879 V to 0.896 V over the 120 runs), so
-every sample printed its figures. The core has not changed since the earlier runs of this
-table, yet the offset sigma at tt fell from 2.14 to 1.70 mV. The bias now holds one device more,
-ahead of the core in the netlist, so the fixed seeds give the core other draws than before. The
-earlier bias with an idle device in XMBTC's place, so that its draws are the new ones, reads
-44.4 dB of CMRR at the same sample 13 and 1.69 mV of offset sigma at tt (mm bench, extracted
-core), so the CMRR miss comes with the draws and not with the bias change. The samples of the extracted core are
-also other draws than those of the schematic, because extraction renumbers the devices, so a
-sample number here names no sample of a schematic run. The mismatch rows are judged at gain 1,
-and each gain has its own offset from its own pair.
+The samples are fixed-seed draws, and every drawn block renumbers the devices, so a change of
+any block's netlist gives the core other draws. With hush_bias drawn in two PMOS rows the worst
+sample was 13, at 43.8 dB at tt. The samples of the extracted blocks are also other draws than
+those of the schematics, so a sample number here names no sample of a schematic run. The
+mismatch rows are judged at gain 1, and each gain has its own offset from its own pair.

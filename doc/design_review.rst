@@ -265,17 +265,22 @@ both modes. Figures for L1 to N2 say whether they come from the extracted core.
        tt, tail -37.3 dB, CMFB shares -43.4 dB in opposite phase, fixed tops -51.3 dB, loads
        -69.2 dB. After the fix the tail's and the CMFB shares' are -36.9 and -37.4 dB and cancel
        (ripple, tt). Fix: psrr on the extracted core, 52.96 dB worst (ss_cold) at gain 1 and
-       53.07 dB at gain 2, rows psrr_cm_50 and psrr_cm_50_g2.
+       53.07 dB at gain 2, rows psrr_cm_50 and psrr_cm_50_g2. With hush_bias drawn as well the
+       balance first fell to 44.4 dB (ss_cold), because the drawing coupled the tail lines to
+       nets that follow VDD. The present drawing reads 52.1 dB worst at gain 1 and 52.4 dB at
+       gain 2 (ss_cold, ``signoff run signoff/libhush.toml``, every block extracted), and 50.0
+       dB at the range crossing ss_rclow_cold (design failures page, section Supply rejection
+       lost when the bias was drawn).
 
 The review also checked the following by hand and found them closing. The runs agree except
 where said:
 
 - The gain and feedback factor of both gains, and gain 2 from about 1.72 to 2.28 over the
-  corners: func at g2 = 1 reads 1.749 (ff_cold) to 2.276 (ss_hot) on the extracted core.
-- Gain-2 settling near 73 ns at ss_hot: settle at g2 = 1 reads 51.9 ns there, so the estimate
+  corners: func at g2 = 1 reads 1.749 (ff_cold) to 2.276 (ss_hot) with every block extracted.
+- Gain-2 settling near 73 ns at ss_hot: settle at g2 = 1 reads 52.3 ns there, so the estimate
   was pessimistic. Gain-2 noise near 15 nV/rtHz at ss_hot: 15.3 nV/rtHz.
-- Power-down current near 0.2 to 0.5 uA at ff_hot: pdcurrent reads 0.036 uA there at gain 1, so
-  the estimate was high. With g2 high the op bench shows the g2 inverter's off PMOS leaking
+- Power-down current near 0.2 to 0.5 uA at ff_hot: pdcurrent reads 0.040 uA there at gain 1, so
+  the estimate was high. With g2 high it reads 0.185 uA, the g2 inverter's off PMOS leaking
   about 0.15 uA at ff_hot.
 - The latch at vss recovering at gain 2, and g2's coupling into the summing nodes near -61 dB:
   neither was run on its own. The startup and overload benches run at gain 1.

@@ -10,9 +10,11 @@ checks that derivation against ngspice .ac sweeps, and compares the driver's sup
 with that of a plain Miller variant.
 
 Every figure here comes from the schematic (hush_core's netlist, not its extraction), except
-the few marked as from the extracted core. Unless another run is named, it comes from ``make
+the few marked as from the extracted blocks. Unless another run is named, it comes from ``make
 pgb``, which runs the pgb bench at the five locked corners and the miller and psrr benches at
-tt, all with ``--schematic``.
+tt, all with ``--schematic``. Those runs were made before hush_bias and hush_fbnet were drawn,
+when their schematics still carried estimated wire loads and XRBN, XRBNC and XRIC were single
+resistors, and they have not been repeated since.
 
 The transfer
 ------------
@@ -90,8 +92,9 @@ Where it does not hold
 - **The supply gain is small by cancellation, not by isolation.** The runs do not show one
   small path through the PMOS devices' output conductance and Cgd. The DC value of A_dd,cm
   spreads over 21 dB across the corners, against 4 dB before the vbp leg went to 100 uA and
-  the tail leg gained its cascode. The model bench puts 0.34 to 1.25 uA of ripple current per
-  volt into o1 at 1 MHz (``make datasheet``, extracted core), against 3.1 to 3.5 uA before.
+  the tail leg gained its cascode. The model bench puts 0.40 to 1.38 uA of ripple current per
+  volt into o1 at 1 MHz (``signoff run signoff/libhush.toml``, every block extracted), against
+  3.1 to 3.5 uA before.
   This is a balance that moves with the corner. The tail current and the CMFB share carry
   ripple of about equal size and opposite phase at the fold, and most of it cancels ("Design
   failures", section "Supply rejection at 1 MHz carried by the tail line", ripple bench).
@@ -176,8 +179,8 @@ two-stage Miller amplifier in "Lecture 180 – Power Supply Rejection Ratio". Th
 20 times its CM crossover.
 
 Above its pole (3.8 MHz) the driver's curve on the schematic rises to 46.9 dB at 12.6 MHz
-before it falls. The extracted core shows no such peak (35.4 dB at 12.6 MHz, psrr bench at tt
-in ``make datasheet``), so the schematic's shape there should not be read as the product's.
+before it falls. The extracted blocks show no such peak (34.0 dB at 12.6 MHz, psrr bench at tt
+in ``make datasheet``, every block extracted), so the schematic's shape there should not be read as the product's.
 
 .. figure:: img/rejection_miller.png
 

@@ -86,7 +86,7 @@ from the extracted run above, with the schematic beside them.
 |---|---|---|---|---|---|
 | largest output-CM excursion while g2 changes (mV) | 91 | 103 | 117 | 151 | 85 |
 | wake-up: vbn at 95% of its final value (us) | 0.82 | 0.96 | 1.03 | 0.72 | 0.81 |
-| wake-up: vbp at 95% (us) | 0.77 | 0.89 | 0.83 | 0.73 | 0.66 |
+| wake-up: vbp at 95% (us) | 0.77 | 0.89 | 0.83 | 0.73 | 0.67 |
 | wake-up: vbic at 95% (us) | 1.35 | 1.51 | 1.56 | 1.16 | 1.21 |
 | supply current with the driver on, before en falls (mA) | 1.63 | 1.61 | 1.58 | 1.66 | 1.63 |
 
@@ -98,7 +98,7 @@ not high impedance in power-down, because the resistor network joins them to the
 the shutdown state of a discrete fully differential amplifier.
 
 The g2 pin switches at about half the supply: the gain is halfway between its two values at
-g2 = 0.80 V at ss_cold and 0.99 V at ff_hot (g2sweep bench, extracted core). Over the 9 mV
+g2 = 0.80 V at ss_cold and 0.99 V at ff_hot (g2sweep bench, every block extracted). Over the 9 mV
 (ss_cold) to 41 mV (ff_hot) of pin voltage where the gain changes over, the tails share the
 current, and the output CM moves by up to 0.27 V. The pin is meant to be static, driven to a rail
 by the converter's registers.
@@ -248,7 +248,7 @@ configuration also plants a cut in the layout that LVS must catch. The three blo
 
 - Every row is met with all three blocks extracted, at both gains. The extracted wiring costs
   the differential loop 4.6 to 5.7 deg, mostly at the folding nodes fp and fn, and the CM loop
-  4.7 to 5.4 deg. It moves the VDD-to-CM rejection by -1.0 dB (ss_cold) to +4.5 dB (ff_cold),
+  4.6 to 5.4 deg. It moves the VDD-to-CM rejection by -1.0 dB (ss_cold) to +4.5 dB (ff_cold),
   because that figure is a balance (next note).
 - VDD to the output CM at 1 MHz reads 52.1 dB worst with every block extracted (ss_cold) and
   50.7 dB on the schematics (ss_hot). The ripple bench shows that it is carried by the pair's
@@ -286,49 +286,50 @@ configuration also plants a cut in the layout that LVS must catch. The three blo
   two PMOS rows). The worst samples sit near 45 dB at every netlist, so the stretch row is about
   at the edge of what this matching gives. No design change for CMRR is made.
 
-The mismatch bench also runs at ss_cold and ff_hot (`make mismatch`, extracted core, gain 1),
-and at tt at gain 2 (`signoff sim signoff/libhush.toml mm --corner tt --samples 30 --at g2=1`):
+The mismatch bench also runs at ss_cold and ff_hot (`make mismatch`, every block extracted,
+gain 1), and at tt at gain 2 (`signoff sim signoff/libhush.toml mm --corner tt --samples 30 --at
+g2=1`):
 
 | corner | gain | VDD to differential output at 1 MHz, worst of 30 | CMRR at 100 kHz, worst of 30 | offset sigma |
 |---|---|---|---|---|
-| tt | 1 | 78.4 dB | 44.4 dB | 1.70 mV |
-| tt | 2 | 75.0 dB | 52.5 dB | 1.76 mV |
-| ss_cold | 1 | 79.3 dB | 44.6 dB | 1.68 mV |
-| ff_hot | 1 | 76.6 dB | 44.0 dB | 1.77 mV |
+| tt | 1 | 78.4 dB | 45.0 dB | 2.31 mV |
+| tt | 2 | 75.0 dB | 50.2 dB | 1.41 mV |
+| ss_cold | 1 | 81.5 dB | 45.2 dB | 2.28 mV |
+| ff_hot | 1 | 75.1 dB | 44.5 dB | 2.40 mV |
 
-Each gain has its own offset, from its own pair. The mismatch rows are judged at gain 1. At the
-two process corners sample 13 is again the only one under 45 dB of CMRR.
+Each gain has its own offset, from its own pair. The mismatch rows are judged at gain 1 and at
+tt. Sample 2 is the worst for CMRR at all three corners, and at ff_hot it reads 44.5 dB, under
+the stretch row's 45 dB, with every other sample at 49.5 dB or more.
 
 Beyond the locked corners, every bench runs once at six crossings of the specification's ranges
 (`make crossings`, `doc/crossings.rst`): ss at -40 C and 1.98 V, ff at 125 C and 1.62 V, and ss
 with low passives and ff with high passives at both temperature ends. Every row holds there at
-both gains with the core extracted. The crossings are the worst case, with margin, for the
-open-loop gain (86.4 dB), the loop phase margin (63.2 deg at gain 1, 68.5 deg at gain 2) and the
-CM loop (67.9 deg), all at ss with low passives and 125 C, for the noise (23.0 nV/rtHz) and the
-power-down current (0.046 uA) at ff, 125 C and 1.62 V, and for VDD to the output CM at 1 MHz
-(50.7 dB at both gains, ss with low passives and -40 C), which leaves the project's 50 dB row
-0.7 dB.
+both gains with every block extracted. The crossings are the worst case for the open-loop gain
+(86.4 dB), the loop phase margin (62.5 deg at gain 1, 67.9 deg at gain 2) and the CM loop
+(68.0 deg), all at ss with low passives and 125 C, for the noise (22.9 nV/rtHz) and the
+power-down current (0.049 uA) at ff, 125 C and 1.62 V, and for VDD to the output CM at 1 MHz
+(50.0 dB at gain 1 and 50.1 dB at gain 2, ss with low passives and -40 C), which meets the
+project's 50 dB row there with no margin to speak of.
 
 Every saturated device keeps 57 mV or more of VDS over VDSAT at every locked corner and crossing
 at both gains on the schematic (`op` bench in `make crossings`, `doc/headroom.rst`, section
 Margins on the schematic); each pair counts only in the gain in which it conducts. The vbp leg's
-cascode XMB2C keeps 68 mV at ss_cold, and the tail leg's new cascode XMBTC 504 mV or more. XM16S, the
-cascode over the CMFB sense diode, keeps 336 mV or more since its diode and the share tops
+cascode XMB2C keeps 68 mV at ss_cold, and the tail leg's cascode XMBTC 504 mV or more. XM16S, the
+cascode over the CMFB sense diode, keeps 335 mV or more since its diode and the share tops
 became pfet_01v8 (`doc/failures.rst`).
 
-Benches with no row, from `signoff sim signoff/libhush.toml BENCH --corner C` on the extracted
-core at gain 1 (the CM step's and cmloop's figures are from the extracted run above, where
-cm_step and cm_pm are rows). The sampler bench holds the switch alone, so its figures did not
-change with the bias; overload was run again on the present bias and returns sooner than
-before (570 ns at ss_cold with the 20 uA vbp leg):
+Benches with no row, from `signoff sim signoff/libhush.toml overload sampler --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot` with every block extracted, at gain 1. The CM step's and
+cmloop's figures are from the extracted run above, where cm_step and cm_pm are rows. The
+sampler bench holds the switch alone.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | switch on-resistance, worst over 0.6 V to 1.2 V (Ohm) | 245 | 894 | 396 | 135 | 145 |
 | switch hold-state load (fF) | 14.9 | 16.0 | 16.5 | 13.4 | 13.8 |
-| CM step, implied phase margin (deg) | 67.7 | 67.8 | 68.0 | 66.5 | 65.3 |
-| cmloop phase margin, for comparison (deg) | 75.6 | 80.7 | 76.8 | 73.4 | 69.6 |
-| overload, inputs at 0 V for 2 us, return to within 1 mV (ns) | 71 | 361 | 255 | 56 | 68 |
+| CM step, implied phase margin (deg) | 68.0 | 68.0 | 68.2 | 66.8 | 65.6 |
+| cmloop phase margin, for comparison (deg) | 75.8 | 80.9 | 77.0 | 73.6 | 69.8 |
+| overload, inputs at 0 V for 2 us, return to within 1 mV (ns) | 95 | 364 | 257 | 56 | 67 |
 
 The thdsweep, g2sweep, pgb and miller benches feed the datasheet's curves, the pin threshold
 and the PGB page, and no row reads them. The ripple bench (`signoff sim signoff/libhush.toml
