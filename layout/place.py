@@ -440,11 +440,12 @@ def draw(layout, table, caps, halves, ports, rank=None):
         taken = {net for block in shared for net in block}
         lower = lane_blocks([n for n in channel["lower"] if n not in taken], halves)
         upper = lane_blocks([n for n in channel["upper"] if n not in taken], halves)
-        channel["order"] = ([("lower", b) for b in lower] + [("lower", b) for b in shared]
-                            + [("upper", b) for b in upper])
         if rank:
             edges = (rows[c - 1]["bulk"] if c > 0 else None, rows[c]["bulk"] if c < len(rows) else None)
             channel["order"] = ranked(lower, shared, upper, edges, rank)
+        else:
+            channel["order"] = ([("lower", b) for b in lower] + [("lower", b) for b in shared]
+                                + [("upper", b) for b in upper])
         channel["order"] = [(group, block, spans_axis(block)) for group, block in channel["order"]]
         channel["lanes"] = sum(PAIR_LANES if cross else 1 for _, _, cross in channel["order"])
         alias.update({(n, c, "upper"): (n, c, "lower") for n in taken})
