@@ -1,6 +1,6 @@
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/libhush.toml
-BENCHES := func thd openloop loop cmloop cmstep settle psrr noise startup overload sampler g2toggle pdcurrent wakeup g2sweep
+BENCHES := func thd openloop loop cmloop cmstep settle psrr noise startup overload sampler g2toggle pdcurrent wakeup g2sweep ensweep
 DEVICE_BENCHES := op devices
 PYTHON ?= python3
 
@@ -40,16 +40,20 @@ gmid: setup
 	$(PYTHON) -m hush.headroom --tables build/gmid --out doc/headroom.rst
 
 # LAYOUT OF THE DRAWN BLOCKS
-# Magic's generators write the devices; each block's script places and wires them
-DRAWN := hush_core hush_bias hush_fbnet
+# Magic's generators write the devices; each block's script places and wires them,
+# and the macro places the blocks; Magic then writes the macro's LEF abstract.
+DRAWN := hush_core hush_bias hush_fbnet hush_driver
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: setup
 	@mkdir -p build/layout doc/img
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/devices.tcl < /dev/null > build/layout/devices.log 2>&1
+	$(MAGIC) layout/devices.tcl < /dev/null > build/layout/devices.log 2>&1
 	@for block in $(DRAWN); do \
 		$(PYTHON) layout/$$block.py && \
 		$(PYTHON) layout/picture.py build/layout/$$block.gds doc/img/$$block.png || exit 1; \
 	done
+	CELLS=hush_driver $(MAGIC) layout/lef.tcl < /dev/null > build/layout/lef.log 2>&1
+	@test -s build/layout/hush_driver.lef || { echo "no LEF written, see build/layout/lef.log"; exit 1; }
 
 # RANGE CROSSINGS, OUTSIDE CI
 # Every bench once at each crossing of the ranges, on the extracted core, then the op bench on

@@ -65,11 +65,11 @@ if abs(cm - 0.9) < 0.05
   echo "pair_cgg_ff = $&pair_cgg_ff"
 
   * SUMMING NODE AT EACH TAP
-  * Gates of the input pair and the gmf pair on the tap, whether they conduct or not, and the
-  * wire load of hush_driver. The network's wiring and the resistors' own parasitics are left
-  * out, because this bench runs on the schematic.
-  let c_t1_ff = (@m.xdut.xcore.xota1.xm1p.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xcore.xota2.xm11p.msky130_fd_pr__nfet_01v8_lvt[cgg] + @c.xdut.cwt1p[capacitance]) * 1e15
-  let c_t2_ff = (@m.xdut.xcore.xota1.xm1bp.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xcore.xota2.xm11bp.msky130_fd_pr__nfet_01v8_lvt[cgg] + @c.xdut.cwt2p[capacitance]) * 1e15
+  * Gates of the input pair and the gmf pair on the tap, whether they conduct or not. The
+  * wiring and the resistors' own parasitics are left out, because this bench runs on the
+  * schematic.
+  let c_t1_ff = (@m.xdut.xcore.xota1.xm1p.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xcore.xota2.xm11p.msky130_fd_pr__nfet_01v8_lvt[cgg]) * 1e15
+  let c_t2_ff = (@m.xdut.xcore.xota1.xm1bp.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xcore.xota2.xm11bp.msky130_fd_pr__nfet_01v8_lvt[cgg]) * 1e15
   echo "c_t1_ff = $&c_t1_ff"
   echo "c_t2_ff = $&c_t2_ff"
 

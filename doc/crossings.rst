@@ -86,7 +86,11 @@ run at g2 = 1 in the same target, because ``signoff sim`` runs every bench of su
 mode too.
 
 The last column is the worst of the five locked corners, on the same extracted blocks, from
-``signoff run signoff/libhush.toml``. The overload and sampler figures, which no row reads,
+``signoff run signoff/libhush.toml``. Both runs were made while hush_driver and the loop benches'
+copy of it still carried an estimated 20 fF on each tap, which the drawn macro has since
+replaced. Without those estimates the locked corners' loop margins rose by 0.4 deg to 0.6 deg
+and settling moved by 0.3 ns or less, and every other figure by less than its last printed
+digit. The crossings have not been run again. The overload and sampler figures, which no row reads,
 come from ``signoff sim signoff/libhush.toml overload sampler`` at the five corners. The
 func.p_mw figure is the worst of the five, at ff_cold, while the power row itself is judged at
 tt alone, where it reads 2.93 mW.

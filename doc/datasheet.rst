@@ -44,18 +44,40 @@ hush_core    inp1 inn1 inp2 inn2 outp outn  first stage with pairs A (inp1, inn1
 hush_fbnet   inp_pad inn_pad t1p t1n t2p    per side one tapped res_high_po string, pad, Ra (333 Ohm),  extracted layout (C only)
              t2n outp outn vss              t2, Rb (667 Ohm), t1, Rf (2 kOhm), crossed output, all
                                             of one 333 Ohm segment; no switch
-hush_driver  vinp vinn voutp voutn vcm      bias, core and fbnet, estimated wire loads on the taps      schematic (joins only)
-             iref en g2 vdd vss
+hush_driver  vinp vinn voutp voutn vcm      bias, core and fbnet, with no element of its own; drawn as  schematic (joins only);
+             iref en g2 vdd vss             one macro                                                   macro: extracted layout
 ===========  =============================  ==========================================================  =========================
 
 Every block is drawn (section Layout), and the benches simulate Magic's extraction of each
 block with capacitance only, except those that probe devices by name and so run on the
 schematics (section Mode devices). The schematics carry junction areas and no wire loads, since
-the extraction carries the wiring. hush_driver is a schematic that joins the three blocks, and
-it still carries an estimated 20 fF to vss on each tap (CWT1P, CWT1N, CWT2P and CWT2N), because
-no drawn macro joins the blocks yet. In hush_bias the long filter resistors are series
-segments of equal length in the schematic as in the layout: XRBN and XRBNC three of 35 um each,
-XRIC four of 34.25 um.
+the extraction carries the wiring. hush_driver is a schematic that joins the three blocks with
+no element of its own. The wiring between the blocks is seen only by the drawn macro's own run
+(section Layout, The macro). In hush_bias the long filter resistors are series segments of
+equal length in the schematic as in the layout: XRBN and XRBNC three of 35 um each, XRIC four of
+34.25 um.
+
+Views
+-----
+
+==================  =================================  ====================================================
+view                file                               made by
+==================  =================================  ====================================================
+layout (GDS)        ``build/layout/hush_driver.gds``   ``make layout``, from the blocks' GDS and
+                                                       ``layout/hush_driver.py``
+abstract (LEF)      ``build/layout/hush_driver.lef``   ``make layout``, Magic's ``lef write -hide`` on the
+                                                       GDS (``layout/lef.tcl``)
+symbol (xschem)     ``symbols/hush_driver.sym``        hand-written; ``symbols/hush_driver_tb.sch`` places
+                                                       it with the settle bench's sources and sampler
+SPICE               ``cells/hush_driver.spice`` and    hand-written subcircuits; the LVS netlist
+                    the blocks' files in ``cells/``    ``build/layout/hush_driver.spice`` joins them
+extracted SPICE     ``build/extracted/                 ``signoff extract signoff/hush_driver.toml
+                    hush_driver.spice``                hush_driver``, capacitance only
+==================  =================================  ====================================================
+
+The GDS, the LEF and the netlists are made at build time and not kept in the repository. The
+symbol's pins are in the order of the subcircuit's ports, which ``tests/test_symbol.py`` checks
+by netlisting the testbench headless with xschem.
 
 Pins
 ----
@@ -71,7 +93,8 @@ voutn       output     as voutp                                 as voutp, in pha
 vcm         input      0.9 V                                    the converter's common-mode reference
 iref        input      10 uA into the pin, also in power-down   a reference current source on the supply side
 en          input      static CMOS on the vdd domain, high to   a register of the converter
-                       run, low for power-down
+                       run, low for power-down; switches at
+                       0.778 V (ss_cold) to 0.986 V (ff_hot)
 g2          input      static CMOS on the vdd domain, low for   a register of the converter
                        gain 1, high for gain 2; switches at
                        0.804 V (ss_cold) to 0.989 V (ff_hot)
@@ -81,9 +104,9 @@ vss         ground     0 V                                      ground, the only
 
 en and g2 are static. They come from the converter's registers and change only between
 conversions. Each drives one inverter in hush_bias (nfet_01v8 0.42/0.15 and pfet_01v8
-0.84/0.15). The g2 threshold comes from a DC sweep of the pin on the extracted blocks (g2sweep
-bench, section Mode pins). en's inverter has the same size, and its threshold has not been
-swept.
+0.84/0.15). Both thresholds come from DC sweeps of the pin (g2sweep and ensweep benches,
+section Mode pins), the g2 threshold on the whole driver and the en threshold on the extracted
+bias alone.
 
 Default conditions
 ------------------
@@ -147,7 +170,7 @@ corners. Area and wiring capacitance are the figures that the same runs report.
 ===========  ==========================  =================  ==================================================  ================  ========================
 block        size                        extracted wiring   own row                                             limit             extracted, five corners
 ===========  ==========================  =================  ==================================================  ================  ========================
-hush_core    166.1 um by 226.1 um,       2,949 fF           differential loop phase margin, with the bias and   at least 55 deg   63.4 (ff_hot) to 85.5
+hush_core    166.1 um by 226.1 um,       2,949 fF           differential loop phase margin, with the bias and   at least 55 deg   63.8 (ff_hot) to 86.0
              37,546 um²                                     the network as schematics
 hush_bias    232.2 um by 109.6 um,       1,524 fF           current of one replica vbn unit, drain at 0.6 V     8.5 to 11.5 uA    9.97 (ss_cold) to
              25,451 um²                                                                                                           10.09 (ff_hot)
@@ -157,8 +180,8 @@ hush_fbnet   151.2 um by 15.8 um,        120 fF             gain 1 that the netw
                                                                                                                                   2.2740 (ss_hot)
 ===========  ==========================  =================  ==================================================  ================  ========================
 
-The three blocks come to 65,392 um² before they are joined. hush_core's own row keeps 63.4 deg
-at ff_hot with the bias and the network as schematics, against 62.7 deg with all three blocks
+The three blocks come to 65,392 um² before they are joined. hush_core's own row keeps 63.8 deg
+at ff_hot with the bias and the network as schematics, against 63.1 deg with all three blocks
 extracted (section Results), so the drawn bias and network cost the loop 0.8 deg. The
 configuration of hush_core also plants a cut in the layout, which LVS catches.
 
@@ -198,6 +221,63 @@ hush_fbnet stands as one row of 21 equal units, the 18 segments of both strings 
 each end and one on the axis, so both sides and both gains see a linear gradient alike. Each
 tap's wiring is 4.8 fF on the P side and 4.5 fF to 4.6 fF on the N side.
 
+The macro
+~~~~~~~~~
+
+.. image:: img/hush_driver.png
+   :width: 60%
+
+hush_driver is drawn as one hard macro of 233.4 um by 379.9 um (88,691 um²). The three blocks
+stand on one axis, hush_bias at the top, hush_core in the middle and hush_fbnet at the bottom,
+turned half a turn so that its taps face the core. They are placed as cells and joined by
+straight metal (met3 across, met4 and met2 along the height) in a channel between each two
+blocks. The routes of the taps and outputs are mirror images, except where t2 crosses the axis.
+In the macro's extraction each tap carries 80.8 fF to 81.2 fF, and every coupling between a tap
+and an output agrees with its mirror image within 0.4 fF. In the channel between core and bias
+the quiet bias lines and those that follow VDD lie on either side of a vss strap.
+
+Every signal pin is on met4 at the bottom edge, and the supplies are met3 straps across the
+whole width, labelled at the left edge:
+
+=====  ===========================  ======================================
+pin    place (x from the axis)      route in the macro
+=====  ===========================  ======================================
+iref   bottom edge, -97.0 um        down the left edge from the bias
+vcm    bottom edge, -59.2 um        down the core's left side
+voutp  bottom edge, -32.09 um       below the network's crossed P end
+vinn   bottom edge, -3.56 um        straight below the network's N pad
+vinp   bottom edge, +3.56 um        straight below the network's P pad
+voutn  bottom edge, +32.09 um       below the network's crossed N end
+en     bottom edge, +97.0 um        down the right edge from the bias
+g2     bottom edge, +98.2 um        down the right edge from the bias
+vdd    met3 strap, left edge        between the core and the bias
+vss    met3 straps, left edge       in both channels, joined at both sides
+=====  ===========================  ======================================
+
+``signoff run signoff/hush_driver.toml`` passes DRC in KLayout's and Magic's rules, LVS (125
+devices and 10 ports), capacitance-only extraction (4,999 fF of wiring, 406 fF more than the
+three blocks' own), the check of the LEF against the layout, and the macro's own row, settling of
+a 0.6 Vppd step to 0.1 % within 150 ns at every corner on the extracted macro. Against the
+blocks extracted apart and joined by hush_driver's schematic (``signoff run
+signoff/libhush.toml``), the macro settles 0.04 ns to 0.19 ns later at gain 1. Gain 2 and the
+supply rejection are not rows of the macro, and were read with the same benches on the macro
+(``signoff sim signoff/hush_driver.toml settle`` and ``psrr``, ``--at g2=0,1``, five corners):
+
+========================================  ====  ==============  ==============  ==============  ==============  ==============
+figure, macro / blocks apart              gain  tt              ss_cold         ss_hot          ff_cold         ff_hot
+========================================  ====  ==============  ==============  ==============  ==============  ==============
+settling to 0.1 % (ns)                    1     50.00 / 49.93   51.52 / 51.47   62.21 / 62.17   37.37 / 37.21   41.98 / 41.79
+                                          2     40.80 / 40.84   45.69 / 45.62   52.44 / 52.33   28.90 / 29.14   45.31 / 45.12
+VDD to output CM at 1 MHz (dB)            1     56.85 / 57.37   51.76 / 52.12   54.04 / 54.16   59.53 / 60.17   56.15 / 56.71
+                                          2     56.91 / 57.08   51.98 / 52.36   54.00 / 53.85   59.58 / 59.80   56.21 / 56.42
+========================================  ====  ==============  ==============  ==============  ==============  ==============
+
+The wiring between the blocks costs the VDD-to-CM rejection up to 0.64 dB (ff_cold) and 0.36 dB
+at ss_cold, the worst corner, which keeps 1.76 dB over the project's 50 dB aim at gain 1. That
+aim is judged on the blocks extracted apart, in ``signoff/libhush.toml``. The first routing of
+the channel between core and bias lost 1.2 dB at ss_cold. The design failures note (section
+Supply rejection lost in the macro's upper channel) gives the couplings and the attempts.
+
 Results
 -------
 
@@ -210,8 +290,9 @@ settling_g2, noise_g2, psrr_cm_g2, psrr_cm_50_g2), which run the same benches wi
 columns come from these runs:
 
 - Extracted: ``signoff run signoff/libhush.toml``. hush_bias, hush_core and hush_fbnet are each
-  Magic's extraction of its layout with capacitance only, joined by hush_driver's schematic with
-  its tap estimates, so signoff labels every row "met" on the extracted layouts.
+  Magic's extraction of its layout with capacitance only, joined by hush_driver's schematic, so
+  signoff labels every row "met" on the extracted layouts. The wiring between the blocks is in
+  the macro's own run (section Layout, The macro).
 - Schematic: the same benches on the three schematics, ``signoff sim signoff/libhush.toml BENCH
   --schematic`` at the five corners into ``build/schematic``, with ``--at g2=0,1`` for the
   benches of the gain-2 rows, and for the mismatch rows ``signoff sim signoff/libhush.toml mm
@@ -238,10 +319,10 @@ function at every corner                        0.85 to 1.15 V/V      1.0895 (ss
 THD, 1.2 Vppd out at 100 kHz, switch in track   at most -66 dBc       -70.4 (ss_cold)    -70.4 (ss_cold)    ports only,        -70.2 (ss_cold)  -70.2 (ss_cold)  ports only,
                                                                                                             -94.7 (ss_hot)                                       -94.0 (ss_hot)
 open-loop differential DC gain, loaded          at least 65 dB        89.6 (ss_hot)      88.5 (ss_hot)      not modelled       no row           no row
-open-loop unity-gain frequency                  at least 30 MHz       87.4 (ss_hot)      79.1 (ss_hot)      not modelled       no row           no row
-differential loop phase margin, track and hold  at least 55 deg       67.3 (ff_hot)      62.7 (ff_hot)      not modelled       72.1 (ff_hot)    68.4 (ff_hot)    not modelled
-CM loop phase margin                            at least 45 deg       75.1 (ff_hot)      69.8 (ff_hot)      not modelled       no row           no row
-settling of a 0.6 Vppd output step to 0.1%      at most 150 ns        58.1 (ss_hot)      62.1 (ss_hot)      not modelled       44.3 (ss_hot)    52.3 (ss_hot)    not modelled
+open-loop unity-gain frequency                  at least 30 MHz       87.5 (ss_hot)      79.2 (ss_hot)      not modelled       no row           no row
+differential loop phase margin, track and hold  at least 55 deg       67.8 (ff_hot)      63.1 (ff_hot)      not modelled       72.5 (ff_hot)    68.8 (ff_hot)    not modelled
+CM loop phase margin                            at least 45 deg       75.2 (ff_hot)      69.8 (ff_hot)      not modelled       no row           no row
+settling of a 0.6 Vppd output step to 0.1%      at most 150 ns        58.2 (ss_hot)      62.2 (ss_hot)      not modelled       44.1 (ss_hot)    52.3 (ss_hot)    not modelled
 VDD to output CM at 1 MHz                       at least 30 dB        50.7 (ss_hot)      52.1 (ss_cold)     52.1 (ss_cold)     50.7 (ss_hot)    52.4 (ss_cold)   52.4 (ss_cold)
 VDD to differential output at 1 MHz, mismatch   at least 46 dB        79.5 (sample 9)    78.4 (sample 22)   not modelled       no row           no row
 input-referred noise at 100 kHz                 at most 25 nV/rtHz    22.8 (ff_hot)      22.8 (ff_hot)      22.8 (ff_hot)      16.3 (ff_hot)    16.3 (ff_hot)    16.3 (ff_hot)
@@ -331,14 +412,14 @@ THD on the capacitors (dBc)           1     -92.4    -70.4    -86.5    -95.8    
 THD at the ports (dBc)                1     -95.1    -99.2    -90.5    -99.3    -93.7
                                       2     -101.7   -102.7   -92.9    -110.4   -101.3
 open-loop DC gain (dB)                1     92.9     93.4     88.5     93.7     90.3
-open-loop unity-gain frequency (MHz)  1     112.2    178.0    79.1     143.2    82.4
-loop phase margin (deg)               1     71.1     84.4     76.2     65.3     62.7
-                                      2     76.1     86.0     80.1     70.5     68.4
-loop crossover, track (MHz)           1     50.8     55.2     35.8     66.6     43.7
-                                      2     34.4     34.9     23.3     47.5     31.4
+open-loop unity-gain frequency (MHz)  1     112.2    178.2    79.2     143.3    82.5
+loop phase margin (deg)               1     71.6     84.9     76.6     65.8     63.1
+                                      2     76.5     86.5     80.4     71.0     68.8
+loop crossover, track (MHz)           1     51.0     55.4     35.9     66.8     43.8
+                                      2     34.5     35.0     23.3     47.6     31.4
 CM loop phase margin (deg)            1     75.8     80.9     77.0     73.6     69.8
-settling to 0.1% (ns)                 1     49.9     51.4     62.1     37.3     41.9
-                                      2     40.7     45.6     52.3     28.8     45.3
+settling to 0.1% (ns)                 1     49.9     51.5     62.2     37.2     41.8
+                                      2     40.8     45.6     52.3     29.1     45.1
 VDD to output CM at 1 MHz (dB)        1     57.4     52.1     54.2     60.2     56.7
                                       2     57.1     52.4     53.8     59.8     56.4
 noise at 100 kHz (nV/rtHz)            1     18.1     15.3     21.8     16.0     22.8
@@ -346,7 +427,7 @@ noise at 100 kHz (nV/rtHz)            1     18.1     15.3     21.8     16.0     
 supply power (mW)                     1     2.93     2.60     2.56     3.29     3.22
 start-up (us)                         1     5.99     5.99     6.00     6.00     6.00
 CM step phase margin (deg)            1     68.0     68.0     68.2     66.8     65.6
-model against transistors (dB)        1     9.8e-08  3.9e-07  1.3e-07  7.0e-08  2.9e-08
+model against transistors (dB)        1     9.8e-08  3.9e-07  1.3e-07  7.1e-08  2.9e-08
 model's VDD to CM at 1 MHz (dB)       1     57.4     52.1     54.2     60.2     56.7
 ====================================  ====  =======  =======  =======  =======  =======
 
@@ -362,14 +443,14 @@ THD on the capacitors (dBc)           1     -92.5    -70.4    -86.3    -96.1    
 THD at the ports (dBc)                1     -95.4    -99.9    -90.9    -99.7    -94.3
                                       2     -102.3   -103.2   -94.0    -111.2   -102.9
 open-loop DC gain (dB)                1     93.4     94.1     89.6     94.2     90.7
-open-loop unity-gain frequency (MHz)  1     126.1    223.1    87.4     163.0    91.5
-loop phase margin (deg)               1     76.3     90.1     80.8     70.7     67.3
-                                      2     80.0     90.0     83.4     74.8     72.1
-loop crossover, track (MHz)           1     54.5     58.9     38.0     71.9     47.0
-                                      2     36.6     36.9     24.5     50.9     33.5
-CM loop phase margin (deg)            1     80.6     85.6     81.6     78.7     75.1
-settling to 0.1% (ns)                 1     45.7     48.1     58.1     33.9     37.2
-                                      2     35.9     38.9     44.3     26.3     32.2
+open-loop unity-gain frequency (MHz)  1     126.2    223.3    87.5     163.1    91.6
+loop phase margin (deg)               1     76.8     90.7     81.2     71.2     67.8
+                                      2     80.5     90.5     83.8     75.4     72.5
+loop crossover, track (MHz)           1     54.7     59.2     38.1     72.2     47.1
+                                      2     36.7     36.9     24.5     51.0     33.5
+CM loop phase margin (deg)            1     80.6     85.6     81.6     78.7     75.2
+settling to 0.1% (ns)                 1     45.8     48.2     58.2     33.9     36.9
+                                      2     36.0     38.8     44.1     26.5     32.2
 VDD to output CM at 1 MHz (dB)        1     53.4     53.1     50.7     55.7     53.5
                                       2     53.5     53.2     50.7     55.7     53.6
 noise at 100 kHz (nV/rtHz)            1     18.1     15.3     21.8     16.0     22.8
@@ -397,9 +478,9 @@ Notes on the figures:
   -102.7 dBc at gain 2 (``port_thd_dbc``, extracted run).
 - Settling at gain 2 is read after a 0.3 Vppd input step, so the output steps 0.6 Vppd as at
   gain 1.
-- The extracted wiring of the three blocks costs the differential loop 4.6 to 5.7 deg at gain 1
-  and 3.3 to 4.4 deg at gain 2, and the CM loop 4.6 to 5.4 deg. Settling takes 3.3 to 4.7 ns
-  longer at gain 1, and 2.5 to 13.1 ns longer at gain 2 (the most at ff_hot).
+- The extracted wiring of the three blocks costs the differential loop 4.7 to 5.8 deg at gain 1
+  and 3.4 to 4.4 deg at gain 2, and the CM loop 4.6 to 5.4 deg. Settling takes 3.3 to 4.9 ns
+  longer at gain 1, and 2.6 to 12.9 ns longer at gain 2 (the most at ff_hot).
 - The VDD-to-CM rejection does not follow the wiring in one direction. With the blocks extracted
   it reads 1.0 dB lower at ss_cold and 3.2 dB to 4.5 dB higher at the other corners at gain 1
   (0.9 dB lower to 4.1 dB higher at gain 2). At 1 MHz it rests on a cancellation at the fold
@@ -441,7 +522,7 @@ The openloop bench breaks the loop for AC only at the gates of the pairs that co
 on t1 at gain 1, pair B on t2 at gain 2) and keeps the feedback network and the sampler in
 track on the outputs. The DC gain is 88.5 dB (ss_hot) to 93.7 dB (ff_cold) with its first pole
 at 2.3 kHz to 2.9 kHz. From 100 kHz to 10 MHz the phase stays within 3 deg of -90 deg, and the
-gain falls at 20 dB per decade to a unity-gain frequency of 79.1 MHz (ss_hot) to 178.0 MHz
+gain falls at 20 dB per decade to a unity-gain frequency of 79.2 MHz (ss_hot) to 178.2 MHz
 (ss_cold), where the phase is -86 deg to -116 deg. At ss_cold the phase rises again to -78 deg
 near 90 MHz, and its unity-gain frequency lies furthest out. Above every unity-gain
 frequency the magnitude has a notch between 400 MHz and 800 MHz. The gain-2 curves lie on the
@@ -459,12 +540,12 @@ The differential loop gain T with the feedback network in place is measured by T
 injection between each summing node and its pair's gates, with nothing opened, and read by the
 same code as the loop bench (``hush.loopgain``). Hold has the switch open and the smaller load,
 so it crosses over slightly higher with more margin. At gain 1 the loop crosses over at
-35.8 MHz (ss_hot) to 66.6 MHz (ff_cold) in track. The worst margin is 62.7 deg in track at
-ff_hot, crossing at 43.7 MHz, and hold keeps 72.8 deg or more. At gain 2 the feedback factor
+35.9 MHz (ss_hot) to 66.8 MHz (ff_cold) in track. The worst margin is 63.1 deg in track at
+ff_hot, crossing at 43.8 MHz, and hold keeps 73.2 deg or more. At gain 2 the feedback factor
 falls from 1/2 to 1/3, so T lies 3.2 dB to 4.6 dB lower at 1 kHz (80.2 dB to 87.5 dB at gain 1,
 75.6 dB to 84.4 dB at gain 2, at the sweep's start). The crossover falls to 23.3 MHz (ss_hot)
-to 47.5 MHz (ff_cold), and the worst margin rises to 68.4 deg in track at ff_hot, crossing at
-31.4 MHz, with 75.9 deg or more in hold.
+to 47.6 MHz (ff_cold), and the worst margin rises to 68.8 deg in track at ff_hot, crossing at
+31.4 MHz, with 76.3 deg or more in hold.
 
 Supply rejection
 ~~~~~~~~~~~~~~~~
@@ -557,10 +638,10 @@ Settling
 The settle bench steps the differential input from -0.3 V to +0.3 V (half that at gain 2) with
 a 1 ns edge and records the voltage across the sampling capacitors with the switch in track.
 The error is shown against the final value, the mean of the record's last 50 ns, with the 0.1%
-band shaded. The output rises from 10 % to 90 % in 16.1 ns at gain 1 and 16.0 ns at gain 2. It
-overshoots by 8.1 % of the step at gain 1 and 6.7 % at gain 2, near 28 to 30 ns after the step.
-Gain 1 then approaches its final value from above and enters the band at 49.9 ns. Gain 2 swings
-0.08 % under and settles at 40.7 ns. Both times are read by ``hush.settle``.
+band shaded. The output rises from 10 % to 90 % in 16.0 ns at both gains. It overshoots by
+8.0 % of the step at gain 1 and 6.6 % at gain 2, near 28 to 30 ns after the step. Gain 1 then
+approaches its final value from above and enters the band at 49.9 ns. Gain 2 swings 0.08 %
+under and settles at 40.8 ns. Both times are read by ``hush.settle``.
 
 Mode pins
 ---------
@@ -578,7 +659,7 @@ Gain 2
 Both gains are unit counts of one resistor segment, so Ra, Rb and Rf keep their ratios at every
 corner, and only the fixed 1 kOhm source spreads the gain. The off pair's gates load the other
 tap. At gain 1 that tap (t2) lies on the input side of the summing node. At gain 2 the gates of
-pair A and gmf pair A load t1, inside the feedback path, with 184 fF (tt) to 267 fF (ff_hot) a
+pair A and gmf pair A load t1, inside the feedback path, with 164 fF (tt) to 247 fF (ff_hot) a
 side (section Mode devices), and the gain-2 loop still keeps more phase margin than gain 1. The
 figures below come from the model bench (the network's resistances, extracted) and from the
 func and loop benches in ``signoff run signoff/libhush.toml``, every block extracted:
@@ -591,8 +672,8 @@ held samples, gain 2 (func)            2.0018  2.1577   2.2763  1.7486   1.8482
 held samples, gain 2 over gain 1       1.9999  2.0522   2.0912  1.9153   1.9489
 loop gain at 1 kHz, gain 1 (dB)        86.1    86.4     80.2    87.5     80.7
 loop gain at 1 kHz, gain 2 (dB)        82.6    82.6     75.6    84.4     76.2
-loop phase margin, hold, gain 2 (deg)  84.0    92.4     87.4    78.5     75.9
-loop crossover, hold, gain 2 (MHz)     35.3    37.3     24.0    48.5     31.9
+loop phase margin, hold, gain 2 (deg)  84.5    92.9     87.7    79.0     76.3
+loop crossover, hold, gain 2 (MHz)     35.3    37.3     24.0    48.6     32.0
 =====================================  ======  =======  ======  =======  ======
 
 The gain-2 rows themselves are in section Results, beside gain 1 at every corner.
@@ -697,6 +778,26 @@ of pin voltage, and at ff_hot both are over 54 mV. The output CM then leaves 0.9
 0.27 V (241 mV at ss_cold, 270 mV at ff_hot). The pin is meant to be static, at a rail, and a
 register output only crosses this range during an edge.
 
+The en threshold
+~~~~~~~~~~~~~~~~
+
+The ensweep bench sweeps the en pin as a share of vdd at DC in steps of 0.1 % of vdd, on the
+extracted hush_bias alone with g2 low (``signoff sim signoff/libhush.toml ensweep --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot``). The lines drive only gates in the driver, so they are left
+unloaded at DC. pd is the en inverter's output, and vbn counts as on at half of its value with en
+at vdd.
+
+===============================  ======  =======  ======  =======  ======
+ensweep, extracted bias          tt      ss_cold  ss_hot  ff_cold  ff_hot
+===============================  ======  =======  ======  =======  ======
+pd at half of vdd, en at (V)     0.882   0.778    0.871   0.911    0.986
+the same, as a share of vdd      0.490   0.480    0.537   0.460    0.498
+vbn at half its value (V)        0.884   0.771    0.866   0.924    1.007
+===============================  ======  =======  ======  =======  ======
+
+The pin switches at 0.46 to 0.54 of vdd, and vbn follows the inverter within 21 mV of pin
+voltage. As with g2, the pin is meant to sit at a rail.
+
 Mode devices
 ~~~~~~~~~~~~
 
@@ -704,14 +805,13 @@ The switches' leakage and the clamps' junctions are device figures. A device pro
 an extracted block, so the devices bench prints them on the schematic and no row judges them
 (``signoff sim signoff/libhush.toml devices --schematic --corner tt,ff_hot --at g2=0,1``). The
 CM and differential loop rows see the clamps' load in every run. The table comes from that run
-on the present schematics, without wire loads in the blocks and with the driver's 20 fF
-estimate on each tap.
+on the present schematics, which carry no wire loads.
 
 ==================================  ==========  ==========  ==============  ==============
 figure                              tt, gain 1  tt, gain 2  ff_hot, gain 1  ff_hot, gain 2
 ==================================  ==========  ==========  ==============  ==============
-gates and wires on tap t1 (fF)      399         184         391             267
-gates and wires on tap t2 (fF)      185         399         268             391
+gates on tap t1 (fF)                379         164         371             247
+gates on tap t2 (fF)                165         379         248             371
 o1 clamp, drain junction (fF)       0.21        0.21        0.18            0.18
 o1 clamp, with drain overlap (fF)   0.32        0.32        0.29            0.29
 cmc clamp, drain junction (fF)      0.20        0.20        0.20            0.20
@@ -728,9 +828,9 @@ switch leakage on vbtail (nA)       0.0025      0.0025      0.0992          0.09
 ==================================  ==========  ==========  ==============  ==============
 
 - The tap capacitance counts, on one side, the gates of the input pair and the gmf pair on the
-  tap, whether they conduct or not, and the driver's 20 fF tap estimate, but not the resistors'
-  own parasitics or the network's wiring, which only the extraction carries. The summing tap
-  carries 391 fF to 399 fF at both gains, and the other tap 184 fF (tt) to 268 fF (ff_hot).
+  tap, whether they conduct or not, but not the resistors' own parasitics or the wiring, which
+  only the extraction carries (about 81 fF a tap in the macro, section Layout). The summing tap
+  carries 371 fF to 379 fF at both gains, and the other tap 164 fF (tt) to 248 fF (ff_hot).
 - Each clamp adds 0.3 fF or less with its drain overlap, against about 120 fF on o1 (PGB note,
   section The formula side, from the earlier schematic run of ``make pgb``) and 1.1 pF to
   1.2 pF of gates on cmc.
@@ -840,7 +940,7 @@ gain, func (held samples)         1.0009   1.0514   1.0885   0.9130   0.9483
 HD3 at the ports, model (dBc)     -101.1   -102.6   -94.7    -104.2   -95.8
 HD3 at the ports, thd (dBc)       -95.2    -99.3    -90.5    -99.3    -93.7
 noise at 100 kHz (nV/rtHz)        18.1     15.3     21.8     16.0     22.8
-sampled noise, RMS (uV)           204      130      201      201      243
+sampled noise, RMS (uV)           204      130      201      200      243
 VDD to CM, DC (dB)                65.5     70.1     56.4     69.6     71.2
 zero (kHz)                        371      92       1160     337      160
 pole (MHz)                        64.3     26.1     72.5     98.7     4.02
@@ -849,7 +949,7 @@ i_r into o1 at 1 MHz (uA)         0.468    1.378    0.530    0.402    0.521
 y_1 i_o / g_2 at 1 MHz (uA)       0.232    0.328    0.327    0.180    0.226
 VDD to CM at 1 MHz, model (dB)    57.37    52.12    54.16    60.17    56.71
 VDD to CM at 1 MHz, circuit (dB)  57.37    52.12    54.16    60.17    56.71
-difference (dB)                   9.8e-08  3.9e-07  1.3e-07  7.0e-08  2.9e-08
+difference (dB)                   9.8e-08  3.9e-07  1.3e-07  7.1e-08  2.9e-08
 o1 held alone, -i_r/Gcm (dB)      60.05    50.62    57.59    62.74    58.91
 SNDR, 10 bits (dB)                59.7     60.5     60.3     58.8     58.7
 dynamic range (dB)                60.9     61.5     61.0     61.0     60.6
@@ -868,12 +968,12 @@ gain, func (held samples)         2.0018   2.1577   2.2763   1.7486   1.8482
 HD3 at the ports, model (dBc)     -102.8   -103.3   -94.0    -107.8   -97.7
 HD3 at the ports, thd (dBc)       -101.7   -102.7   -92.9    -110.5   -101.3
 noise at 100 kHz (nV/rtHz)        12.7     10.6     15.3     11.3     16.3
-sampled noise, RMS (uV)           220      149      225      212      262
+sampled noise, RMS (uV)           219      149      225      211      261
 SNDR, 10 bits (dB)                59.5     60.6     60.5     58.3     58.4
 dynamic range (dB)                60.8     61.4     60.7     60.9     60.4
 VDD to CM at 1 MHz, model (dB)    57.08    52.36    53.85    59.80    56.42
 VDD to CM at 1 MHz, circuit (dB)  57.08    52.36    53.85    59.80    56.42
-difference (dB)                   1.4e-07  8.5e-07  1.3e-07  5.7e-09  1.6e-08
+difference (dB)                   1.4e-07  8.5e-07  1.3e-07  4.8e-09  1.7e-08
 ================================  =======  =======  =======  =======  =======
 
 The model's predicted rejection at 1 MHz (model_psrr_pred, at least 30 dB) is 52.12 dB at worst

@@ -397,3 +397,29 @@ its schematic is 53.1 dB, so the drawn bias now costs about 1 dB there. At the c
 ss_rclow_cold the margin is nil. That crossing read 50.7 dB with the core alone extracted,
 before the bias was drawn, so it is set mostly by the balance in the core and not by the bias
 drawing.
+
+Supply rejection lost in the macro's upper channel
+--------------------------------------------------
+
+The first routing of the hush_driver macro dropped VDD to the output CM at 1 MHz to 50.9 dB at
+ss_cold, against 52.1 dB with the blocks extracted apart (psrr on ``signoff/hush_driver.toml``,
+extracted macro, gain 1). It gates no row, since psrr_cm_50 is judged on the blocks extracted
+apart, but the macro is what a chip carries. The couplings that the macro added between the
+quiet lines and the nets that follow VDD showed the cause (``signoff extract`` of the macro
+against the blocks' own extractions): vbn ran two lanes from vbp across the whole channel
+(3.5 fF), the vbt2 line came down 3 um from en's (1.4 fF), and vbn took 1.6 fF from vdd.
+
+- Attempt 1, the lanes in the order met (tail lines, vbnc and pd, vbic and en, vbn, iref and
+  vbpc, vbp, g2, vdd): 50.9, 55.5 and 58.5 dB at ss_cold, ss_hot and tt.
+- Attempt 2, the quiet lines below a second vss strap and the lines that follow VDD above it,
+  and the tail lines brought down 19 um out from the spines: 51.6, 54.4, 57.2, 59.9 and 56.4 dB
+  at ss_cold, ss_hot, tt, ff_cold and ff_hot. vbn still took 1.2 fF from vdd, which came from
+  the bias's own met3 wire to vbn's capacitor, along the bias's lower edge next to the vdd strap.
+- Attempt 3 (kept), a third vss strap along the bias's lower edge, with the vdd strap below it:
+  51.8, 54.0, 56.8, 59.5 and 56.2 dB at ss_cold, ss_hot, tt, ff_cold and ff_hot at gain 1, and
+  52.0 dB worst at gain 2 (ss_cold). vbn keeps 0.4 fF to vdd from the macro.
+
+The worst corner gained 0.1 dB with the last step while the others lost 0.3 dB to 0.4 dB, since
+the figure rests on a cancellation between two ripple paths (section Supply rejection at 1 MHz
+carried by the tail line). The macro keeps 1.8 dB over 50 dB at the locked corners, 0.4 dB less
+than the blocks extracted apart.

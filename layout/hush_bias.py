@@ -129,14 +129,18 @@ def schematic():
     (OUT / "hush_bias.spice").write_text(text)
 
 
-if __name__ == "__main__":
-    OUT.mkdir(parents=True, exist_ok=True)
+def build():
     layout = Layout("hush_bias")
     for name in SINGLE:
         layout.device(name).small = True
     for name in SHORT:
         open_short(layout.device(name))
-    draw(layout, ROWS, CAPS, {}, PORTS, RANK)
+    return layout, draw(layout, ROWS, CAPS, {}, PORTS, RANK)
+
+
+if __name__ == "__main__":
+    OUT.mkdir(parents=True, exist_ok=True)
+    layout, _ = build()
     layout.library.write_gds(str(OUT / "hush_bias.gds"))
     schematic()
     (x0, y0), (x1, y1) = layout.top.bounding_box()

@@ -86,10 +86,14 @@ def schematic():
     (OUT / "hush_core.spice").write_text(text)
 
 
+def build():
+    layout = Layout("hush_core")
+    return layout, draw(layout, ROWS, CAPS, HALVES, PORTS)
+
+
 if __name__ == "__main__":
     OUT.mkdir(parents=True, exist_ok=True)
-    layout = Layout("hush_core")
-    draw(layout, ROWS, CAPS, HALVES, PORTS)
+    layout, _ = build()
     layout.library.write_gds(str(OUT / "hush_core.gds"))
     schematic()
     (x0, y0), (x1, y1) = layout.top.bounding_box()

@@ -666,8 +666,10 @@ def draw(layout, table, caps, halves, ports, rank=None):
                 spans.setdefault((net, side), []).append(y_wire)
             y_cap += 4.0
 
+    spine_spans = {}
     for (net, side), ys in spans.items():
         x = spines[(net, side)]
+        spine_spans[(net, side)] = (min(ys) - 0.25, max(ys) + 0.25)
         rect(top, MET2, x - WIRE / 2, min(ys) - 0.25, x + WIRE / 2, max(ys) + 0.25)
 
     # PORT LABELS
@@ -680,7 +682,8 @@ def draw(layout, table, caps, halves, ports, rank=None):
         xs = wires.get(key) or [spines.get((net, "left"), spines.get((net, "right")))]
         label(top, net, sum(xs) / len(xs), tracks[key])
 
-    return {"tracks": tracks, "wires": wires, "spines": spines, "crossing": crossing, "jogs": jogs}
+    return {"tracks": tracks, "wires": wires, "spines": spines, "spans": spine_spans,
+            "crossing": crossing, "jogs": jogs, "half": half, "edge": edge}
 
 
 def riser(cell, x, y0, y1):

@@ -40,10 +40,6 @@ XCMFB sensep sensen vcm cmc vbn vbpc vdd vss hush_cmfb
 XBIAS iref en vss vbn vbnc vbic vbp vbpc vbt1 vbt2 pd vdd vss hush_bias
 XCORE t1p t1n t2p t2n voutp voutn voutp voutn o1p o1n vcm vbn vbnc vbic vbp vbpc vbt1 vdd vss miller_core
 XFB vinp vinn t1p t1n t2p t2n voutp voutn vss hush_fbnet
-CWT1P t1p vss 20f
-CWT1N t1n vss 20f
-CWT2P t2p vss 20f
-CWT2N t2n vss 20f
 .ends miller_driver
 
 * With the tap t1 to pair A and core to output joints left to the bench, as hush_driver_open
@@ -51,8 +47,4 @@ CWT2N t2n vss 20f
 XBIAS iref en vss vbn vbnc vbic vbp vbpc vbt1 vbt2 pd vdd vss hush_bias
 XCORE gate1p gate1n t2p t2n corep coren voutp voutn o1p o1n vcm vbn vbnc vbic vbp vbpc vbt1 vdd vss miller_core
 XFB vinp vinn t1p t1n t2p t2n voutp voutn vss hush_fbnet
-CWT1P t1p vss 20f
-CWT1N t1n vss 20f
-CWT2P t2p vss 20f
-CWT2N t2n vss 20f
 .ends miller_driver_open

@@ -25,10 +25,6 @@ rsourcen sign vinn 1k
 xbias iref en g2 vbn vbnc vbic vbp vbpc vbt1 vbt2 pd vdd 0 hush_bias
 xcore t1p t1n t2p t2n outp outn outp outn o1p o1n vcm vbn vbnc vbic vbp vbpc vbt1 vbt2 en pd vdd 0 hush_core
 xfb vinp vinn t1p t1n t2p t2n outp outn 0 hush_fbnet
-cwt1p t1p 0 20f
-cwt1n t1n 0 20f
-cwt2p t2p 0 20f
-cwt2n t2n 0 20f
 xsampler outp outn capp capn vdd 0 vdd 0 hush_sampler
 
 * OUTPUTS HELD FOR AC

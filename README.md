@@ -21,7 +21,8 @@ The columns come from these runs:
 
 - Extracted: `signoff run signoff/libhush.toml`. hush_bias, hush_core and hush_fbnet are each
   Magic's extraction of its layout (capacitance only), so signoff labels every row "met" on the
-  extracted layouts. hush_driver's schematic joins them with estimated wire loads on the taps.
+  extracted layouts. hush_driver's schematic joins them with no element of its own. The drawn
+  macro, which sees the wiring between the blocks too, has its own run (see Layout).
 - Schematic: the same benches on the three schematics, `signoff sim signoff/libhush.toml BENCH
   --schematic` at the five corners (`build/schematic`), and the mismatch bench with 30 samples
   (`build/schematic_mm`). The schematics carry junction areas and no wire loads.
@@ -39,10 +40,10 @@ the mismatch figures compare only as worst cases.
 | function at every corner | 0.85 to 1.15 V/V (gain 2: 1.6 to 2.4) | 1.0885 | ss_hot | 1.0895 | -0.0010 | 2.2763 | ss_hot | 1.0872 |
 | THD, 1.2 Vppd out at 100 kHz, on the sampling capacitors | at most -66 dBc | -70.4 | ss_cold | -70.4 | 0.0 | -70.2 | ss_cold | -94.7 at the ports (ss_hot) |
 | open-loop DC gain, loaded | at least 65 dB | 88.5 | ss_hot | 89.6 | -1.1 | | | |
-| open-loop unity-gain frequency | at least 30 MHz | 79.1 | ss_hot | 87.4 | -8.3 | | | |
-| loop phase margin, track and hold (extracted) | at least 55 deg | 62.7 | ff_hot | 67.3 | -4.6 | 68.4 | ff_hot | |
-| CM loop phase margin | at least 45 deg | 69.8 | ff_hot | 75.1 | -5.4 | | | |
-| settling of a 0.6 Vppd output step to 0.1% (extracted) | at most 150 ns | 62.1 | ss_hot | 58.1 | +4.0 | 52.3 | ss_hot | |
+| open-loop unity-gain frequency | at least 30 MHz | 79.2 | ss_hot | 87.5 | -8.3 | | | |
+| loop phase margin, track and hold (extracted) | at least 55 deg | 63.1 | ff_hot | 67.8 | -4.7 | 68.8 | ff_hot | |
+| CM loop phase margin | at least 45 deg | 69.8 | ff_hot | 75.2 | -5.4 | | | |
+| settling of a 0.6 Vppd output step to 0.1% (extracted) | at most 150 ns | 62.2 | ss_hot | 58.2 | +4.0 | 52.3 | ss_hot | |
 | VDD to output CM at 1 MHz | at least 30 dB | 52.1 | ss_cold | 53.1 | -1.0 | 52.4 | ss_cold | 52.1 (ss_cold) |
 | VDD to differential output at 1 MHz, mismatch | at least 46 dB | 78.4 | tt, sample 22 | 79.5 | see above | | | |
 | input-referred noise at 100 kHz | at most 25 nV/rtHz | 22.8 | ff_hot | 22.8 | 0.0 | 16.3 | ff_hot | 22.8 (ff_hot) |
@@ -66,10 +67,11 @@ every corner (`signoff run signoff/BLOCK.toml`, extracted):
 
 | block | row | limit | worst | corner |
 |---|---|---|---|---|
-| hush_core | differential loop phase margin, with the bias and network as schematics | at least 55 deg | 63.4 | ff_hot |
+| hush_core | differential loop phase margin, with the bias and network as schematics | at least 55 deg | 63.8 | ff_hot |
 | hush_bias | current of one replica vbn unit, drain at 0.6 V | 8.5 to 11.5 uA | 10.09 | ff_hot |
 | hush_fbnet | gain 1 that the network sets with a 1 kOhm source | 0.85 to 1.15 V/V | 0.9118 | ff_cold |
 | hush_fbnet | gain 2 that the network sets with a 1 kOhm source | 1.6 to 2.4 V/V | 2.2740 | ss_hot |
+| hush_driver (the macro) | settling of a 0.6 Vppd step to 0.1%, extracted macro | at most 150 ns | 62.2 | ss_hot |
 
 ### Mode changes and power-down
 
@@ -185,19 +187,42 @@ short gdstk script a block (`layout/hush_core.py`, `layout/hush_bias.py`,
 `layout/hush_fbnet.py`). The scripts share their placing and wiring steps (unit rows, risers,
 tracks, spines, tap rings, capacitor columns, labels) through `layout/place.py`, and route with
 straight metal by coordinates. Each writes `build/layout/BLOCK.gds`, its LVS schematic and the
-picture below. `layout/README.md` gives each floorplan and its units.
+picture below. `layout/hush_driver.py` then places the three blocks as cells of one macro, and
+Magic writes the macro's LEF abstract (`build/layout/hush_driver.lef`). `layout/README.md` gives
+each floorplan and its units.
 
 | block | area | extracted wiring capacitance | own configuration |
 |---|---|---|---|
 | hush_core | 37,546 um² (166.1 x 226.1 um) | 2,949 fF | `signoff/hush_core.toml` |
 | hush_bias | 25,451 um² (232.2 x 109.6 um) | 1,524 fF | `signoff/hush_bias.toml` |
 | hush_fbnet | 2,395 um² (151.2 x 15.8 um) | 120 fF | `signoff/hush_fbnet.toml` |
+| hush_driver (the macro) | 88,691 um² (233.4 x 379.9 um) | 4,999 fF, the blocks' own included | `signoff/hush_driver.toml` |
 
 Area and capacitance are `BLOCK.area_um2` and `BLOCK.wiring_fF` from `signoff run` on each
 block's configuration, which passes with zero DRC errors in KLayout's and Magic's rules, an LVS
 match, capacitance-only extraction and the block's own row at every corner. The core's
 configuration also plants a cut in the layout that LVS must catch. The three blocks come to
 65,392 um² before they are joined.
+
+![hush_driver macro layout, made by make layout](doc/img/hush_driver.png)
+
+- The macro stacks hush_bias, hush_core and hush_fbnet on one axis, with the network turned
+  half a turn so that its taps face the core. Straight metal joins them in a channel between
+  each two blocks, and the routes of the taps and outputs are mirror images but for the crossing
+  of t2.
+- Every signal pin is on met4 at the bottom edge, and vdd and vss are met3 straps across the
+  width, labelled at the left edge. The datasheet gives each pin's place.
+- In the channel between core and bias a vss strap lies between the quiet bias lines and those
+  that follow VDD. Routed without it, the macro lost 1.2 dB of VDD-to-CM rejection at ss_cold
+  (`doc/failures.rst`, section Supply rejection lost in the macro's upper channel).
+- `signoff run signoff/hush_driver.toml` passes DRC, LVS (125 devices and 10 ports), extraction,
+  the LEF check, and the macro's own row, settling of a 0.6 Vppd step to 0.1 % within 150 ns at
+  every corner on the extracted macro: 62.2 ns worst (ss_hot), 0.04 ns to 0.19 ns later than
+  with the blocks extracted apart. On the macro VDD to the output CM reads 51.8 dB worst at
+  1 MHz (ss_cold, `signoff sim signoff/hush_driver.toml psrr`), 0.4 dB under the blocks apart.
+- An xschem symbol (`symbols/hush_driver.sym`) and a testbench that places it with the settle
+  bench's sources and sampler (`symbols/hush_driver_tb.sch`) come with the macro. pytest
+  netlists the testbench headless and checks the instance's port order against the subcircuit.
 
 ![hush_core layout, made by make layout](doc/img/hush_core.png)
 
@@ -247,7 +272,7 @@ configuration also plants a cut in the layout that LVS must catch. The three blo
 ## Notes on the results
 
 - Every row is met with all three blocks extracted, at both gains. The extracted wiring costs
-  the differential loop 4.6 to 5.7 deg, mostly at the folding nodes fp and fn, and the CM loop
+  the differential loop 4.7 to 5.8 deg, mostly at the folding nodes fp and fn, and the CM loop
   4.6 to 5.4 deg. It moves the VDD-to-CM rejection by -1.0 dB (ss_cold) to +4.5 dB (ff_cold),
   because that figure is a balance (next note).
 - VDD to the output CM at 1 MHz reads 52.1 dB worst with every block extracted (ss_cold) and
@@ -388,18 +413,19 @@ so run on the schematic (`signoff sim signoff/libhush.toml op --schematic`).
 
 ## Use
 
-The project needs ngspice 45, Magic, Netgen and KLayout with the sky130A PDK under
+The project needs ngspice 45, Magic, Netgen, KLayout and xschem with the sky130A PDK under
 `$PDK_ROOT`, Python 3 with numpy, pytest, matplotlib and gdstk, and `signoff`, the sign-off
 tool of this workplace. `signoff` judges every row against the locked limits in
-`signoff/libhush.limits.toml` and `signoff/hush_core.limits.toml`, and the drawn blocks' own rows
-in `signoff/hush_bias.toml` and `signoff/hush_fbnet.toml`; its last line is the verdict,
+`signoff/libhush.limits.toml` and `signoff/hush_core.limits.toml`, and the drawn blocks' and the
+macro's own rows in `signoff/hush_bias.toml`, `signoff/hush_fbnet.toml` and
+`signoff/hush_driver.toml`; its last line is the verdict,
 and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
 list of open items in `signoff/pending`.
 
 | command | what it does |
 |---|---|
 | `make` | simulates every bench of the driver at tt and prints its figures and rows |
-| `make layout` | draws hush_core, hush_bias and hush_fbnet into `build/layout` and redraws their pictures in `doc/img` |
+| `make layout` | draws hush_core, hush_bias, hush_fbnet and the hush_driver macro into `build/layout`, writes the macro's LEF there and redraws the pictures in `doc/img` |
 | `make check` | runs pytest and `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
 | `make setup` | installs the Python packages (the commands above call it first) |
 | `make gmid` | sweeps the gm/ID tables into `build/gmid` and rewrites `doc/headroom.rst` |
@@ -410,6 +436,8 @@ list of open items in `signoff/pending`.
 | `signoff sim signoff/libhush.toml BENCH --corner C` | one bench at one corner, at gain 1 and, where a row of it is judged there, at gain 2 |
 | `signoff sim signoff/libhush.toml BENCH --corner C --at g2=1` | one bench at gain 2 only |
 | `signoff sim signoff/libhush.toml g2sweep --corner ss_cold,ff_hot` | the g2 pin's threshold, from a DC sweep of the pin |
+| `signoff sim signoff/libhush.toml ensweep --corner C` | the en pin's threshold, from a DC sweep of the pin on the bias |
+| `signoff sim signoff/hush_driver.toml psrr --corner C` | VDD to output CM on the extracted macro, which no row judges |
 | `signoff sim signoff/libhush.toml ripple --schematic --corner C` | where VDD ripple enters the output CM at 1 MHz, device group by device group |
 
 CI runs `.ci/run`, which installs what the project uses and runs `make check`. A whole run took
@@ -429,5 +457,6 @@ function_g2_typ, power) at every one of them, and prints them as missed at the o
 | `benches/` | plain ngspice decks, one a bench (`op.sp` is typed out by `make_op.py`); `benches/lib/` holds the bench side (sampler, clock, references, the driver with its loop joints open at both taps, and the plain Miller variant that only the comparison uses); `benches/model.py` is the model's command bench and `benches/model/` its block decks, and `benches/ripple.py` with `benches/ripple/` the ripple split |
 | `hush/` | the model, the measurements (THD, rejection, held-sample fit, Tian loop gain, settling, settling after several edges, CM-step ringing, PGB, ripple shares), the datasheet's curves, the gm/ID sweep, the headroom table and the crossings configuration |
 | `tests/` | pytest cases of known answer; `tests/cases/` holds their inputs, `tests/faults/` the planted faults |
+| `symbols/` | the xschem symbols of the driver and of the bench's references and sampler, the testbench schematic and its rc file |
 | `signoff/` | the sign-off configurations, the locked limits and the open items |
 | `doc/` | the datasheet, the PGB check, design review, design failures, headroom, range crossings, and the pictures |

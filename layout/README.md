@@ -1,12 +1,14 @@
 # Layout
 
 Every block of the driver is drawn: `hush_core` (ota1, ota2, the CMFB amplifier and the
-power-down clamps as one flat cell), `hush_bias` and `hush_fbnet`. Every device comes from the
+power-down clamps as one flat cell), `hush_bias` and `hush_fbnet`, and the macro `hush_driver`
+places the three as cells. Every device comes from the
 PDK's own Magic generators, run headless by `layout/devices.tcl` from each block's table
 (`layout/BLOCK.devices`), and a short gdstk script per block (`layout/BLOCK.py`) places and
 wires them. `make layout` writes `build/layout/BLOCK.gds`, the LVS schematic
-`build/layout/BLOCK.spice` and the picture `doc/img/BLOCK.png`. Nothing generated is committed
-but the pictures.
+`build/layout/BLOCK.spice` and the picture `doc/img/BLOCK.png`, and then Magic writes the
+macro's LEF abstract, `build/layout/hush_driver.lef` (`layout/lef.tcl`, `lef write -hide`).
+Nothing generated is committed but the pictures.
 
 The scripts share their steps through `layout/place.py`: the unit table (`Unit`, `abba`,
 `interleave`), the reader of the generated devices, row placement mirrored about the block's
@@ -20,6 +22,7 @@ coordinates, with no router.
 | hush_core | 37,546 um² (166.1 x 226.1 um) | 2,949 fF | `signoff/hush_core.toml` |
 | hush_bias | 25,451 um² (232.2 x 109.6 um) | 1,524 fF | `signoff/hush_bias.toml` |
 | hush_fbnet | 2,395 um² (151.2 x 15.8 um) | 120 fF | `signoff/hush_fbnet.toml` |
+| hush_driver | 88,691 um² (233.4 x 379.9 um) | 4,999 fF, the blocks' own included | `signoff/hush_driver.toml` |
 
 Areas and capacitances are `CELL.area_um2` and `CELL.wiring_fF` of `signoff run` on each
 block's configuration, which passed DRC in KLayout's and Magic's decks, LVS, capacitance-only
@@ -164,19 +167,20 @@ which passed DRC in both KLayout's and Magic's decks, LVS and the layout fault.
 
 | corner | loop phase margin, extracted (deg) | on the schematic (deg) |
 |---|---|---|
-| tt | 72.0 | 76.3 |
-| ss_cold | 85.5 | 90.1 |
-| ss_hot | 77.0 | 80.8 |
-| ff_cold | 66.3 | 70.7 |
-| ff_hot | 63.4 | 67.3 |
+| tt | 72.5 | 76.8 |
+| ss_cold | 86.0 | 90.7 |
+| ss_hot | 77.4 | 81.2 |
+| ff_cold | 66.8 | 71.2 |
+| ff_hot | 63.8 | 67.8 |
 
 The schematic column is `signoff sim signoff/libhush.toml loop --schematic` at the same corners,
-so the drawn wiring costs 3.8 to 4.6 deg. Of that, fp and fn cost the most. Against the drawing
+so the drawn wiring costs 3.8 to 4.7 deg. Of that, fp and fn cost the most. Against the drawing
 with unmirrored tracks, run back to back with the same blocks around the core, the mirrored
 tracks cost 0.05 deg at every corner, and the CM loop's margin at ff_hot went from 69.6 to
 69.7 deg. Rz went from about 600 to 760 Ohm once the CMFB shares became pfet_01v8, which moved
 ff_hot from 57.7 to 63.1 deg on the extracted core. The vbp leg's move to 100 uA in hush_bias
-added about 0.2 deg at every corner, and the table is from the run after it.
+added about 0.2 deg at every corner, and dropping the 20 fF wire estimates on the taps, once the
+macro carried that wiring, about 0.4 deg more. The table is from the run after both.
 
 ## hush_bias
 
@@ -256,6 +260,70 @@ tracks of the top channel, which cut their coupling to each other from 10 to 1.2
 The block's rows take the resistances of the extracted network at DC and the gains they set with
 the bench's ideal 1 kOhm source: gain 1 reads 0.9118 (ff_cold) to 1.0873 (ss_hot) and gain 2
 1.7465 to 2.2740, both sides alike, inside the function rows' bands.
+
+## hush_driver
+
+![hush_driver](../doc/img/hush_driver.png)
+
+The macro stacks the three blocks on one axis: hush_bias at the top, hush_core in the middle and
+hush_fbnet at the bottom, turned half a turn so that its taps face the core and its P string's
+tap t1p and output come out on the core's P side. `layout/hush_driver.py` reads the blocks'
+GDS as cells and learns where their spines and tracks lie by running the blocks' own `build`,
+so a change in a block moves the macro's wiring with it. Every macro wire is straight metal by
+coordinates: met3 across, met4 or met2 along the height.
+
+- **Lower channel** (network to core): one lane for the outputs, one for t1 and two for t2, and
+  a vss strap. The core's output and sense spines are carried down on met2 and joined on the
+  output lane with the network's crossed end. t1 and t2 run out to the sides, up beside the core
+  on met4 and in over the spines on met3 above the Miller capacitors. The P and N routes are
+  mirror images. t2 must cross the axis, so each t2 net runs on lane b on its own side and on
+  lane a on the other; P steps between the lanes at the axis on met3 and N passes over the step
+  on met4.
+- **Upper channel** (core to bias): each bias line leaves the bias on met2, as an extension of
+  its spine down to the bias's lower edge, and takes a lane of its own. The quiet lines (vbt1,
+  vbt2, vbnc, pd, vbic, vbn, iref) lie between the core and a second vss strap, and the lines
+  that follow VDD (en, vbpc, vbp, g2) between that strap and the vdd strap. A third vss strap
+  runs along the bias's lower edge, where the bias's own met3 wire to vbn's capacitor lies.
+  Routed without the two inner straps, the channel cost VDD to the output CM 1.2 dB at ss_cold
+  (`doc/failures.rst`, section Supply rejection lost in the macro's upper channel).
+  vbp, vbpc and vdd enter the core as extensions of its spines. The tail lines come down beside
+  the core and in over the spines, vbn down between the core's spines and its capacitor column.
+  vbnc, pd, vbic, en and vcm have a track and no spine in the core, so the macro carries the
+  track out on met1 along its own lane to a via stack beside the spines.
+- **Pins**: the signal pins are met4 at the bottom edge, vinp and vinn straight below the
+  network's pads, voutp and voutn below its crossed ends, vcm down the core's left side, iref
+  down the left edge and en and g2 down the right edge. The supplies are met3 straps across the
+  whole width, vdd at the top of the upper channel and vss in both channels, joined at both
+  sides on met4 and labelled at the left edge.
+
+| pin | layer | x (um from the axis) | edge |
+|---|---|---|---|
+| iref | met4 | -97.0 | bottom |
+| vcm | met4 | -59.2 | bottom |
+| voutp | met4 | -32.09 | bottom |
+| vinn | met4 | -3.56 | bottom |
+| vinp | met4 | 3.56 | bottom |
+| voutn | met4 | 32.09 | bottom |
+| en | met4 | 97.0 | bottom |
+| g2 | met4 | 98.2 | bottom |
+| vss | met3 strap | full width | left |
+| vdd | met3 strap | full width | left |
+
+`signoff run signoff/hush_driver.toml` passes DRC in both decks, LVS (125 devices and 10 ports),
+capacitance-only extraction, the LEF check, and the macro's own row, settling of a 0.6 Vppd step
+to 0.1 % at every corner on the extracted macro (62.2 ns worst, ss_hot). The macro's wiring
+between the blocks adds 406 fF to the blocks' own 4,593 fF. In the macro's extraction
+(`signoff extract signoff/hush_driver.toml hush_driver`) each tap carries 80.8 fF to 81.2 fF in
+all, and mirrored couplings agree within 0.4 fF:
+
+| coupling | P (fF) | N (fF) |
+|---|---|---|
+| t1 to its own side's output (t1p-voutp, t1n-voutn) | 5.92 | 6.33 |
+| t1 to the other output | 4.77 | 5.10 |
+| t2 to its own side's output | 1.38 | 1.40 |
+| t2 to the other output | 5.63 | 5.31 |
+
+The crossing leaves t2p and t2n 5.07 fF apart, against 3.94 fF between t1p and t1n.
 
 ## Faults
 
