@@ -233,7 +233,7 @@ turned half a turn so that its taps face the core. They are placed as cells and 
 straight metal (met3 across, met4 and met2 along the height) in a channel between each two
 blocks. The routes of the taps and outputs are mirror images, except where t2 crosses the axis.
 In the macro's extraction each tap carries 80.8 fF to 81.2 fF, and every coupling between a tap
-and an output agrees with its mirror image within 0.4 fF. In the channel between core and bias
+and an output agrees with its mirror image within 0.5 fF. In the channel between core and bias
 the quiet bias lines and those that follow VDD lie on either side of a vss strap.
 
 Every signal pin is on met4 at the bottom edge, and the supplies are met3 straps across the

@@ -314,7 +314,7 @@ capacitance-only extraction, the LEF check, and the macro's own row, settling of
 to 0.1 % at every corner on the extracted macro (62.2 ns worst, ss_hot). The macro's wiring
 between the blocks adds 406 fF to the blocks' own 4,593 fF. In the macro's extraction
 (`signoff extract signoff/hush_driver.toml hush_driver`) each tap carries 80.8 fF to 81.2 fF in
-all, and mirrored couplings agree within 0.4 fF:
+all, and mirrored couplings agree within 0.5 fF:
 
 | coupling | P (fF) | N (fF) |
 |---|---|---|
