@@ -21,7 +21,7 @@ xbias iref en g2 vbn vbnc vbic vbp vbpc vbt1 vbt2 pd vdd 0 hush_bias
 
 .control
 set num_threads=1
-save v(en) v(pd) v(vbn) v(vbp) v(vdd)
+save v(en) v(pd) v(vbn) v(vdd)
 dc vshare 0 1 1m
 let last = length(v(en)) - 1
 let vdd_v = v(vdd)[0]

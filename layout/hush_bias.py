@@ -1,8 +1,4 @@
-import pathlib
-
-from place import MET1, Layout, Unit, boxes, draw, rect
-
-OUT = pathlib.Path("build/layout")
+from place import MET1, Layout, Unit, boxes, draw, rect, save
 
 PORTS = "iref en g2 vbn vbnc vbic vbp vbpc vbt1 vbt2 pd vdd vss".split()
 
@@ -123,12 +119,6 @@ CAPS = {
 }
 
 
-def schematic():
-    text = "* hush_bias, written by layout/hush_bias.py for LVS\n\n"
-    text += pathlib.Path("cells/hush_bias.spice").read_text()
-    (OUT / "hush_bias.spice").write_text(text)
-
-
 def build():
     layout = Layout("hush_bias")
     for name in SINGLE:
@@ -139,9 +129,4 @@ def build():
 
 
 if __name__ == "__main__":
-    OUT.mkdir(parents=True, exist_ok=True)
-    layout, _ = build()
-    layout.library.write_gds(str(OUT / "hush_bias.gds"))
-    schematic()
-    (x0, y0), (x1, y1) = layout.top.bounding_box()
-    print(f"hush_bias {x1 - x0:.1f} x {y1 - y0:.1f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
+    save(build()[0], ["hush_bias"])

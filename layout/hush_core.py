@@ -1,8 +1,4 @@
-import pathlib
-
-from place import Layout, Unit, abba, draw, interleave
-
-OUT = pathlib.Path("build/layout")
+from place import Layout, Unit, abba, draw, interleave, save
 
 # P half -> N half, spines from the inside out. The CMFB's sense and reference sides (cmc and
 # cmr, src_s and src_r) are not halves, since both serve the P and N halves alike.
@@ -78,12 +74,7 @@ CAPS = {
 }
 
 
-def schematic():
-    cells = ["hush_ota1", "hush_ota2", "hush_cmfb", "hush_core"]
-    text = "* hush_core with its children, written by layout/hush_core.py for LVS\n"
-    for cell in cells:
-        text += "\n" + pathlib.Path(f"cells/{cell}.spice").read_text()
-    (OUT / "hush_core.spice").write_text(text)
+CELLS = ["hush_ota1", "hush_ota2", "hush_cmfb", "hush_core"]
 
 
 def build():
@@ -92,9 +83,4 @@ def build():
 
 
 if __name__ == "__main__":
-    OUT.mkdir(parents=True, exist_ok=True)
-    layout, _ = build()
-    layout.library.write_gds(str(OUT / "hush_core.gds"))
-    schematic()
-    (x0, y0), (x1, y1) = layout.top.bounding_box()
-    print(f"hush_core {x1 - x0:.1f} x {y1 - y0:.1f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
+    save(build()[0], CELLS)

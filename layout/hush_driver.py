@@ -1,15 +1,11 @@
 import math
-import pathlib
 
 import gdstk
 
 import hush_bias
 import hush_core
 import hush_fbnet
-from place import MET1, MET2, MET3, MET4, VIA1, VIA2, VIA3, WIRE, Layout, grid, label, rect
-
-OUT = pathlib.Path("build/layout")
-BLOCKS = ["hush_core", "hush_bias", "hush_fbnet"]
+from place import MET1, MET2, MET3, MET4, VIA1, VIA2, VIA3, WIRE, Layout, grid, label, rect, save
 
 # FLOORPLAN
 # The bias sits above the core and the feedback network below it, all three on one axis. The
@@ -73,24 +69,20 @@ def hline(cell, layer, y, x0, x1, width=LINE):
     rect(cell, layer, min(x0, x1) - width / 2, y - width / 2, max(x0, x1) + width / 2, y + width / 2)
 
 
-def schematic():
-    cells = ["hush_ota1", "hush_ota2", "hush_cmfb", "hush_core", "hush_bias", "hush_fbnet", "hush_driver"]
-    text = "* hush_driver with every block, written by layout/hush_driver.py for LVS\n"
-    for cell in cells:
-        text += "\n" + pathlib.Path(f"cells/{cell}.spice").read_text()
-    (OUT / "hush_driver.spice").write_text(text)
-
-
 def build():
     layout = Layout("hush_driver")
     top = layout.top
+
+    # The blocks are built here by their own scripts, the same as their GDS, so the places of
+    # their spines and tracks that the wiring uses always belong to the cells placed.
+    core_layout, core = hush_core.build()
+    bias_layout, bias = hush_bias.build()
+    fb_layout = hush_fbnet.build()
     cells = {}
-    for block in BLOCKS:
-        for cell in gdstk.read_gds(str(OUT / f"{block}.gds")).cells:
+    for block in (core_layout, bias_layout, fb_layout):
+        for cell in block.library.cells:
             layout.library.add(cell)
             cells[cell.name] = cell
-    _, core = hush_core.build()
-    _, bias = hush_bias.build()
     (core_x0, core_y0), (core_x1, core_y1) = cells["hush_core"].bounding_box()
     (bias_x0, bias_y0), (bias_x1, bias_y1) = cells["hush_bias"].bounding_box()
     (fb_x0, fb_y0), (fb_x1, fb_y1) = cells["hush_fbnet"].bounding_box()
@@ -305,9 +297,4 @@ def build():
 
 
 if __name__ == "__main__":
-    OUT.mkdir(parents=True, exist_ok=True)
-    layout = build()
-    layout.library.write_gds(str(OUT / "hush_driver.gds"))
-    schematic()
-    (x0, y0), (x1, y1) = layout.top.bounding_box()
-    print(f"hush_driver {x1 - x0:.1f} x {y1 - y0:.1f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
+    save(build(), hush_core.CELLS + ["hush_bias", "hush_fbnet", "hush_driver"])

@@ -1,10 +1,8 @@
-import pathlib
-
 import gdstk
 
-from place import MET1, MET2, PITCH, RES_GAP, TAP_GAP, TAP_W, WIRE, Layout, grid, label, rect, riser, tap_ring, track, via1
+from place import (MET1, MET2, PITCH, RES_GAP, TAP_GAP, TAP_W, WIRE, Layout, grid, label, rect, riser, save,
+                   tap_ring, track, via1)
 
-OUT = pathlib.Path("build/layout")
 UNIT = "fbunit"
 
 # SLOTS
@@ -41,12 +39,6 @@ PORT_GAPS = {"inp_pad": -0.5, "inn_pad": 0.5, "t2p": -1.5, "t2n": 1.5, "t1p": 3.
 PORTS = "inp_pad inn_pad t1p t1n t2p t2n outp outn vss".split()
 
 PIN_Y = 0.25        # port pins on met2 along the bottom edge
-
-
-def schematic():
-    text = "* hush_fbnet, written by layout/hush_fbnet.py for LVS\n\n"
-    text += pathlib.Path("cells/hush_fbnet.spice").read_text()
-    (OUT / "hush_fbnet.spice").write_text(text)
 
 
 def build():
@@ -135,9 +127,4 @@ def build():
 
 
 if __name__ == "__main__":
-    OUT.mkdir(parents=True, exist_ok=True)
-    layout = build()
-    layout.library.write_gds(str(OUT / "hush_fbnet.gds"))
-    schematic()
-    (x0, y0), (x1, y1) = layout.top.bounding_box()
-    print(f"hush_fbnet {x1 - x0:.1f} x {y1 - y0:.1f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
+    save(build(), ["hush_fbnet"])

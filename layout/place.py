@@ -4,6 +4,7 @@ import pathlib
 import gdstk
 
 DEVICES = pathlib.Path("build/layout/devices")
+OUT = pathlib.Path("build/layout")
 
 # SKY130 LAYERS
 NWELL = (64, 20)
@@ -684,6 +685,18 @@ def draw(layout, table, caps, halves, ports, rank=None):
 
     return {"tracks": tracks, "wires": wires, "spines": spines, "spans": spine_spans,
             "crossing": crossing, "jogs": jogs, "half": half, "edge": edge}
+
+
+def save(layout, cells):
+    """Writes the layout's GDS and its LVS schematic, the cells' files in order, and its size."""
+    OUT.mkdir(parents=True, exist_ok=True)
+    layout.library.write_gds(str(OUT / f"{layout.name}.gds"))
+    text = f"* {layout.name} with every cell it uses, written by layout/{layout.name}.py for LVS\n"
+    for cell in cells:
+        text += "\n" + pathlib.Path(f"cells/{cell}.spice").read_text()
+    (OUT / f"{layout.name}.spice").write_text(text)
+    (x0, y0), (x1, y1) = layout.top.bounding_box()
+    print(f"{layout.name} {x1 - x0:.1f} x {y1 - y0:.1f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
 
 
 def riser(cell, x, y0, y1):
