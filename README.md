@@ -441,7 +441,7 @@ list of open items in `signoff/pending`.
 | `signoff sim signoff/libhush.toml ripple --schematic --corner C` | where VDD ripple enters the output CM at 1 MHz, device group by device group |
 
 CI runs `.ci/run`, which installs what the project uses and runs `make check`. A whole run took
-about 9.4 minutes (564 s) on an 8-core machine, from a fresh clone with an empty HOME, with
+about 8.7 minutes (522 s) on an 8-core machine, from a fresh clone with an empty HOME, with
 `signoff run` on hush_bias, hush_core, hush_driver, hush_fbnet and libhush.
 
 `signoff sim` given several corners judges the rows held at tt alone (function_typ,
