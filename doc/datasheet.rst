@@ -493,8 +493,10 @@ Notes on the figures:
   (12.7 against 18.1 nV/rtHz at tt).
 - Start-up is timed from the start of the VDD ramp, and the worst of three starts is the one
   whose vcm and inputs arrive 5 us after VDD. Timed from the moment its last supply or
-  reference reaches its final value (``t_a_ready_us`` and so on), every start settles within
-  0.66 us (ss_cold, extracted run).
+  reference reaches its final value (``t_a_ready_us`` and so on), every start comes within
+  10 mV of its operating point (output CM within 10 mV of its final value, differential output
+  within 10 mV of zero) within 0.66 us (ss_cold, extracted run). This is the start-up band, not
+  the 0.1 % of the settling rows.
 - The offset sigma is 2.34 mV on the schematics and 2.31 mV extracted. They are different draws
   of 30 samples, and both are under the stretch row's 3 mV.
 

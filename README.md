@@ -298,7 +298,9 @@ configuration also plants a cut in the layout that LVS must catch. The three blo
   noiseless and the on-chip resistors are not. At gain 2 the resistors' share is smaller and the
   amplifier's is referred through a feedback factor of 1/3, so the input noise is lower.
 - Start-up is the worst of three starts. The row's figure (`t_us`) is timed from the start of
-  the VDD ramp and is set by the start whose vcm and inputs arrive 5 us after VDD.
+  the VDD ramp and is set by the start whose vcm and inputs arrive 5 us after VDD. A start is
+  timed to a 10 mV band: the output CM within 10 mV of its final value and the differential
+  output within 10 mV of zero.
 - The references vcm and iref sit on a quiet rail of their own in every bench, so they carry
   none of the VDD ripple. The mode pins follow the supply, as a register output would.
 - The offset sigma is 2.34 mV on the schematics and 2.31 mV with the blocks extracted. They are
